@@ -1,0 +1,31 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/acavco.toml
+CORNERS := tt,ss_cold,ss_hot,ff_hot
+
+.PHONY: setup typical test signoff cases lock clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+
+# whole circuit at the typical corner, with its table of figures
+typical: setup
+	$(SIGNOFF) sim $(CONFIG) tune wake off --corner tt --out build/typical
+	@cat build/typical/spec/table.md
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	$(SIGNOFF) run $(CONFIG)
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

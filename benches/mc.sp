@@ -1,0 +1,47 @@
+acavco start-up and duty cycle of one mismatch sample
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/acavco.spice
+
+.param vdd=1.8
+.param vtune_nominal=0.7
+.param noise_step=20p
+.param noise_sigma=1u
+.param en_idle={vdd}
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+vbiassupply vbias 0 {vdd}
+ibias vbias ibias 100u
+rbias vbias ibias 10meg
+cbias ibias 0 200f
+
+* CONTROLS
+* en rises at 5 ns from a long idle once en_idle is set low, after the .noise.
+ven en_source 0 pwl(0 {en_idle} 5n {en_idle} 5.1n {vdd})
+ren en_source en 1k
+vtune tune_source 0 {vtune_nominal}
+rtune tune_source vtune 200
+
+* DUT AND DIVIDER LOAD
+xdut vdd 0 en vtune ibias outp outn acavco
+cloadp outp 0 30f
+cloadn outn 0 30f
+
+* START-UP NOISE
+inoise xdut.tp xdut.tn dc 0 ac 0 trrandom(2 {noise_step} 0 {noise_sigma})
+
+.control
+noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
+setplot const
+let sigma = noise1.inoise_spectrum / sqrt(2 * 20e-12)
+alterparam noise_sigma = $&sigma
+
+alterparam en_idle = 0
+reset
+set wr_singlescale
+set wr_vecnames
+save v(en) v(outp) v(outn)
+tran 4p 155n 0 4p
+wrdata mc.dat v(en) v(outp) v(outn)
+.endc
+.end

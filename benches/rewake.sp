@@ -1,0 +1,60 @@
+acavco wake-up after a short idle that follows a long run
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/acavco.spice
+
+.param vdd=1.8
+.param vtune_nominal=0.7
+.param idle=200n
+.param noise_step=20p
+.param noise_sigma=1u
+.param en_idle={vdd}
+.csparam idle_time={idle}
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+vbiassupply vbias 0 {vdd}
+ibias vbias ibias 100u
+rbias vbias ibias 10meg
+cbias ibias 0 200f
+
+* CONTROLS
+* The oscillator runs 60 ns from an operating point with en high, so the bypass window has long
+* closed, then en is at en_idle for the idle time: low for the wake run, high for the reference,
+* which runs 360 ns.
+ven en_source 0 pwl(0 {vdd} 60n {vdd} 60.1n {en_idle} {60.1e-9+idle} {en_idle} {60.2e-9+idle} {vdd})
+ren en_source en 1k
+vtune tune_source 0 {vtune_nominal}
+rtune tune_source vtune 200
+
+* DUT AND DIVIDER LOAD
+xdut vdd 0 en vtune ibias outp outn acavco
+cloadp outp 0 30f
+cloadn outn 0 30f
+
+* START-UP NOISE
+inoise xdut.tp xdut.tn dc 0 ac 0 trrandom(2 {noise_step} 0 {noise_sigma})
+
+.control
+noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
+setplot const
+let tank_noise_pa = noise1.inoise_spectrum * 1e12
+print tank_noise_pa
+let sigma = noise1.inoise_spectrum / sqrt(2 * 20e-12)
+alterparam noise_sigma = $&sigma
+reset
+
+set wr_singlescale
+set wr_vecnames
+save v(en) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(xdut.nbias) i(vsupply) i(vbiassupply)
+tran 4p 360n 0 4p
+wrdata ref.dat v(en) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(xdut.nbias) i(vsupply) i(vbiassupply)
+
+* Only the record from shortly before en rises again is written.
+let stop = idle_time + 60.2e-9 + 300e-9
+let start = idle_time + 60.2e-9 - 20e-9
+alterparam en_idle = 0
+reset
+tran 4p $&stop $&start 4p
+wrdata wake.dat v(en) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(xdut.nbias) i(vsupply) i(vbiassupply)
+.endc
+.end

@@ -1,0 +1,203 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from acavco import measure, post
+
+CASES = Path(__file__).parent / "cases"
+
+
+def sine(frequency=2.5e9, amplitude=0.45, offset=0.0, length=20e-9, step=4e-12, phase=0.3):
+    time = np.arange(0, length, step)
+    return time, offset + amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{x:.9e}" for x in row) + "\n" for row in rows))
+
+
+# FREQUENCY
+
+@pytest.mark.parametrize("frequency", [2.25e9, 2.5e9, 2.75e9])
+def test_frequency_of_a_sine(frequency):
+    time, value = sine(frequency)
+    assert measure.frequency(time, value, 2e-9, 18e-9) == pytest.approx(frequency, rel=1e-4)
+
+
+def test_frequency_ignores_offset_when_level_follows():
+    time, value = sine(offset=1.8)
+    assert measure.frequency(time, value, 2e-9, 18e-9, level=1.8) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_frequency_of_a_frequency_step_reads_each_window():
+    time = np.arange(0, 40e-9, 4e-12)
+    phase = 2 * np.pi * np.where(time < 20e-9, 2.4e9 * time, 2.4e9 * 20e-9 + 2.6e9 * (time - 20e-9))
+    value = np.sin(phase)
+    assert measure.frequency(time, value, 2e-9, 19e-9) == pytest.approx(2.4e9, rel=1e-4)
+    assert measure.frequency(time, value, 21e-9, 39e-9) == pytest.approx(2.6e9, rel=1e-4)
+
+
+def test_crossings_tell_rise_from_fall():
+    time, value = sine(frequency=1e9, phase=0.0, length=3e-9)
+    rises = measure.crossings(time, value, edge="rise")
+    falls = measure.crossings(time, value, edge="fall")
+    assert rises[1] == pytest.approx(1e-9, abs=1e-13)
+    assert falls[0] == pytest.approx(0.5e-9, abs=1e-13)
+
+
+def test_too_few_cycles_fail():
+    time, value = sine(length=2.2e-9)
+    with pytest.raises(measure.WaveformError, match="rising crossings"):
+        measure.frequency(time, value, 0, 2.1e-9)
+
+
+def test_a_flat_line_has_no_frequency():
+    time = np.arange(0, 20e-9, 4e-12)
+    with pytest.raises(measure.WaveformError):
+        measure.frequency(time, np.full_like(time, 1.8), 2e-9, 18e-9)
+
+
+# AMPLITUDE
+
+def test_amplitude_is_peak_to_peak():
+    time, value = sine(amplitude=0.45, offset=1.8)
+    assert measure.amplitude(time, value, 2e-9, 18e-9) == pytest.approx(0.9, rel=1e-3)
+
+
+def test_amplitude_reads_the_window_of_a_growing_envelope():
+    time = np.arange(0, 40e-9, 4e-12)
+    envelope = np.where(time < 20e-9, 0.2, 0.6)
+    value = envelope * np.sin(2 * np.pi * 2.5e9 * time)
+    assert measure.amplitude(time, value, 5e-9, 15e-9) == pytest.approx(0.4, rel=1e-3)
+    assert measure.amplitude(time, value, 25e-9, 35e-9) == pytest.approx(1.2, rel=1e-3)
+
+
+# DUTY
+
+@pytest.mark.parametrize("share", [0.47, 0.5, 0.53])
+def test_duty_of_a_square_wave(share):
+    time = np.arange(0, 20e-9, 1e-12)
+    phase = (time * 2.5e9 + 0.1) % 1.0
+    value = np.where(phase < share, 0.6, -0.6) + 0.01 * np.sin(2 * np.pi * 2.5e9 * time)
+    assert measure.duty(time, value, 1e-9, 19e-9) == pytest.approx(share, abs=2e-3)
+
+
+def test_duty_sign_follows_the_level():
+    time = np.arange(0, 20e-9, 1e-12)
+    value = np.sin(2 * np.pi * 2.5e9 * time) + 0.3
+    high = measure.duty(time, value, 1e-9, 19e-9)
+    low = measure.duty(time, -value, 1e-9, 19e-9)
+    assert high > 0.55 and low < 0.45
+    assert high + low == pytest.approx(1.0, abs=1e-3)
+
+
+# SETTLING AND PLATEAUS
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 100e-9, 10001)
+    value = 1 - np.exp(-time / 10e-9)
+    assert measure.settle_time(time, value, 1.0, 0.1) == pytest.approx(10e-9 * np.log(10), rel=1e-3)
+
+
+def test_unsettled_record_fails():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(measure.WaveformError, match="end of the record"):
+        measure.settle_time(time, time * 1e8, 2.0, 0.01)
+
+
+def test_plateaus_of_a_staircase():
+    time = np.linspace(0, 30e-9, 3001)
+    value = 0.2 + 0.1 * np.floor(time / 10e-9)
+    found = measure.plateaus(time, value, 0.1, 1e-3)
+    assert [level for level, *_ in found] == [0.2, 0.3, 0.4]
+    assert found[1][1] == pytest.approx(10e-9, abs=2e-11)
+
+
+# WORST PICKS
+
+@pytest.mark.parametrize("gains", [(400e6, 900e6), (900e6, 400e6)])
+def test_band_least_gain_takes_the_smaller_in_either_order(gains):
+    volts = np.array([0.5, 0.6, 0.7, 0.8])
+    hertz = np.array([2.42e9, 2.42e9 + gains[0] * 0.1])
+    hertz = np.append(hertz, [hertz[-1] + gains[1] * 0.1, 2.9e9])
+    assert post.band_least_gain(volts, hertz) == pytest.approx(min(gains), rel=1e-9)
+
+
+def test_band_least_gain_sees_a_fall_inside_the_band():
+    volts = np.array([0.2, 0.5, 0.8, 1.1])
+    hertz = np.array([2.30e9, 2.55e9, 2.50e9, 2.70e9])
+    assert post.band_least_gain(volts, hertz) < 0
+
+
+def test_band_least_gain_leaves_out_segments_outside_the_band():
+    volts = np.array([0.2, 0.5, 0.8, 1.1])
+    hertz = np.array([2.00e9, 2.05e9, 2.50e9, 2.90e9])
+    assert post.band_least_gain(volts, hertz) == pytest.approx(0.4e9 / 0.3, rel=1e-9)
+
+
+def test_crossing_gain_at_the_centre():
+    volts = np.array([0.2, 0.3, 0.4])
+    hertz = np.array([2.45e9, 2.53e9, 2.60e9])
+    assert post.crossing_gain(volts, hertz) == pytest.approx(800e6, rel=1e-9)
+    assert post.crossing_gain(volts, hertz[::-1]) is None
+
+
+# BROKEN INPUT
+
+def test_truncated_file_fails():
+    with pytest.raises(measure.WaveformError, match="values where the header has"):
+        measure.read_wrdata(CASES / "truncated.dat", ["v(outp)"])
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.WaveformError, match="not a number"):
+        measure.read_wrdata(CASES / "garbled.dat", ["v(outp)"])
+
+
+def test_missing_file_and_column_fail(tmp_path):
+    with pytest.raises(measure.WaveformError, match="no such"):
+        measure.read_wrdata(tmp_path / "absent.dat", ["v(outp)"])
+    time, value = sine()
+    write(tmp_path / "one.dat", {"time": time, "v(outp)": value})
+    with pytest.raises(measure.WaveformError, match="no column"):
+        measure.read_wrdata(tmp_path / "one.dat", ["v(outn)"])
+
+
+def test_time_that_runs_back_fails():
+    time, value = sine()
+    time[50] = time[40]
+    with pytest.raises(measure.WaveformError, match="rise strictly"):
+        measure.frequency(time, value, 1e-9, 10e-9)
+
+
+def test_window_outside_the_record_fails():
+    time, value = sine(length=10e-9)
+    with pytest.raises(measure.WaveformError, match="outside the record"):
+        measure.amplitude(time, value, 5e-9, 20e-9)
+
+
+# WHOLE POST
+
+def test_mc_post_reads_a_sine(tmp_path, capsys):
+    time, value = sine(length=60e-9, amplitude=0.3)
+    enable = np.where(time > 5e-9, 1.8, 0.0)
+    write(tmp_path / "mc.dat", {"time": time, "v(en)": enable, "v(outp)": 1.5 + value, "v(outn)": 1.5 - value})
+    post.mc(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["started"]) == 1
+    assert float(printed["vout_mvpp"]) == pytest.approx(1200, rel=1e-3)
+    assert float(printed["f_ghz"]) == pytest.approx(2.5, rel=1e-4)
+    assert float(printed["duty_pct"]) == pytest.approx(50, abs=0.2)
+
+
+def test_mc_post_flags_a_sample_that_never_starts(tmp_path, capsys):
+    time = np.arange(0, 60e-9, 4e-12)
+    write(tmp_path / "mc.dat", {"time": time, "v(en)": np.where(time > 5e-9, 1.8, 0.0),
+                                "v(outp)": np.full_like(time, 1.5), "v(outn)": np.full_like(time, 1.5)})
+    post.mc(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["started"]) == 0
+    assert "duty_pct" not in printed
