@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/acavco.toml
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 
-.PHONY: setup typical test signoff cases lock clean
+.PHONY: setup typical test signoff cases lock clean plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -29,3 +29,9 @@ lock:
 
 clean:
 	rm -rf build
+
+# datasheet plots from a run folder (default: the last sign-off run)
+RUN ?= build/signoff/acavco
+plots:
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	$(PYTHON) -m acavco.plots $(RUN) doc

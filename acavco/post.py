@@ -19,7 +19,7 @@ WAKE_SPAN = 5e-9  # s of record that ends at the wake instant
 FINAL_SPAN = 20e-9  # s at the end of a run that give its final state
 BAND = (2.40e9, 2.60e9)
 CENTRE = 2.50e9
-BIAS_CURRENT = 100e-6  # A drawn from the supply by the bias generator
+OXIDE_RATING = 1.95  # V, the range of the pfet_01v8 model
 
 
 def say(name, value):
@@ -33,7 +33,7 @@ def say(name, value):
 def tune_points(data):
     """(vtune, frequency, output swing, tank swing, record) at each plateau of the staircase."""
     points = []
-    for level, start, stop in measure.plateaus(data["time"], data["v(vtune)"], TUNE_STEP, 2e-3):
+    for level, start, stop in measure.plateaus(data["time"], data["v(tune_source)"], TUNE_STEP, 1e-4):
         if stop - start < TUNE_SETTLE:
             continue
         span = (stop - TUNE_SETTLE, stop)
@@ -65,8 +65,17 @@ def crossing_gain(volts, hertz, target=CENTRE):
     return None
 
 
+def vtune_at(volts, hertz, target):
+    """vtune at which the curve first rises through target, interpolated, or None."""
+    for index in range(len(volts) - 1):
+        if hertz[index] <= target < hertz[index + 1]:
+            share = (target - hertz[index]) / (hertz[index + 1] - hertz[index])
+            return float(volts[index] + share * (volts[index + 1] - volts[index]))
+    return None
+
+
 def tune(folder):
-    data = measure.read_wrdata(folder / "tune.dat", ["v(vtune)", "v(xdut.tp)", "v(xdut.tn)", "v(outp)", "v(outn)", "v(xdut.tail)"])
+    data = measure.read_wrdata(folder / "tune.dat", ["v(tune_source)", "v(vtune)", "v(xdut.tp)", "v(xdut.tn)", "v(outp)", "v(outn)", "v(xdut.tail)"])
     points = tune_points(data)
     volts = np.array([point[0] for point in points])
     expected = np.round(np.arange(0.2, 1.6 + 1e-9, TUNE_STEP), 6)
@@ -87,6 +96,10 @@ def tune(folder):
     if gain is not None:
         say("kvco_mhz_v", gain / 1e6)
     say("vout_least_mvpp", min(point[2] for point in points) * 1e3)
+    for edge, name in zip(BAND, ("vtune_band_lo_v", "vtune_band_hi_v")):
+        volt = vtune_at(volts, hertz, edge)
+        if volt is not None:
+            say(name, volt)
 
     # device stress, over the measured spans
     time, peaks = data["time"], {"vgc": [], "vgs": [], "vds": []}
@@ -100,6 +113,15 @@ def tune(folder):
     say("varactor_vgc_v0p2_v", peaks["vgc"][0])
     say("pair_vgs_peak_v", max(peaks["vgs"]))
     say("pair_vds_peak_v", max(peaks["vds"]))
+    say("varactor_rated_from_v", rated_from(volts, peaks["vgc"]))
+
+
+def rated_from(volts, stress, rating=OXIDE_RATING):
+    """The least vtune from which every sweep point stays within the rating; above the sweep if none."""
+    start = len(volts)
+    while start > 0 and stress[start - 1] <= rating:
+        start -= 1
+    return float(volts[start]) if start < len(volts) else float(volts[-1] + TUNE_STEP)
 
 
 # WAKE
@@ -143,10 +165,10 @@ def wake(folder):
     say("f_ref_ghz", settled["f"] / 1e9)
     say("tank_vpp", settled["tank"])
 
-    # tail gate at the wake instant
-    keep = (reference["time"] >= settled["span"][0])
-    gate = np.interp(instant, time, woken["v(xdut.nbias)"])
-    say("tail_step_mv", 1e3 * (gate - reference["v(xdut.nbias)"][keep].mean()))
+    # tail gate at the wake instant, averaged over the span since it carries ripple at twice the carrier
+    gate = time_mean(time, woken["v(xdut.nbias)"], *span)
+    final = time_mean(reference["time"], reference["v(xdut.nbias)"], *settled["span"])
+    say("tail_step_mv", 1e3 * (gate - final))
 
     # supply power, enabled, bias generator included
     volts = float(os.environ.get("SIGNOFF_VDD", "nan"))

@@ -3,7 +3,7 @@ acavco start-up and duty cycle of one mismatch sample
 .include ../cells/acavco.spice
 
 .param vdd=1.8
-.param vtune_nominal=0.7
+.param vtune_nominal=0.65
 .param noise_step=20p
 .param noise_sigma=1u
 .param en_idle={vdd}
@@ -21,6 +21,7 @@ ven en_source 0 pwl(0 {en_idle} 5n {en_idle} 5.1n {vdd})
 ren en_source en 1k
 vtune tune_source 0 {vtune_nominal}
 rtune tune_source vtune 200
+ctune vtune 0 10p
 
 * DUT AND DIVIDER LOAD
 xdut vdd 0 en vtune ibias outp outn acavco
@@ -31,6 +32,7 @@ cloadn outn 0 30f
 inoise xdut.tp xdut.tn dc 0 ac 0 trrandom(2 {noise_step} 0 {noise_sigma})
 
 .control
+set num_threads=1
 noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
 setplot const
 let sigma = noise1.inoise_spectrum / sqrt(2 * 20e-12)

@@ -3,7 +3,7 @@ acavco wake-up after a short idle that follows a long run
 .include ../cells/acavco.spice
 
 .param vdd=1.8
-.param vtune_nominal=0.7
+.param vtune_nominal=0.65
 .param idle=200n
 .param noise_step=20p
 .param noise_sigma=1u
@@ -25,6 +25,7 @@ ven en_source 0 pwl(0 {vdd} 60n {vdd} 60.1n {en_idle} {60.1e-9+idle} {en_idle} {
 ren en_source en 1k
 vtune tune_source 0 {vtune_nominal}
 rtune tune_source vtune 200
+ctune vtune 0 10p
 
 * DUT AND DIVIDER LOAD
 xdut vdd 0 en vtune ibias outp outn acavco
@@ -35,6 +36,7 @@ cloadn outn 0 30f
 inoise xdut.tp xdut.tn dc 0 ac 0 trrandom(2 {noise_step} 0 {noise_sigma})
 
 .control
+set num_threads=1
 noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
 setplot const
 let tank_noise_pa = noise1.inoise_spectrum * 1e12

@@ -24,7 +24,7 @@ cwire_tp tp vss 40f
 cwire_tn tn vss 40f
 * The merged pair keeps its gate-drain crossing inside the device, so only a short overlap
 * of the two tank rails is left between the sides.
-cwire_cross tp tn 2f
+cwire_cross tp tn 4f
 cwire_tail tail vss 15f          $ pair sources to the tail drain
 cwire_nbias nbias vss 10f        $ filter node to the buffer tail gate
 cwire_outp outp vss 10f          $ buffer to the macro pins

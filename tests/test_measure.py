@@ -145,6 +145,20 @@ def test_crossing_gain_at_the_centre():
     assert post.crossing_gain(volts, hertz[::-1]) is None
 
 
+def test_vtune_at_a_band_edge():
+    volts = np.array([0.2, 0.3, 0.4])
+    hertz = np.array([2.30e9, 2.50e9, 2.70e9])
+    assert post.vtune_at(volts, hertz, 2.40e9) == pytest.approx(0.25, abs=1e-9)
+    assert post.vtune_at(volts, hertz, 2.60e9) == pytest.approx(0.35, abs=1e-9)
+    assert post.vtune_at(volts, hertz[::-1], 2.40e9) is None
+
+
+@pytest.mark.parametrize("stress, first", [((2.1, 2.0, 1.9, 1.8), 0.4), ((1.9, 2.0, 1.9, 1.8), 0.4),
+                                           ((1.9, 1.8, 1.7, 1.6), 0.2), ((2.1, 2.0, 2.0, 1.96), 0.6)])
+def test_rated_from_finds_the_last_overstress(stress, first):
+    assert post.rated_from(np.array([0.2, 0.3, 0.4, 0.5]), list(stress)) == pytest.approx(first)
+
+
 # BROKEN INPUT
 
 def test_truncated_file_fails():

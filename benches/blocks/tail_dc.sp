@@ -1,0 +1,72 @@
+acavco_tail bias point, headroom, disabled current and noise
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../cells/acavco_tail.spice
+.param vdd=1.8
+
+* BUFFER TAIL REPLICA
+.subckt replica nbias on drain vss
+XMbt drain nbias src vss sky130_fd_pr__nfet_01v8 w=375 l=2 nf=30 ad=54.37 as=58 pd=383.7 ps=409.3
+XRbt src sw vss sky130_fd_pr__res_high_po w=21.15 l=11.2
+XMbsw sw on vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.15 nf=15 ad=5.8 as=5.8 pd=44.64 ps=44.64
+.ends replica
+
+* ENABLED COPY
+* The bias source has the output resistance of a cascoded PLL bias generator.
+Vdd vdd 0 {vdd}
+Vbs vbs 0 {vdd}
+Ibs vbs ibias dc 100u ac 1
+Rbs vbs ibias 10meg
+Ven en 0 {vdd}
+Vd drain 0 0.75
+Hsense nout 0 Vd 1
+Vbd bdrain 0 0.75
+Xdut ibias en drain nbias on vdd 0 acavco_tail
+Xrep nbias on bdrain 0 replica
+
+* DISABLED COPY
+Vdd_off vdd_off 0 {vdd}
+Vbs_off vbs_off 0 {vdd}
+Ibs_off vbs_off ibias_off 100u
+Rbs_off vbs_off ibias_off 10meg
+Ven_off en_off 0 0
+Vd_off drain_off 0 0.75
+Vbd_off bdrain_off 0 0.75
+Xoff ibias_off en_off drain_off nbias_off on_off vdd_off 0 acavco_tail
+Xrep_off nbias_off on_off bdrain_off 0 replica
+
+.control
+set num_threads=1
+* BIAS AND HEADROOM
+op
+let i_tail_ma = -i(vd)*1e3
+let v_nbias = v(nbias)
+let margin_mv = (@m.xdut.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let v_src_mv = v(xdut.tail_src)*1e3
+let v_sw_mv = v(xdut.tail_sw)*1e3
+let i_buffer_ma = -i(vbd)*1e3
+print i_tail_ma v_nbias margin_mv v_src_mv v_sw_mv i_buffer_ma
+
+* LOW DRAIN
+dc vd 0.55 0.75 0.2
+let i_055 = -i(vd)*1e3
+let i_tail_055_ma = i_055[0]
+print i_tail_055_ma
+
+* DISABLED CURRENT
+* It is taken from a transient, because a failed op would pass silently.
+tran 10n 2u
+meas tran i_vdd_off avg i(vdd_off) from=1.5u to=2u
+meas tran i_drain_off avg i(vd_off) from=1.5u to=2u
+let i_off_ua = -(i_vdd_off + i_drain_off)*1e6
+let i_drain_off_na = -i_drain_off*1e9
+print i_off_ua i_drain_off_na
+
+* NOISE
+* Hsense turns the tail current into nout at 1 V/A, so the output reads in A/rtHz.
+noise v(nout) Ibs dec 10 1k 100meg
+setplot noise1
+let in_1mhz_pa = onoise_spectrum[30]*1e12
+let f_check_hz = frequency[30]
+print f_check_hz in_1mhz_pa
+.endc
+.end

@@ -1,0 +1,66 @@
+# Design notes
+
+Each entry is a failure met while building the circuit or its benches: what failed, its cause and the fix. Figures are from the schematic with estimated wire loads, and each names the bench that showed it.
+
+## acavco_tail
+
+### The bypass alone does not meet the wake-up step
+- Failed: with the bypass switch across the 500 kohm filter resistor and the 20 pF capacitor on nbias, the tail-gate step 250 ns after a wake-up from a long idle was 23 mV, and the tail current ratio 0.954 at tt (block bench tail_enable).
+- Cause: with L = 2 um, the core tail and the buffer tail take about 3.7 pC of gate charge at enable, so nbias drooped by about 105 mV. The diode's impedance is 1/gm + Rs, about 4 kohm and not 1/gm, so recovery through it took about 160 ns instead of 30 to 45 ns.
+- Fix: a pfet switch disconnects the filter capacitor (node filt) from nbias while the bypass is on. The diode then recharges only the 15 pF or so of tail gates, in about 60 ns, and the capacitor keeps its settled voltage. The step is now 0.07 to 0.40 mV over the corners.
+
+### The filter capacitor was disturbed when en fell
+- Failed: filt jumped by 80 mV when en fell.
+- Cause: the isolation switch took its gate from the window inverter, so it opened about 20 ns after the tails turned off, and the tails' released charge was pumped onto filt.
+- Fix: the bypass signal is a NAND with en as a direct input, so it rises one gate delay after en falls, and the pull-down of `on` is weak so that the tails turn off after it.
+
+### The diode's excursion leaked into the filter
+- Failed: filt moved by 1.3 mV during the window, which then showed as a step when the window closed.
+- Cause: during the window the diode node swings about 0.3 V, and the 500 kohm resistor still joined it to filt. Opening the resistor for the whole bypass period instead left filt with no DC path, and the operating point with en low put it 300 mV off.
+- Fix: a minimum-size pfet opens the resistor only while the window is open, so filt tracks the diode through any idle.
+
+### Charge injection when the window closes
+- Failed: turning the 40 um isolation switch back on stepped the joined node by 0.7 to 1.0 mV, which relaxed through 500 kohm over about 17 us.
+- Fix: half-size dummy pfets with source tied to drain on both sides of the switch, driven in antiphase. The step is now 0.1 mV or less.
+
+## acavco_pair
+
+### 45 um per half did not give a loop gain of 3
+- Failed: at 1 mA per half and ss_hot, 45 um per half gave 9.4 mS, a start-up loop gain of 2.2 with the 470 ohm loaded tank (block bench pair_op).
+- Cause: at L = 0.15 um velocity saturation flattens gm/Id in the kit's model, so the width that the hand estimate gave falls short.
+- Fix: 100.8 um per half (36 fingers of 2.8 um), 12.6 mS and a loop gain of 2.96 at ss_hot. The pair now puts about 235 fF on each side instead of 160 fF, so the fixed capacitance is about 415 fF a side against the 350 fF budget.
+
+## acavco_varactor
+
+### The first varactor missed a band edge
+- Failed: with 200 um2 of gate a side, ss_cold gave 2.456 GHz at vtune 0.2 V, above the 2.40 GHz limit, while ff_hot reached only 2.584 GHz at 0.9 V (block bench tank_osc).
+- Cause: the C-V transition moves by about 0.6 V of vtune between ss_cold and ff_hot (0.36 V of supply and the threshold spread), and the 1.1 V swing at ss_cold already depletes the varactor at the tank's troughs. The ratio f(ff_hot, 0.9 V) / f(ss_cold, 0.2 V) is therefore 1.05 to 1.07 for any area, length or fixed MIM, against the 1.083 needed.
+- Fix: 210 um2 a side, which holds the locked row at ss_cold. At ff_hot the band lies at vtune 0.84 to 1.04 V instead of 0.9 V or less, still on the rising side, with no turnover up to 1.6 V.
+
+### A fixed MIM across the tank made it worse
+- Failed: 50 fF of MIM with 190 um2 of varactor put ss_cold at 2.415 GHz at vtune 0.2 V.
+- Cause: a fixed capacitor lowers the tuning gain by shrinking the same capacitance ratio that the band edges need.
+- Fix: no MIM. The tuning gain at 2.5 GHz is 960 to 1020 MHz/V, just over the 1000 MHz/V stretch bound at ff_hot.
+
+### A short idle left no bypass window
+- Failed: with the window's delay capacitor discharged only through its 500 kohm resistor, a wake-up 200 ns after the previous burst gave an amplitude ratio of 0.835 and a frequency error of 0.85% at 250 ns, and the tail gate sat 101 mV low (rewake bench, tt, idle 200n, run on a copy with the reset switch held off).
+- Cause: the delay node needs about 1 us to fall after en goes low, so it still read "expired" at the next rise, the bypass never opened, and the tails took their gate charge from the filter capacitor.
+- Fix: an nfet empties the delay capacitor whenever en is low, so each rise starts a full window. The rewake rows hold it at idles of 50 ns, 200 ns, 1 us and 3 us at every corner.
+
+## acavco_buffer
+
+### The enable switch cost tail current
+- Failed: the buffer drew 1.36 mA instead of 1.5 mA (block bench buffer_tran, tt).
+- Cause: the first switch (30 um) dropped 35 mV in series with the degeneration.
+- Fix: the switch was doubled to 60 um (18 mV drop, 1.42 mA at tt).
+
+### Load mismatch took half the duty-cycle budget
+- Failed: with 2.85 um wide loads, the duty-cycle sigma over 30 mismatch samples was 0.33%, so 3 sigma sat on the 1% budget.
+- Cause: load mismatch near 1.5% added to the input pair's offset.
+- Fix: 5.73 um wide loads, which gave a sigma of 0.27%. The input pair now dominates, and it cannot grow without passing the 20 fF input budget.
+
+## Benches
+
+### Meas results counted as figures
+- Failed: every intermediate `meas` of the buffer bench was printed as `name = value` and read by signoff as a figure.
+- Fix: the block bench takes swing, mean current and duty from vectors in the control section, and the whole-circuit benches write waveforms that acavco.post measures.
