@@ -17,7 +17,9 @@ cbias ibias 0 200f
 
 * CONTROLS
 * en rises at 5 ns from a long idle once en_idle is set low, after the .noise.
-ven en_source 0 pwl(0 {en_idle} 5n {en_idle} 5.1n {vdd})
+* Edges sit 10 ps off the 20 ps grid of the noise source, because a source breakpoint that
+* falls on one of its breakpoints can stop ngspice with a timestep too small.
+ven en_source 0 pwl(0 {en_idle} 5.01n {en_idle} 5.11n {vdd})
 ren en_source en 1k
 vtune tune_source 0 {vtune_nominal}
 rtune tune_source vtune 200

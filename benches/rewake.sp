@@ -21,7 +21,9 @@ cbias ibias 0 200f
 * The oscillator runs 60 ns from an operating point with en high, so the bypass window has long
 * closed, then en is at en_idle for the idle time: low for the wake run, high for the reference,
 * which runs 360 ns.
-ven en_source 0 pwl(0 {vdd} 60n {vdd} 60.1n {en_idle} {60.1e-9+idle} {en_idle} {60.2e-9+idle} {vdd})
+* Edges sit 10 ps off the 20 ps grid of the noise source, because a source breakpoint that
+* falls on one of its breakpoints can stop ngspice with a timestep too small.
+ven en_source 0 pwl(0 {vdd} 60.01n {vdd} 60.11n {en_idle} {60.11e-9+idle} {en_idle} {60.21e-9+idle} {vdd})
 ren en_source en 1k
 vtune tune_source 0 {vtune_nominal}
 rtune tune_source vtune 200
@@ -52,8 +54,8 @@ tran 4p 360n 0 4p
 wrdata ref.dat v(en) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(xdut.nbias) i(vsupply) i(vbiassupply)
 
 * Only the record from shortly before en rises again is written.
-let stop = idle_time + 60.2e-9 + 300e-9
-let start = idle_time + 60.2e-9 - 20e-9
+let stop = idle_time + 60.21e-9 + 300e-9
+let start = idle_time + 60.21e-9 - 20e-9
 alterparam en_idle = 0
 reset
 tran 4p $&stop $&start 4p

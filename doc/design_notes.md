@@ -47,6 +47,11 @@ Each entry is a failure met while building the circuit or its benches: what fail
 - Cause: the delay node needs about 1 us to fall after en goes low, so it still read "expired" at the next rise, the bypass never opened, and the tails took their gate charge from the filter capacitor.
 - Fix: an nfet empties the delay capacitor whenever en is low, so each rise starts a full window. The rewake rows hold it at idles of 50 ns, 200 ns, 1 us and 3 us at every corner.
 
+### The tail gate at 250 ns misses the 1.2 mV budget (open)
+- Failed: in the whole circuit, the tail gate 250 ns after a wake-up sits 1.1 to 6.7 mV below its settled value (wake and rewake benches, figure tail_step_mv), against the 1.2 mV budget of the plan. The rows it serves hold with margin: amplitude ratio 0.99 or more and frequency error 0.06% or less at every corner.
+- Cause: the DC operating points with en low and en high agree to 1 uV at ss_cold. The difference appears only while the tank runs: the settled tail gate then averages about 5 mV above its DC value at ss_cold. Ripple at twice the carrier on the gate is the likely source, which we have not pinned down. During the bypass window the diode holds the gate near its DC value, and after the window closes the gate moves to the settled value through 500 kohm and 20 pF.
+- Fix: none yet. The frequency drifts by up to 0.06% over about 10 us after the window closes. This is listed in the datasheet.
+
 ## acavco_buffer
 
 ### The enable switch cost tail current
@@ -60,6 +65,11 @@ Each entry is a failure met while building the circuit or its benches: what fail
 - Fix: 5.73 um wide loads, which gave a sigma of 0.27%. The input pair now dominates, and it cannot grow without passing the 20 fF input budget.
 
 ## Benches
+
+### Timestep too small at the en edge
+- Failed: the rewake runs with a 3 us idle stopped with "timestep too small" at the en edge, at every corner.
+- Cause: the edge fell exactly on a breakpoint of the 20 ps random noise source, and floating-point rounding left two breakpoints 5e-24 s apart.
+- Fix: every source edge in the whole-circuit benches sits 10 ps off the 20 ps grid.
 
 ### Meas results counted as figures
 - Failed: every intermediate `meas` of the buffer bench was printed as `name = value` and read by signoff as a figure.
