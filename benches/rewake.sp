@@ -1,6 +1,7 @@
 acavco wake-up after a short idle that follows a long run
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/acavco.spice
+.include fixture.inc
 
 .param vdd=1.8
 .param vtune_nominal=0.65
@@ -10,13 +11,6 @@ acavco wake-up after a short idle that follows a long run
 .param en_idle={vdd}
 .csparam idle_time={idle}
 
-* SUPPLY AND BIAS
-vsupply vdd 0 {vdd}
-vbiassupply vbias 0 {vdd}
-ibias vbias ibias 100u
-rbias vbias ibias 10meg
-cbias ibias 0 200f
-
 * CONTROLS
 * The oscillator runs 60 ns from an operating point with en high, so the bypass window has long
 * closed, then en is at en_idle for the idle time: low for the wake run, high for the reference,
@@ -24,15 +18,7 @@ cbias ibias 0 200f
 * Edges sit 10 ps off the 20 ps grid of the noise source, because a source breakpoint that
 * falls on one of its breakpoints can stop ngspice with a timestep too small.
 ven en_source 0 pwl(0 {vdd} 60.01n {vdd} 60.11n {en_idle} {60.11e-9+idle} {en_idle} {60.21e-9+idle} {vdd})
-ren en_source en 1k
 vtune tune_source 0 {vtune_nominal}
-rtune tune_source vtune 200
-ctune vtune 0 10p
-
-* DUT AND DIVIDER LOAD
-xdut vdd 0 en vtune ibias outp outn acavco
-cloadp outp 0 30f
-cloadn outn 0 30f
 
 * START-UP NOISE
 inoise xdut.tp xdut.tn dc 0 ac 0 trrandom(2 {noise_step} 0 {noise_sigma})

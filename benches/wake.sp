@@ -1,6 +1,7 @@
 acavco wake-up from a long idle, against a run enabled from the start
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/acavco.spice
+.include fixture.inc
 
 .param vdd=1.8
 .param vtune_nominal=0.65
@@ -8,28 +9,13 @@ acavco wake-up from a long idle, against a run enabled from the start
 .param noise_sigma=1u
 .param en_idle={vdd}
 
-* SUPPLY AND BIAS
-vsupply vdd 0 {vdd}
-vbiassupply vbias 0 {vdd}
-ibias vbias ibias 100u
-rbias vbias ibias 10meg
-cbias ibias 0 200f
-
 * CONTROLS
 * en_idle is the level of en before 5 ns: high for the reference run, low for the wake run,
 * whose operating point is then the long idle.
 * Edges sit 10 ps off the 20 ps grid of the noise source, because a source breakpoint that
 * falls on one of its breakpoints can stop ngspice with a timestep too small.
 ven en_source 0 pwl(0 {en_idle} 5.01n {en_idle} 5.11n {vdd})
-ren en_source en 1k
 vtune tune_source 0 {vtune_nominal}
-rtune tune_source vtune 200
-ctune vtune 0 10p
-
-* DUT AND DIVIDER LOAD
-xdut vdd 0 en vtune ibias outp outn acavco
-cloadp outp 0 30f
-cloadn outn 0 30f
 
 * START-UP NOISE
 inoise xdut.tp xdut.tn dc 0 ac 0 trrandom(2 {noise_step} 0 {noise_sigma})

@@ -33,27 +33,20 @@ Two commands, from the project's root:
 
 The sign-off is `signoff run signoff/acavco.toml` (or `make signoff`). It needs the `signoff` command, ngspice and the sky130A kit under `$PDK_ROOT`, and a whole run takes about SIGNOFF_MINUTES minutes on 8 cores. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. The macro is not signed off yet.
 
-## Ports
+## Datasheet
 
-| Port | Direction | Range | Function |
-|---|---|---|---|
-| vdd | supply | 1.62 to 1.98 V | supply and tank centre tap |
-| vss | ground | 0 V | |
-| en | input | 1.8 V CMOS | high runs the oscillator |
-| vtune | input | 0.2 to 1.6 V | frequency control, gate load only |
-| ibias | input | 100 uA into the pin | reference current, present at least 100 us before en rises |
-| outp, outn | output | CML | to the divider, 30 fF per side |
+Ports, operating conditions, figures at each corner, wake-up, device stress and integration notes are in doc/datasheet.md. The design review of the plan is kept in doc/design_review.rst, and each failure met while designing is in doc/design_notes.md.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file: acavco (top, with wire-load estimates), acavco_pair, acavco_varactor, acavco_tail, acavco_buffer, acavco_inductor |
-| benches/ | whole-circuit testbenches (tune, wake, rewake, off, mc) and block benches in benches/blocks/ |
+| benches/ | whole-circuit testbenches (tune, wake, rewake, off, mc) around a shared fixture, and block benches in benches/blocks/ |
 | acavco/ | waveform measurements (measure.py), the figures of each bench (post.py) and the datasheet plots (plots.py) |
 | signoff/ | the configuration, the locked limits and the open list |
 | doc/ | datasheet, design review, design notes |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
+| tests/ | tests of the measurement code, with their inputs in tests/cases/, and planted faults in tests/faults/ |
 
 ## Status
 
