@@ -57,21 +57,27 @@ def band_least_gain(volts, hertz, band=BAND):
     return float(gains[inside].min()) if inside.any() else float("inf")
 
 
+def rising_segment(hertz, target):
+    """Index of the first segment whose frequency rises through target, or None."""
+    for index in range(len(hertz) - 1):
+        if hertz[index] <= target < hertz[index + 1]:
+            return index
+    return None
+
+
 def crossing_gain(volts, hertz, target=CENTRE):
     """Gain of the first segment whose frequency rises through target, or None."""
-    for index in range(len(volts) - 1):
-        if hertz[index] <= target < hertz[index + 1]:
-            return float((hertz[index + 1] - hertz[index]) / (volts[index + 1] - volts[index]))
-    return None
+    index = rising_segment(hertz, target)
+    return None if index is None else float(tuning_gains(volts, hertz)[index])
 
 
 def vtune_at(volts, hertz, target):
     """vtune at which the curve first rises through target, interpolated, or None."""
-    for index in range(len(volts) - 1):
-        if hertz[index] <= target < hertz[index + 1]:
-            share = (target - hertz[index]) / (hertz[index + 1] - hertz[index])
-            return float(volts[index] + share * (volts[index + 1] - volts[index]))
-    return None
+    index = rising_segment(hertz, target)
+    if index is None:
+        return None
+    share = (target - hertz[index]) / (hertz[index + 1] - hertz[index])
+    return float(volts[index] + share * (volts[index + 1] - volts[index]))
 
 
 def tune(folder):
@@ -91,7 +97,9 @@ def tune(folder):
     say("f_hi_ghz", hertz[-1] / 1e9)
     say("f_peak_ghz", hertz.max() / 1e9)
     say("vtune_peak_v", volts[hertz.argmax()])
-    say("kvco_band_least_mhz_v", band_least_gain(volts, hertz) / 1e6)
+    least = band_least_gain(volts, hertz)
+    if np.isfinite(least):
+        say("kvco_band_least_mhz_v", least / 1e6)
     gain = crossing_gain(volts, hertz)
     if gain is not None:
         say("kvco_mhz_v", gain / 1e6)

@@ -48,7 +48,7 @@ Each entry is a failure met while building the circuit or its benches: what fail
 - Fix: an nfet empties the delay capacitor whenever en is low, so each rise starts a full window. The rewake rows hold it at idles of 50 ns, 200 ns, 1 us and 3 us at every corner.
 
 ### The tail gate at 250 ns misses the 1.2 mV budget (open)
-- Failed: in the whole circuit, the tail gate 250 ns after a wake-up sits 1.1 to 6.7 mV below its settled value (wake and rewake benches, figure tail_step_mv), against the 1.2 mV budget of the plan. The rows it serves hold with margin: amplitude ratio 0.99 or more and frequency error 0.06% or less at every corner.
+- Failed: in the whole circuit, the tail gate 250 ns after a wake-up sits 1.1 to 6.8 mV below its settled value (wake and rewake benches, figure tail_step_mv), against the 1.2 mV budget of the plan. The rows it serves hold with margin: amplitude ratio 0.99 or more and frequency error 0.06% or less at every corner.
 - Cause: the DC operating points with en low and en high agree to 1 uV at ss_cold. The difference appears only while the tank runs: the settled tail gate then averages about 5 mV above its DC value at ss_cold. Ripple at twice the carrier on the gate is the likely source, which we have not pinned down. During the bypass window the diode holds the gate near its DC value, and after the window closes the gate moves to the settled value through 500 kohm and 20 pF.
 - Fix: none yet. The frequency drifts by up to 0.06% over about 10 us after the window closes. This is listed in the datasheet.
 
