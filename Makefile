@@ -1,9 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/acavco.toml
-CORNERS := tt,ss_cold,ss_hot,ff_hot
 
-.PHONY: setup typical test signoff cases lock clean plots
+.PHONY: setup typical test signoff cases clean plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -23,9 +22,6 @@ signoff: setup
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
-
-lock:
-	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
 	rm -rf build
