@@ -173,7 +173,7 @@ def wake(folder):
     say("f_ref_ghz", settled["f"] / 1e9)
     say("tank_vpp", settled["tank"])
 
-    # tail gate at the wake instant, averaged over the span since it carries ripple at twice the carrier
+    # tail gate at the wake instant, averaged over the span since it carries ripple from the tank
     gate = time_mean(time, woken["v(xdut.nbias)"], *span)
     final = time_mean(reference["time"], reference["v(xdut.nbias)"], *settled["span"])
     say("tail_step_mv", 1e3 * (gate - final))

@@ -2,12 +2,11 @@ acavco wake-up after a short idle that follows a long run
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/acavco.spice
 .include fixture.inc
+.include noise.inc
 
 .param vdd=1.8
 .param vtune_nominal=0.65
 .param idle=200n
-.param noise_step=20p
-.param noise_sigma=1u
 .param en_idle={vdd}
 .csparam idle_time={idle}
 
@@ -15,13 +14,8 @@ acavco wake-up after a short idle that follows a long run
 * The oscillator runs 60 ns from an operating point with en high, so the bypass window has long
 * closed, then en is at en_idle for the idle time: low for the wake run, high for the reference,
 * which runs 360 ns.
-* Edges sit 10 ps off the 20 ps grid of the noise source, because a source breakpoint that
-* falls on one of its breakpoints can stop ngspice with a timestep too small.
 ven en_source 0 pwl(0 {vdd} 60.01n {vdd} 60.11n {en_idle} {60.11e-9+idle} {en_idle} {60.21e-9+idle} {vdd})
 vtune tune_source 0 {vtune_nominal}
-
-* START-UP NOISE
-inoise xdut.tp xdut.tn dc 0 ac 0 trrandom(2 {noise_step} 0 {noise_sigma})
 
 .control
 set num_threads=1
@@ -29,7 +23,7 @@ noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
 setplot const
 let tank_noise_pa = noise1.inoise_spectrum * 1e12
 print tank_noise_pa
-let sigma = noise1.inoise_spectrum / sqrt(2 * 20e-12)
+let sigma = noise1.inoise_spectrum / sqrt(2 * noise_dt)
 alterparam noise_sigma = $&sigma
 reset
 

@@ -2,23 +2,17 @@ acavco tuning curve, whole circuit
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/acavco.spice
 .include fixture.inc
+.include noise.inc
 
 .param vdd=1.8
-.param noise_step=20p
-.param noise_sigma=1u
 
 * CONTROLS
 * en is high from the start. vtune climbs 0.2 to 1.6 V in 0.1 V stairs of 25 ns, after 60 ns
 * of start-up at the first stair. The loop filter is 200 ohm with 10 pF of ripple capacitor.
 ven en_source 0 {vdd}
-* Edges sit 10 ps off the 20 ps grid of the noise source, because a source breakpoint that
-* falls on one of its breakpoints can stop ngspice with a timestep too small.
 vtune tune_source 0 pwl(0 0.2 60.01n 0.2 61.01n 0.3 85.01n 0.3 86.01n 0.4 110.01n 0.4 111.01n 0.5 135.01n 0.5 136.01n 0.6 160.01n 0.6
 + 161.01n 0.7 185.01n 0.7 186.01n 0.8 210.01n 0.8 211.01n 0.9 235.01n 0.9 236.01n 1.0 260.01n 1.0 261.01n 1.1 285.01n 1.1 286.01n 1.2 310.01n 1.2
 + 311.01n 1.3 335.01n 1.3 336.01n 1.4 360.01n 1.4 361.01n 1.5 385.01n 1.5 386.01n 1.6 410.01n 1.6)
-
-* START-UP NOISE
-inoise xdut.tp xdut.tn dc 0 ac 0 trrandom(2 {noise_step} 0 {noise_sigma})
 
 .control
 set num_threads=1
@@ -28,7 +22,7 @@ noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
 setplot const
 let tank_noise_pa = noise1.inoise_spectrum * 1e12
 print tank_noise_pa
-let sigma = noise1.inoise_spectrum / sqrt(2 * 20e-12)
+let sigma = noise1.inoise_spectrum / sqrt(2 * noise_dt)
 alterparam noise_sigma = $&sigma
 reset
 

@@ -2,23 +2,17 @@ acavco wake-up from a long idle, against a run enabled from the start
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/acavco.spice
 .include fixture.inc
+.include noise.inc
 
 .param vdd=1.8
 .param vtune_nominal=0.65
-.param noise_step=20p
-.param noise_sigma=1u
 .param en_idle={vdd}
 
 * CONTROLS
 * en_idle is the level of en before 5 ns: high for the reference run, low for the wake run,
 * whose operating point is then the long idle.
-* Edges sit 10 ps off the 20 ps grid of the noise source, because a source breakpoint that
-* falls on one of its breakpoints can stop ngspice with a timestep too small.
 ven en_source 0 pwl(0 {en_idle} 5.01n {en_idle} 5.11n {vdd})
 vtune tune_source 0 {vtune_nominal}
-
-* START-UP NOISE
-inoise xdut.tp xdut.tn dc 0 ac 0 trrandom(2 {noise_step} 0 {noise_sigma})
 
 .control
 set num_threads=1
@@ -26,7 +20,7 @@ noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
 setplot const
 let tank_noise_pa = noise1.inoise_spectrum * 1e12
 print tank_noise_pa
-let sigma = noise1.inoise_spectrum / sqrt(2 * 20e-12)
+let sigma = noise1.inoise_spectrum / sqrt(2 * noise_dt)
 alterparam noise_sigma = $&sigma
 reset
 

@@ -66,7 +66,7 @@ Ports, operating conditions, figures at each corner, wake-up, device stress and 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file: acavco (top, with wire-load estimates), acavco_pair, acavco_varactor, acavco_tail, acavco_buffer, acavco_inductor |
-| benches/ | whole-circuit testbenches (tune, wake, rewake, off, mc) around a shared fixture, and block benches in benches/blocks/ |
+| benches/ | whole-circuit testbenches (tune, wake, rewake, off, mc) around a shared fixture and start-up noise source, and block benches in benches/blocks/ |
 | acavco/ | waveform measurements (measure.py), the figures of each bench (post.py) and the datasheet plots (plots.py) |
 | signoff/ | the configuration, the locked limits and the open list |
 | doc/ | datasheet, design review, design notes |
