@@ -1,8 +1,10 @@
 PYTHON ?= python3
+# the Python that has the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/acavco.toml
 
-.PHONY: setup typical test signoff cases clean plots
+.PHONY: setup typical test signoff cases clean plots crossings gds
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -10,14 +12,15 @@ setup:
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 
 # whole circuit at the typical corner, with its table of figures
-typical: setup
+typical: setup gds
 	$(SIGNOFF) sim $(CONFIG) tune wake off --corner tt --out build/typical
 	@cat build/typical/spec/table.md
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup gds
+	$(SIGNOFF) run signoff/acavco_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 cases:
@@ -31,3 +34,15 @@ RUN ?= build/signoff/acavco
 plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) -m acavco.plots $(RUN) doc
+
+# the drawn core, from its script
+gds:
+	$(KLAYOUT_PYTHON) layout/acavco_core.py build/gds/acavco_core.gds
+
+# crossings of the ranges, outside CI: one run folder a corner, four at a time
+CROSSINGS := ff_low_hot ss_high_cold sf fs tt_low_hot ss_hot_rc_low ff_cold_rc_high
+CROSSING_BENCHES := varactor_cv pair_op inductor_ac tail_dc buffer_tran tune wake off
+crossings: setup gds
+	rm -rf build/crossings
+	printf '%s\n' $(CROSSINGS) | xargs -P 4 -I{} sh -c '$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner {} --out build/crossings/{} > build/crossings.{}.log 2>&1 || echo "crossing {}: a row missed or a run failed, see build/crossings.{}.log"'
+	$(PYTHON) -m acavco.crossings build/crossings > doc/crossings_figures.md

@@ -81,7 +81,7 @@ def vtune_at(volts, hertz, target):
 
 
 def tune(folder):
-    data = measure.read_wrdata(folder / "tune.dat", ["v(tune_source)", "v(vtune)", "v(xdut.tp)", "v(xdut.tn)", "v(outp)", "v(outn)", "v(xdut.tail)"])
+    data = measure.read_wrdata(folder / "tune.dat", ["v(tune_source)", "v(vtune)", "v(xdut.tp)", "v(xdut.tn)", "v(outp)", "v(outn)", "v(xdut.xcore.tail)"])
     points = tune_points(data)
     volts = np.array([point[0] for point in points])
     expected = np.round(np.arange(0.2, 1.6 + 1e-9, TUNE_STEP), 6)
@@ -113,7 +113,7 @@ def tune(folder):
     time, peaks = data["time"], {"vgc": [], "vgs": [], "vds": []}
     for volt, *_, (start, stop) in points:
         keep = (time >= start) & (time <= stop)
-        tp, tn, tail = (data[name][keep] for name in ("v(xdut.tp)", "v(xdut.tn)", "v(xdut.tail)"))
+        tp, tn, tail = (data[name][keep] for name in ("v(xdut.tp)", "v(xdut.tn)", "v(xdut.xcore.tail)"))
         peaks["vgc"].append(max(tp.max(), tn.max()) - data["v(vtune)"][keep].min())
         peaks["vgs"].append(max((tn - tail).max(), (tp - tail).max()))
         peaks["vds"].append(max((tp - tail).max(), (tn - tail).max()))
@@ -193,6 +193,17 @@ def time_mean(time, value, start, stop):
     return float(np.trapezoid(value, time) / (time[-1] - time[0]))
 
 
+# CORE
+
+def core(folder):
+    data = measure.read_wrdata(folder / "core.dat", ["v(xdut.tp)", "v(xdut.tn)", "v(outp)", "v(outn)"])
+    time = data["time"]
+    span = (time[-1] - FINAL_SPAN, time[-1])
+    tank = data["v(xdut.tp)"] - data["v(xdut.tn)"]
+    say("tank_vpp", measure.amplitude(time, tank, *span))
+    say("f_ghz", measure.frequency(time, tank, *span) / 1e9)
+
+
 # MISMATCH
 
 def mc(folder):
@@ -215,7 +226,7 @@ def mc(folder):
         say("duty_pct", 100 * duty)
 
 
-BENCHES = {"tune": tune, "wake": wake, "mc": mc}
+BENCHES = {"tune": tune, "wake": wake, "mc": mc, "core": core}
 
 
 def main(argv):

@@ -26,10 +26,10 @@ let sigma = noise1.inoise_spectrum / sqrt(2 * noise_dt)
 alterparam noise_sigma = $&sigma
 reset
 
-save v(tune_source) v(vtune) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(xdut.tail)
+save v(tune_source) v(vtune) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(xdut.xcore.tail)
 tran 4p 410n 0 4p
 set wr_singlescale
 set wr_vecnames
-wrdata tune.dat v(tune_source) v(vtune) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(xdut.tail)
+wrdata tune.dat v(tune_source) v(vtune) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(xdut.xcore.tail)
 .endc
 .end

@@ -1,33 +1,31 @@
 * acavco top level: blocks and estimated wire loads
 
-.include acavco_inductor.spice
-.include acavco_pair.spice
-.include acavco_varactor.spice
-.include acavco_tail.spice
+.include acavco_core.spice
+.include acavco_enable.spice
 .include acavco_buffer.spice
+.include acavco_inductor.spice
 
 .subckt acavco vdd vss en vtune ibias outp outn
 
-* TANK
-xinductor tp tn vdd acavco_inductor
-xpair tp tn tail vss acavco_pair
-xvaractor tp tn vtune acavco_varactor
+* CORE AND TANK
+xcore tp tn vtune ibias nbias on byp bypb win vdd vss acavco_core
+xinductor tp tn vdd vss acavco_inductor
 
-* BIAS AND OUTPUT
-xtail ibias en tail nbias on vdd vss acavco_tail
+* BIAS CONTROL AND OUTPUT
+xenable en on byp bypb win vdd vss acavco_enable
 xbuffer tp tn outp outn nbias on vdd vss acavco_buffer
 
 * WIRE LOADS
-* Estimates until the core is drawn and extracted. The tank wires run from the pair to the
-* varactor arrays, the buffer and the inductor ports, about 40 fF a side in all.
-cwire_tp tp vss 40f
-cwire_tn tn vss 40f
-* The merged pair keeps its gate-drain crossing inside the device, so only a short overlap
-* of the two tank rails is left between the sides.
-cwire_cross tp tn 4f
-cwire_tail tail vss 15f          $ pair sources to the tail drain
-cwire_nbias nbias vss 10f        $ filter node to the buffer tail gate
-cwire_outp outp vss 10f          $ buffer to the macro pins
+* Only wires outside the drawn core are estimated here: the tank rails from the core's edge to
+* the buffer and the inductor ports, the bias and control lines, and the output pins.
+cwire_tp tp vss 30f
+cwire_tn tn vss 30f
+cwire_nbias nbias vss 10f        $ core edge to the buffer tail filter
+cwire_on on vss 5f
+cwire_byp byp vss 5f
+cwire_bypb bypb vss 5f
+cwire_win win vss 5f
+cwire_outp outp vss 10f
 cwire_outn outn vss 10f
 
 .ends acavco

@@ -11,10 +11,16 @@
 * (ad 14.616, pd 111.24) and half of the 37 source strips (as 15.022,
 * ps 114.33).
 *
-* The cross-connection stays inside the cell in li1 and met1. Its wire
-* coupling between tp and tn is estimated at 4 fF (two met1 rails about
-* 31 um long at minimum spacing, plus the li1 straps of the 36 units), which
-* the top level carries as a wire-load estimate until extraction.
+* The cross-connection stays inside the cell. Half B's gates rise to a
+* contacted poly bar under the tp rail (li1, met1 and met2) along the top
+* edge, half A's drain strips join that rail in li1 and met1, and the tn rail
+* along the bottom edge is its mirror image. Dummy poly fingers at both ends
+* stand off the diffusion and are tied to vss, so they form no device.
+*
+* Magic's extraction of the drawn cell gives 6.5 fF between tp and tn, most
+* of it between each drain strip and the gate fingers beside it, 13.1 fF
+* from each of tp and tn to vss and 22.1 fF from each to tail. Benches that
+* simulate this schematic must carry these as wire loads.
 .subckt acavco_pair tp tn tail vss
 
 * HALF A, drain tp

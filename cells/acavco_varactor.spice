@@ -1,15 +1,20 @@
-.subckt acavco_varactor tp tn vtune
+.subckt acavco_varactor tp tn vtune vss
 
 * Source, drain and well sit on the tank node, so only the gate capacitance
-* and the well diode load the tank. Each array has 84 fingers of 5 um in four
-* rows of 21, in its own n-well.
+* tunes the tank. Each array has 240 fingers of 4 um in eight columns of 30,
+* contacted at both ends, in its own n-well with an n-tap ring on the tank
+* node and a p-tap ring on vss.
+*
+* Magic extracts no device for the well, only area capacitance to the
+* substrate, so this schematic has no well diode. The drawn cell gives
+* 102 fF from each of tp and tn to vss and 181 fF from each to vtune (met2
+* comb and contact strips beside the gates). Benches that simulate this
+* schematic must carry these as wire loads.
 
 * SIDE TP
-XVP tp vtune tp tp sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=84 ad=63.8 as=63.8 pd=465.52 ps=465.52 ; 210 um2 keeps f(0.2 V) under 2.40 GHz at ss_cold
-XDP 0 tp sky130_fd_pr__model__parasitic__diode_pd2nw area=500 perim=90 ; n-well about 21 x 24 um, 60 fF at 1.8 V
+XVP tp vtune tp tp sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=240 ad=138.88 as=138.88 pd=1061.44 ps=1061.44 ; 0.18 um gates for a varactor Q of 40 or more
 
 * SIDE TN
-XVN tn vtune tn tn sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=84 ad=63.8 as=63.8 pd=465.52 ps=465.52 ; mirror of side tp
-XDN 0 tn sky130_fd_pr__model__parasitic__diode_pd2nw area=500 perim=90 ; mirror of side tp
+XVN tn vtune tn tn sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=240 ad=138.88 as=138.88 pd=1061.44 ps=1061.44 ; mirror of side tp
 
 .ends acavco_varactor

@@ -10,8 +10,8 @@ acavco_buffer driven by the tank swing at 2.5 GHz
 * REFERENCE
 Vref vref 0 {vdd}
 Iref vref nbias 100u
-XMD nbias nbias ndegen 0 sky130_fd_pr__nfet_01v8 w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRD ndegen 0 0 sky130_fd_pr__res_high_po w=1.41 l=10.95
+XMD nbias nbias ndegen 0 sky130_fd_pr__nfet_01v8 w=25 l=2 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
+XRD ndegen 0 0 sky130_fd_pr__res_high_po w=1.41 l=11.2
 Von von 0 {vdd}
 Ron von on 10k
 

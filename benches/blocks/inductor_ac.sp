@@ -9,13 +9,13 @@ acavco inductor, differential AC
 Vct ct 0 {vdd}
 Ip 0 tp dc 0 ac 1
 In 0 tn dc 0 ac 1 180
-Xind tp tn ct acavco_inductor
+Xind tp tn ct 0 acavco_inductor
 
 * COMMON MODE, SUBSTRATE CAPACITANCE
 * The centre tap floats here, so the only common-mode path is to substrate.
 Rctc ctc 0 1g
 Icm 0 cm dc 0 ac 1
-Xcm cm cm ctc acavco_inductor
+Xcm cm cm ctc 0 acavco_inductor
 
 .control
 set num_threads=1

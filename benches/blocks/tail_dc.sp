@@ -1,11 +1,19 @@
-acavco_tail bias point, headroom, disabled current and noise
+acavco_mirror and acavco_enable bias point, headroom, disabled current and noise
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/acavco_tail.spice
+.include ../../cells/acavco_mirror.spice
+.include ../../cells/acavco_enable.spice
+
+* TAIL BLOCK
+.subckt tailblock ibias en tail nbias on vdd vss
+xmirror ibias tail nbias on byp bypb win vdd vss acavco_mirror
+xenable en on byp bypb win vdd vss acavco_enable
+.ends tailblock
 .param vdd=1.8
 
 * BUFFER TAIL REPLICA
 .subckt replica nbias on drain vss
-XMbt drain nbias src vss sky130_fd_pr__nfet_01v8 w=375 l=2 nf=30 ad=54.37 as=58 pd=383.7 ps=409.3
+XRbg nbias bgate vss sky130_fd_pr__res_high_po w=0.35 l=10
+XMbt drain bgate src vss sky130_fd_pr__nfet_01v8 w=375 l=2 nf=30 ad=54.37 as=58 pd=383.7 ps=409.3
 XRbt src sw vss sky130_fd_pr__res_high_po w=21.15 l=11.2
 XMbsw sw on vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.15 nf=15 ad=5.8 as=5.8 pd=44.64 ps=44.64
 .ends replica
@@ -20,7 +28,7 @@ Ven en 0 {vdd}
 Vd drain 0 0.75
 Hsense nout 0 Vd 1
 Vbd bdrain 0 0.75
-Xdut ibias en drain nbias on vdd 0 acavco_tail
+Xdut ibias en drain nbias on vdd 0 tailblock
 Xrep nbias on bdrain 0 replica
 
 * DISABLED COPY
@@ -31,7 +39,7 @@ Rbs_off vbs_off ibias_off 10meg
 Ven_off en_off 0 0
 Vd_off drain_off 0 0.75
 Vbd_off bdrain_off 0 0.75
-Xoff ibias_off en_off drain_off nbias_off on_off vdd_off 0 acavco_tail
+Xoff ibias_off en_off drain_off nbias_off on_off vdd_off 0 tailblock
 Xrep_off nbias_off on_off bdrain_off 0 replica
 
 .control
@@ -40,9 +48,9 @@ set num_threads=1
 op
 let i_tail_ma = -i(vd)*1e3
 let v_nbias = v(nbias)
-let margin_mv = (@m.xdut.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[vdsat])*1e3
-let v_src_mv = v(xdut.tail_src)*1e3
-let v_sw_mv = v(xdut.tail_sw)*1e3
+let margin_mv = (@m.xdut.xmirror.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror.xmtail.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let v_src_mv = v(xdut.xmirror.tail_src)*1e3
+let v_sw_mv = v(xdut.xmirror.tail_sw)*1e3
 let i_buffer_ma = -i(vbd)*1e3
 print i_tail_ma v_nbias margin_mv v_src_mv v_sw_mv i_buffer_ma
 

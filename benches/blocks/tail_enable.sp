@@ -1,11 +1,19 @@
-acavco_tail enable step after long and short idles
+acavco_mirror and acavco_enable enable step after long and short idles
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/acavco_tail.spice
+.include ../../cells/acavco_mirror.spice
+.include ../../cells/acavco_enable.spice
+
+* TAIL BLOCK
+.subckt tailblock ibias en tail nbias on vdd vss
+xmirror ibias tail nbias on byp bypb win vdd vss acavco_mirror
+xenable en on byp bypb win vdd vss acavco_enable
+.ends tailblock
 .param vdd=1.8
 
 * BUFFER TAIL REPLICA
 .subckt replica nbias on drain vss
-XMbt drain nbias src vss sky130_fd_pr__nfet_01v8 w=375 l=2 nf=30 ad=54.37 as=58 pd=383.7 ps=409.3
+XRbg nbias bgate vss sky130_fd_pr__res_high_po w=0.35 l=10
+XMbt drain bgate src vss sky130_fd_pr__nfet_01v8 w=375 l=2 nf=30 ad=54.37 as=58 pd=383.7 ps=409.3
 XRbt src sw vss sky130_fd_pr__res_high_po w=21.15 l=11.2
 XMbsw sw on vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.15 nf=15 ad=5.8 as=5.8 pd=44.64 ps=44.64
 .ends replica
@@ -18,7 +26,7 @@ Ibs vbs ibias 100u
 Rbs vbs ibias 10meg
 Vd drain 0 0.75
 Vbd bdrain 0 0.75
-Xdut ibias en drain nbias on vdd 0 acavco_tail
+Xdut ibias en drain nbias on vdd 0 tailblock
 Xrep nbias on bdrain 0 replica
 .ends stage
 

@@ -3,6 +3,7 @@ acavco tank with pair, varactor and inductor, vtune sweep
 .include ../../cells/acavco_inductor.spice
 .include ../../cells/acavco_pair.spice
 .include ../../cells/acavco_varactor.spice
+.include ../../cells/acavco_well.spice
 .param vdd=1.8
 
 * SUPPLY AND TUNING
@@ -10,9 +11,10 @@ Vdd ct 0 {vdd}
 Vvt vtune 0 0.2
 
 * CORE
-Xind tp tn ct acavco_inductor
+Xind tp tn ct 0 acavco_inductor
 Xpair tp tn tail 0 acavco_pair
-Xvar tp tn vtune acavco_varactor
+Xvar tp tn vtune 0 acavco_varactor
+Xwell tp tn 0 acavco_well
 
 * TAIL
 * The ideal source sits under 0.3 V of fixed headroom, and the capacitor

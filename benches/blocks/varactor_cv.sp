@@ -9,7 +9,7 @@ acavco varactor, C-V of one side
 Vtp tp 0 dc {vdd} ac 1
 Vtn tn 0 dc {vdd}
 Vvt vtune 0 0
-Xvar tp tn vtune acavco_varactor
+Xvar tp tn vtune 0 acavco_varactor
 
 .control
 set num_threads=1
