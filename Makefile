@@ -4,7 +4,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/acavco.toml
 
-.PHONY: setup typical test signoff cases clean plots crossings gds
+.PHONY: setup typical test signoff cases clean plots crossings gds extract
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -12,14 +12,14 @@ setup:
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 
 # whole circuit at the typical corner, with its table of figures
-typical: setup gds
+typical: setup extract
 	$(SIGNOFF) sim $(CONFIG) tune wake off --corner tt --out build/typical
 	@cat build/typical/spec/table.md
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup gds
+signoff: setup extract
 	$(SIGNOFF) run signoff/acavco_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
@@ -37,12 +37,18 @@ plots:
 
 # the drawn core, from its script
 gds:
+	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/acavco_core.py build/gds/acavco_core.gds
+
+# Magic's extraction of the core, its parallel fingers joined for simulation speed
+extract: gds
+	$(SIGNOFF) extract signoff/acavco_core.toml acavco_core
+	$(PYTHON) -m acavco.extracted build/extracted/acavco_core.spice build/extracted/acavco_core.merged.spice
 
 # crossings of the ranges, outside CI: one run folder a corner, four at a time
 CROSSINGS := ff_low_hot ss_high_cold sf fs tt_low_hot ss_hot_rc_low ff_cold_rc_high
 CROSSING_BENCHES := varactor_cv pair_op inductor_ac tail_dc buffer_tran tune wake off
-crossings: setup gds
+crossings: setup extract
 	rm -rf build/crossings
 	printf '%s\n' $(CROSSINGS) | xargs -P 4 -I{} sh -c '$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner {} --out build/crossings/{} > build/crossings.{}.log 2>&1 || echo "crossing {}: a row missed or a run failed, see build/crossings.{}.log"'
 	$(PYTHON) -m acavco.crossings build/crossings > doc/crossings_figures.md

@@ -141,6 +141,20 @@ def settle_time(time, value, final, tolerance):
     return float(time[outside[-1] + 1]) if len(outside) else float(time[0])
 
 
+def recovery_time(time, value, start, final):
+    """Time from the largest excursion after start until the excursion has shrunk by e, a time constant."""
+    time, value = check(time, value)
+    keep = time >= start
+    if keep.sum() < 4:
+        raise WaveformError(f"the record ends before {start:g} s")
+    time, offset = time[keep], value[keep] - final
+    peak = int(np.argmax(np.abs(offset)))
+    inside = np.nonzero(np.abs(offset[peak:]) <= abs(offset[peak]) / np.e)[0]
+    if not len(inside):
+        raise WaveformError(f"the excursion of {offset[peak]:+.3g} never shrinks by e within the record")
+    return float(time[peak + inside[0]] - time[peak])
+
+
 def plateaus(time, value, step, tolerance):
     """Spans (level, start, stop) over which value stays within tolerance of one multiple of step."""
     time, value = check(time, value)

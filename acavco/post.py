@@ -177,6 +177,7 @@ def wake(folder):
     gate = time_mean(time, woken["v(xdut.nbias)"], *span)
     final = time_mean(reference["time"], reference["v(xdut.nbias)"], *settled["span"])
     say("tail_step_mv", 1e3 * (gate - final))
+    say("tail_tau_ns", 1e9 * measure.recovery_time(time, woken["v(xdut.nbias)"], instant - WAKE_AT, final))
 
     # supply power, enabled, bias generator included
     volts = float(os.environ.get("SIGNOFF_VDD", "nan"))

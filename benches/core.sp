@@ -7,7 +7,7 @@ acavco drawn core with the lumped inductor, the enable gates and the buffer as i
 .include noise.inc
 
 .param vdd=1.8
-.param vtune_nominal=0.95
+.param vtune_nominal=0.94
 
 * CORE AND ITS NEIGHBOURS
 .subckt core_load vdd vss en vtune ibias outp outn

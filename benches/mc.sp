@@ -5,7 +5,7 @@ acavco start-up and duty cycle of one mismatch sample
 .include noise.inc
 
 .param vdd=1.8
-.param vtune_nominal=0.65
+.param vtune_nominal=0.94
 .param en_idle={vdd}
 
 * CONTROLS

@@ -5,7 +5,7 @@ acavco wake-up after a short idle that follows a long run
 .include noise.inc
 
 .param vdd=1.8
-.param vtune_nominal=0.65
+.param vtune_nominal=0.94
 .param idle=200n
 .param en_idle={vdd}
 .csparam idle_time={idle}

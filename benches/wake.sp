@@ -5,7 +5,7 @@ acavco wake-up from a long idle, against a run enabled from the start
 .include noise.inc
 
 .param vdd=1.8
-.param vtune_nominal=0.65
+.param vtune_nominal=0.94
 .param en_idle={vdd}
 
 * CONTROLS

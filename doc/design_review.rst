@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design started, and again later by
-reading alone. Each finding below is a failing case worked through the plan. The fix is carried
-by the circuit or the benches, and the last column names what shows it. "Schematic" means the
-figure comes from the transistor netlist with estimated wire loads, since the core is not drawn
-yet.
+The plan was reviewed against the specification before design started (R1 to R6), again by
+reading alone (N1 to N3), and the first cut was reviewed from its netlists, decks and waveforms
+with short operating-point and .noise runs of the whole macro (R7 to R12). Each finding below is
+a failing case. The fix is carried by the circuit, the layout or the benches, and the last column
+names what shows it. Figures of R1 to N3 were first worked on the schematic with estimated wire
+loads; the benches named now run on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -22,20 +23,23 @@ yet.
        10 us, so 250 ns after enable the tails run 20 to 30% low and amplitude and frequency
        miss their wake-up limits.
      - blocking
-     - A switch in acavco_tail bypasses the filter resistor while en is low and for a timed
-       window after en rises (res_high_po and MIM delay into an inverter), so the diode
-       restores the node.
+     - A switch in acavco_mirror bypasses the filter resistor while en is low and for a timed
+       window after en rises (res_high_po and MIM delay into an inverter in acavco_enable), so
+       the diode restores the node.
      - wake bench at every corner, from an operating point with en low (rows wake_amplitude,
-       wake_frequency), printing tail_step_mv; block bench tail_enable.
+       wake_frequency), printing tail_step_mv and the recovery time constant tail_tau_ns
+       (31 to 58 ns); block bench tail_enable.
    * - R2
      - The pfet varactor's C-V curve turns over towards accumulation at high vtune and low
        supply, so the tuning curve peaks near vtune 1.0 V and falls again. The band top is
        hardest at ss and 1.62 V, not at ff_hot.
      - serious
      - Varactor sized from C-V runs at ss_cold, tt and ff_hot (block bench varactor_cv), with
-       the band on the rising side at vtune of 0.9 V or less.
+       the band on the rising side. After the resize of R7 the band lies at vtune 0.48 to
+       1.44 V over the corners, above 0.9 V at ff_hot, with no turnover inside the band.
      - tune bench at every corner (rows tune_low, tune_high, tune_monotonic), printing
-       f_peak_ghz and vtune_peak_v. The crossing at ss, 1.98 V, 0 C is not run yet.
+       f_peak_ghz and vtune_peak_v, and `make crossings` (doc/crossings.md), which runs it at
+       ss, 1.98 V, 0 C and the other crossings.
    * - R3
      - Tail flicker noise (about 59 pA/rtHz at 1 MHz for an undegenerated 2 mA tail),
        pushing of 20 to 110 MHz/mA and a noise factor near 5.6 put the worst corner near
@@ -81,21 +85,76 @@ yet.
        circuit, the rewake bench at tt after a 200 ns idle gave an amplitude ratio of 0.835, a
        frequency error of 0.85% and a tail-gate step of -101 mV.
      - Own rows rewake_amplitude and rewake_frequency, with idles of 50 ns, 200 ns, 1 us and
-       3 us at every corner.
+       3 us at every corner, and the planted fault no_window_reset, caught by the own row
+       rewake_short_amplitude (200 ns idle).
    * - N2
      - Pair, varactor and tail drawn and extracted as separate cells would drop the wires
        between them from every extraction. 40 fF a side missing raises the frequency by about
        1.3% and overstates the band top and the schematic-to-extraction shift.
      - serious
-     - The core is to be drawn and extracted as one cell holding the three blocks and their
-       wiring. A wire estimate leaves the top cell only when that wire is in an extracted
-       layout, and the estimates to the buffer and inductor stay.
-     - Not built yet: listed in signoff/pending (core_wiring_extracted).
+     - The core is drawn and extracted as one cell, acavco_core, holding the three blocks and
+       their wiring. The cross-coupling and tail estimates left the top cell. The estimates to
+       the buffer and inductor, on the bias and control lines and on the outputs stay.
+     - LVS and extraction of acavco_core in signoff/acavco_core.toml; every bench of
+       signoff/acavco.toml simulates the extraction.
    * - N3
      - The locked mismatch rows run at tt alone, though the specification holds start-up and
        duty cycle at every corner. At ss_hot the tank swing is smaller, so the same offset
        moves the crossings further and start-up margin is least.
      - serious
-     - The locked rows stay as they are, and the project adds its own rows with the same 30
-       fixed-seed samples at all four corners.
-     - Own rows mismatch_start_corners and mismatch_duty_corners.
+     - The locked rows now run their 30 fixed-seed samples at all four corners, and the
+       project's own rows that did so before were dropped.
+     - Locked rows mismatch_start and mismatch_duty.
+   * - R7
+     - The kit's pfet_01v8 card has no NQS and no gate resistance, so the 0.5 um varactor's
+       loss was in no simulation. Its channel Q of about 10 would bring the loaded tank Q
+       from 10 to 5 to 7 in silicon, while every row still passed.
+     - serious
+     - Varactor of 0.18 um, 232 fingers of 4 um a side contacted at both ends, band
+       re-centred at every corner. Estimated Q 42 at 0.3 V of overdrive and 27 at 0.15 V
+       (doc/design_notes.md), so 40 holds only away from threshold.
+     - tune bench at every corner on the extracted core (4.1% and 3.4% of margin at the band
+       edges). The model bench, which adds channel and gate resistance from the drawn
+       geometry, is listed in signoff/pending.
+   * - R8
+     - The buffer tail was in triode at 1.62 V (Vds less Vdsat -92 mV at ss_hot in an
+       operating point of the whole macro) and shared nbias with the core tail.
+     - serious
+     - Low-threshold input pair of 20/0.15 and a 10 kohm strip from nbias to the buffer tail's
+       gate: +105 mV at ss_hot. The tail-gate offset at 250 ns is unchanged (-2.7 to -6.3 mV),
+       so it does not come from the buffer.
+     - block bench buffer_tran (tail_margin_mv, 137 mV at ss_hot) and the wake bench's
+       tail_step_mv at every corner.
+   * - R9
+     - The tuning gain at 2.5 GHz was 963 to 1015 MHz/V for a band that needs about 150, and
+       the 200 ohm at the vtune pin gives a phase-noise term as large as the tank's.
+     - serious
+     - Topology kept. The shorter varactor's fixed overlap and wiring lowered it to 553 to
+       647 MHz/V on the extracted core. The model carries the tuning-line and supply terms,
+       and the datasheet will give the loop-filter impedance and supply noise that keep them
+       under the tank's.
+     - tune bench figure kvco_mhz_v at every corner (stretch rows kvco_least, kvco_greatest).
+       The model bench is listed in signoff/pending.
+   * - R10
+     - The varactor's swing-dependent capacitance turns amplitude noise into phase noise
+       (about 4.5 dB at the band bottom at ss_cold), and the model's amplitude from the
+       inductor's Rp alone is 17% high.
+     - serious for the model
+     - The model adds an AM-to-PM term, takes the loaded Rp from block runs and puts an
+       agreement point at the band bottom.
+     - Not built yet: rows phase_noise and model_agreement are listed in signoff/pending.
+   * - R11
+     - acavco_varactor tied its well diodes and acavco_inductor its substrate capacitance to
+       node 0, the well diode is no device in Magic's extraction, and resistors and mirror
+       units that the comments called copies were not.
+     - blocking for LVS
+     - A substrate port (vss) on every drawn cell, the well diode out of the drawn schematic
+       (acavco_well stands in for schematic-only runs), resistors written as the drawn strips
+       of kit widths, buffer degeneration and tail fingers made copies of the reference unit.
+     - LVS of acavco_core in signoff/acavco_core.toml, and its planted layout fault
+       pair_drain_on_own_gates.
+   * - R12
+     - The rewake fault reran all 16 rewake runs, 470 s of a 973 s sign-off.
+     - minor
+     - The fault is aimed at the own row rewake_short_amplitude, one idle of 200 ns, four runs.
+     - The faults group's time in the CI log.

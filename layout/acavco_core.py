@@ -182,7 +182,7 @@ def cuts(start, stop, size, space, margin):
 
 def draw_varactor_side(layout):
     COLUMNS = 8  # diffusion columns per side
-    FINGERS = 30  # gate fingers per column, horizontal
+    FINGERS = 29  # gate fingers per column, horizontal
     WIDTH = 4.0  # finger width, also the column width
     GATE = 0.18
     STRIP = 0.28  # contacted source and drain strip

@@ -215,3 +215,40 @@ def test_mc_post_flags_a_sample_that_never_starts(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(printed["started"]) == 0
     assert "duty_pct" not in printed
+
+
+# RECOVERY
+
+def dip(tau, depth=-0.5, start=10e-9, final=1.1, length=400e-9, step=0.1e-9):
+    time = np.arange(0, length, step)
+    value = np.where(time < start, final, final + depth * np.exp(-(time - start) / tau))
+    return time, value
+
+
+@pytest.mark.parametrize("tau", [20e-9, 45e-9, 90e-9])
+def test_recovery_time_of_an_exponential(tau):
+    time, value = dip(tau)
+    assert measure.recovery_time(time, value, 5e-9, 1.1) == pytest.approx(tau, rel=0.01)
+
+
+def test_recovery_time_tells_a_factor_of_two():
+    time, value = dip(45e-9)
+    assert not measure.recovery_time(time, value, 5e-9, 1.1) == pytest.approx(90e-9, rel=0.2)
+
+
+def test_recovery_time_of_a_rise_as_of_a_dip():
+    time, value = dip(30e-9, depth=+0.3)
+    assert measure.recovery_time(time, value, 5e-9, 1.1) == pytest.approx(30e-9, rel=0.01)
+
+
+def test_recovery_time_fails_when_the_record_is_cut():
+    time, value = dip(45e-9, length=40e-9)
+    with pytest.raises(measure.WaveformError):
+        measure.recovery_time(time, value, 5e-9, 1.1)
+
+
+def test_recovery_time_fails_on_garbage():
+    time, value = dip(45e-9)
+    value[100] = np.nan
+    with pytest.raises(measure.WaveformError):
+        measure.recovery_time(time, value, 5e-9, 1.1)

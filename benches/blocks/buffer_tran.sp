@@ -49,6 +49,9 @@ save v(splo) v(tplo) v(dlo) v(dhi) i(vbuflo) i(vbufhi) i(vbufoff) v(xlo.common) 
 op
 let vds = v(xlo.common)-v(xlo.degen)
 echo "tail_vds_v = $&vds"
+* inputs at the tank's DC level, as at its zero crossing
+let margin = (@m.xlo.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xlo.xm3.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+echo "tail_margin_mv = $&margin"
 let ioff = -i(vbufoff)*1e9
 echo "i_off_na = $&ioff"
 

@@ -1,8 +1,10 @@
 # Design notes
 
-Each entry is a failure met while building the circuit or its benches: what failed, its cause and the fix. Figures are from the schematic with estimated wire loads, and each names the bench that showed it.
+Each entry is a failure met while building the circuit or its benches: what failed, its cause and the fix. Each figure names the bench that showed it. Entries written before the core was drawn are from the schematic with estimated wire loads, and later ones from the extracted core.
 
-## acavco_tail
+## acavco_mirror and acavco_enable
+
+The tail block was split into the drawn mirror (acavco_mirror) and the gates that make the bypass and window signals (acavco_enable). The entries below were met while it was one cell.
 
 ### The bypass alone does not meet the wake-up step
 - Failed: with the bypass switch across the 500 kohm filter resistor and the 20 pF capacitor on nbias, the tail-gate step 250 ns after a wake-up from a long idle was 23 mV, and the tail current ratio 0.954 at tt (block bench tail_enable).
@@ -23,6 +25,20 @@ Each entry is a failure met while building the circuit or its benches: what fail
 - Failed: turning the 40 um isolation switch back on stepped the joined node by 0.7 to 1.0 mV, which relaxed through 500 kohm over about 17 us.
 - Fix: half-size dummy pfets with source tied to drain on both sides of the switch, driven in antiphase. The step is now 0.1 mV or less.
 
+### A short idle left no bypass window
+- Failed: with the window's delay capacitor discharged only through its 500 kohm resistor, a wake-up 200 ns after the previous burst gave an amplitude ratio of 0.835 and a frequency error of 0.85% at 250 ns, and the tail gate sat 101 mV low (rewake bench, tt, idle 200n, run on a copy with the reset switch held off).
+- Cause: the delay node needs about 1 us to fall after en goes low, so it still read "expired" at the next rise, the bypass never opened, and the tails took their gate charge from the filter capacitor.
+- Fix: an nfet empties the delay capacitor whenever en is low, so each rise starts a full window. The rewake rows hold it at idles of 50 ns, 200 ns, 1 us and 3 us at every corner.
+
+### The tail gate at 250 ns misses the 1.2 mV budget (open)
+- Failed: in the whole circuit, the tail gate 250 ns after a wake-up sits 1.1 to 6.8 mV below its settled value (wake and rewake benches, figure tail_step_mv), against the 1.2 mV budget of the plan. The rows it serves hold with margin: amplitude ratio 0.99 or more and frequency error 0.06% or less at every corner.
+- Cause: the DC operating points with en low and en high agree to 1 uV at ss_cold. The difference appears only while the tank runs: the settled tail gate then averages about 5 mV above its DC value at ss_cold. Ripple at twice the carrier on the gate is the likely source, which we have not pinned down. During the bypass window the diode holds the gate near its DC value, and after the window closes the gate moves to the settled value through 500 kohm and 20 pF.
+- Fix: none yet. The frequency drifts by up to 0.06% over about 10 us after the window closes. This is listed in the datasheet. With the extracted core and the buffer tail on its own filter the offset is -2.7 to -6.3 mV, so the buffer's gate-drain charge is ruled out as its source.
+
+### Recovery of the tail gate at enable
+The tail gate drops by about 0.5 V when en rises and recovers through the reference diode. The time for that drop to shrink by e (wake bench, figure tail_tau_ns, extracted core, `signoff sim signoff/acavco.toml wake --corner C`) is 39 ns at tt, 58 ns at ss_cold, 46 ns at ss_hot and 31 ns at ff_hot. The 250 ns limit is 4.3 of these time constants at the slowest corner.
+
+
 ## acavco_pair
 
 ### 45 um per half did not give a loop gain of 3
@@ -42,15 +58,20 @@ Each entry is a failure met while building the circuit or its benches: what fail
 - Cause: a fixed capacitor lowers the tuning gain by shrinking the same capacitance ratio that the band edges need.
 - Fix: no MIM. The tuning gain at 2.5 GHz is 960 to 1020 MHz/V, just over the 1000 MHz/V stretch bound at ff_hot.
 
-### A short idle left no bypass window
-- Failed: with the window's delay capacitor discharged only through its 500 kohm resistor, a wake-up 200 ns after the previous burst gave an amplitude ratio of 0.835 and a frequency error of 0.85% at 250 ns, and the tail gate sat 101 mV low (rewake bench, tt, idle 200n, run on a copy with the reset switch held off).
-- Cause: the delay node needs about 1 us to fall after en goes low, so it still read "expired" at the next rise, the bypass never opened, and the tails took their gate charge from the filter capacitor.
-- Fix: an nfet empties the delay capacitor whenever en is low, so each rise starts a full window. The rewake rows hold it at idles of 50 ns, 200 ns, 1 us and 3 us at every corner.
+### The varactor's loss was in no simulation
+- Failed: the kit's pfet_01v8 card runs without NQS and gate resistance, so neither the channel nor the gate of the 0.5 um varactor lost anything in any bench. With both channel ends on the tank, its channel Q is 12 mu Vov / (omega L^2), about 10 at 2.5 GHz and 0.3 V of overdrive.
+- Fix: 0.18 um gates, fingers of 4 um contacted at both ends, 232 fingers a side. The channel Q then comes to 78 at 0.3 V of overdrive (39 at 0.15 V, 130 at 0.5 V), with the hole mobility at which the formula gives 10 for the old varactor. The gate, 48.2 ohm a square contacted at both ends, gives W Rs / (12 L) = 89 ohm a finger against about 8 fF, a Q of 89. Together they give 42 at 0.3 V and 27 at 0.15 V of overdrive, so the 40 is met only away from threshold. Wider than 4 um, the gate term falls as the square of the finger width. The vtune join between the two arrays (two met3 straps and the met2 rails, about 0.9 ohm) adds a Q of about 140. These are hand estimates; the swing-weighted Q across the band waits for the Python model, which takes both resistances from the drawn geometry.
 
-### The tail gate at 250 ns misses the 1.2 mV budget (open)
-- Failed: in the whole circuit, the tail gate 250 ns after a wake-up sits 1.1 to 6.8 mV below its settled value (wake and rewake benches, figure tail_step_mv), against the 1.2 mV budget of the plan. The rows it serves hold with margin: amplitude ratio 0.99 or more and frequency error 0.06% or less at every corner.
-- Cause: the DC operating points with en low and en high agree to 1 uV at ss_cold. The difference appears only while the tank runs: the settled tail gate then averages about 5 mV above its DC value at ss_cold. Ripple at twice the carrier on the gate is the likely source, which we have not pinned down. During the bypass window the diode holds the gate near its DC value, and after the window closes the gate moves to the settled value through 500 kohm and 20 pF.
-- Fix: none yet. The frequency drifts by up to 0.06% over about 10 us after the window closes. This is listed in the datasheet.
+### The shortened varactor's wiring took the tuning range
+- Failed: the first drawn array, 297 fingers a side (1188 um), extracted 181 fF from each tank node to vtune and 102 fF to vss (well and rings). Added to the schematic's tank, that put f(1.6 V) at ff_hot at about 2.60 GHz, on the limit (estimate from the schematic tune runs).
+- Cause: at 0.18 um the contact strips sit close beside every gate, and the 2.9 um met2 tank stripes lay over the gates.
+- Fix: 1.5 um tank stripes and vtune stripes no wider than the gate bars cut the coupling to 118 fF a side at 240 fingers. With 240 fingers the extracted tune bench gave 2.270 GHz at 0.2 V (ss_cold) and 2.660 GHz at 1.6 V (ff_hot), 2.3% inside the top edge, and 232 fingers gave 2.301 and 2.688 GHz, with 4.1% and 3.4% of margin. The band now lies at vtune 0.48 to 0.86 V at ss_cold and 1.11 to 1.44 V at ff_hot, on the rising side at every corner.
+
+### Joined fingers changed the varactor's capacitance
+- Failed: Magic writes each of the core's 625 fingers as its own instance, so a tune run took about 10 minutes instead of 30 seconds. Joining the fingers of each device with nf moved the top of the tuning curve: at ss_cold and 1.6 V, 2.927 GHz against 2.752 GHz finger by finger (240 fingers a side).
+- Cause: the kit's model gives a multi-finger pfet (nf) less capacitance in depletion than the same fingers taken one at a time. Joining the pair and the mirror with nf changed nothing (AC resonance of the whole tank at vtune 1.0 and 1.4 V, to the 5 MHz grid).
+- Fix: acavco.extracted joins varactor fingers with m, so that ngspice evaluates one finger and multiplies it, and every other device with nf. Against the finger-by-finger netlist the tune bench at tt agreed within 0.15% at every point. The varactor schematic is written with m as well. With m, the fingers of one array share one mismatch draw, which overstates the varactor's mismatch in the mc bench.
+
 
 ## acavco_buffer
 
@@ -63,6 +84,13 @@ Each entry is a failure met while building the circuit or its benches: what fail
 - Failed: with 2.85 um wide loads, the duty-cycle sigma over 30 mismatch samples was 0.33%, so 3 sigma sat on the 1% budget.
 - Cause: load mismatch near 1.5% added to the input pair's offset.
 - Fix: 5.73 um wide loads, which gave a sigma of 0.27%. The input pair now dominates, and it cannot grow without passing the 20 fF input budget.
+
+### The buffer tail was in triode at 1.62 V
+- Failed: at the tank's zero crossing the buffer tail's Vds less Vdsat was -92 mV at ss_hot and -28 mV at ss_cold (operating points of the whole macro with the tank at its DC level). It shared nbias with the core tail, so its gate-drain charge reached the core tail's gate.
+- Cause: the input pair's gates sit at vdd, and its Vgs of 1.08 V at ss_hot (body effect included) left about 0.53 V for the tail, its 0.33 V of degeneration and its switch.
+- Fix: a low-threshold input pair of twice the width (20/0.15), which takes 0.89 V at ss_hot, and a 10 kohm strip from nbias to the buffer tail's gate, with the gate itself as the filter capacitor. The margin is now +105 mV at ss_hot, +165 mV at ss_cold, +409 mV at tt and +642 mV at ff_hot, and the block bench buffer_tran gives 137 mV at ss_hot with its own reference. The input load rose from about 16 to 33 fF a side.
+- Left open: the tail-gate offset 250 ns after a wake-up is unchanged, -4.0 mV at tt, -6.2 at ss_cold, -6.3 at ss_hot and -2.7 at ff_hot (wake bench, extracted core). It therefore does not come from the buffer's gate-drain charge.
+
 
 ## Benches
 
