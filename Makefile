@@ -31,9 +31,9 @@ clean:
 
 # datasheet plots from a run folder (default: the last sign-off run)
 RUN ?= build/signoff/acavco
-plots:
+plots: gds
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
-	$(PYTHON) -m acavco.plots $(RUN) doc
+	$(PYTHON) -m acavco.plots $(RUN) doc build/gds/acavco_core.gds
 
 # the drawn core, from its script
 gds:

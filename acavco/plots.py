@@ -62,13 +62,57 @@ def wake(run, out, corner="tt"):
     figure.savefig(out / "wake.png")
 
 
+LAYOUT_LAYERS = [  # (layer, datatype), colour, filled; drawn from the bottom up
+    ((64, 20), "#c8e6c9", True),  # nwell
+    ((65, 20), "#66bb6a", True),  # diff
+    ((65, 44), "#9ccc65", True),  # tap
+    ((66, 20), "#e53935", True),  # poly
+    ((68, 20), "#1e88e5", True),  # met1
+    ((69, 20), "#8e24aa", True),  # met2
+    ((70, 20), "#fb8c00", False),  # met3, outlined so that the MIM does not hide the mirror
+    ((89, 44), "#6d4c41", False),  # capm
+]
+
+
+def layout(gds, out):
+    import klayout.db as db
+    from matplotlib.collections import PolyCollection
+
+    source = db.Layout()
+    source.read(str(gds))
+    top = source.cell("acavco_core")
+    if top is None:
+        raise SystemExit(f"{gds} holds no cell acavco_core")
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=130)
+    for (number, datatype), colour, filled in LAYOUT_LAYERS:
+        region = db.Region(top.begin_shapes_rec(source.layer(number, datatype))).merged()
+        shapes = [[(point.x * source.dbu, point.y * source.dbu) for point in trapezoid.each_point()]
+                  for polygon in region.each() for trapezoid in polygon.decompose_trapezoids()]
+        if filled:
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.55))
+        else:
+            outlines = [[(point.x * source.dbu, point.y * source.dbu) for point in polygon.each_point_hull()] for polygon in region.each()]
+            axes.add_collection(PolyCollection(outlines, facecolors="none", edgecolors=colour, linewidths=0.8))
+    box = top.dbbox()
+    axes.set_xlim(box.left, box.right)
+    axes.set_ylim(box.bottom, box.top)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title("acavco_core: pair and varactors (left), mirror under the 20 pF MIM (right)", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "layout.png")
+
+
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: python3 -m acavco.plots RUN_FOLDER OUT_FOLDER")
+    if len(argv) not in (3, 4):
+        raise SystemExit("usage: python3 -m acavco.plots RUN_FOLDER OUT_FOLDER [GDS]")
     run, out = Path(argv[1]), Path(argv[2])
     out.mkdir(parents=True, exist_ok=True)
     tuning(run, out)
     wake(run, out)
+    if len(argv) == 4:
+        layout(Path(argv[3]), out)
 
 
 if __name__ == "__main__":

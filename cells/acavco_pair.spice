@@ -17,10 +17,9 @@
 * along the bottom edge is its mirror image. Dummy poly fingers at both ends
 * stand off the diffusion and are tied to vss, so they form no device.
 *
-* Magic's extraction of the drawn cell gives 6.5 fF between tp and tn, most
-* of it between each drain strip and the gate fingers beside it, 13.1 fF
-* from each of tp and tn to vss and 22.1 fF from each to tail. Benches that
-* simulate this schematic must carry these as wire loads.
+* Magic's extraction of the drawn cell gives 6.5 fF between tp and tn,
+* 13.1 fF from each of tp and tn to vss and 22.1 fF from each to tail. The
+* benches simulate the extracted core, which carries them.
 .subckt acavco_pair tp tn tail vss
 
 * HALF A, drain tp

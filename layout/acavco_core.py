@@ -33,6 +33,25 @@ MIRROR_X = 26.0  # west edge of the mirror block
 MIRROR_TAIL_Y = 44.9  # the mirror's tail port, above its origin
 
 
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def painter(layout, cell):
+    """box(layer, x1, y1, x2, y2) and square(layer, x, y, size) that draw into cell on the 5 nm grid."""
+    index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+    def box(name, x1, y1, x2, y2):
+        drawn = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        cell.shapes(index[name]).insert(drawn)
+        return drawn
+
+    def square(name, x, y, size):
+        box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    return box, square
+
+
 # PAIR
 def draw_pair(layout):
     UNITS = 36  # two-finger units, 18 per half
@@ -51,13 +70,7 @@ def draw_pair(layout):
     RING_Y = 2.60
 
     cell = layout.create_cell("acavco_pair")
-    index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def box(name, x1, y1, x2, y2):
-        cell.shapes(index[name]).insert(db.DBox(x1, y1, x2, y2))
-
-    def square(name, x, y, size):
-        box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    box, square = painter(layout, cell)
 
     strips = 2 * UNITS + 1
     left = -(strips * STRIP + 2 * UNITS * GATE) / 2
@@ -197,13 +210,7 @@ def draw_varactor_side(layout):
     TUNE = 2.5  # height of the met2 vtune rail along the outer edge
 
     cell = layout.create_cell("acavco_varactor_side")
-    index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def box(name, x1, y1, x2, y2):
-        cell.shapes(index[name]).insert(db.DBox(x1, y1, x2, y2))
-
-    def square(name, x, y, size):
-        box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    box, square = painter(layout, cell)
 
     def ring(name, x1, y1, x2, y2, width):
         box(name, x1, y1, x2, y1 + width)
@@ -227,25 +234,23 @@ def draw_varactor_side(layout):
     strip_y = [k * PITCH for k in range(FINGERS + 1)]
     finger_y = [STRIP + k * PITCH for k in range(FINGERS)]
 
+    def tap_ring(frame, implant):
+        ring("tap", *frame, RING)
+        ring(implant, frame[0] - 0.125, frame[1] - 0.125, frame[2] + 0.125, frame[3] + 0.125, RING + 0.25)
+        ring("li1", *frame, RING)
+        ring("met1", *frame, RING)
+        ring_cuts("licon", *frame, RING, CUT, CUT)
+        ring_cuts("mcon", *frame, RING, CUT, 0.19)
+
     # N-TAP RING AND WELL, ON THE TANK NODE
     tap = (left - RING, -0.49 - RING, right + RING, height + 0.49 + RING)
-    ring("tap", *tap, RING)
-    ring("nsdm", tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, tap[3] + 0.125, RING + 0.25)
-    ring("li1", *tap, RING)
-    ring("met1", *tap, RING)
-    ring_cuts("licon", *tap, RING, CUT, CUT)
-    ring_cuts("mcon", *tap, RING, CUT, 0.19)
+    tap_ring(tap, "nsdm")
     well = (tap[0] - 0.18, tap[1] - 0.18, tap[2] + 0.18, tap[3] + 0.18)
     box("nwell", *well)
 
     # P-TAP RING ON VSS
     sub = (well[0] - SPACE - RING, well[1] - SPACE - RING, well[2] + SPACE + RING, well[3] + SPACE + RING)
-    ring("tap", *sub, RING)
-    ring("psdm", sub[0] - 0.125, sub[1] - 0.125, sub[2] + 0.125, sub[3] + 0.125, RING + 0.25)
-    ring("li1", *sub, RING)
-    ring("met1", *sub, RING)
-    ring_cuts("licon", *sub, RING, CUT, CUT)
-    ring_cuts("mcon", *sub, RING, CUT, 0.19)
+    tap_ring(sub, "psdm")
     inner = sub[1] - 0.125
     edge_left = sub[0] - 0.125
     edge_right = sub[2] + 0.125
@@ -314,15 +319,7 @@ def draw_varactor_side(layout):
 
 def draw_mirror(layout):
     cell = layout.create_cell("acavco_mirror")
-    index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def snap(value):
-        return round(value / 0.005) * 0.005
-
-    def rect(name, x1, y1, x2, y2):
-        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        cell.shapes(index[name]).insert(box)
-        return box
+    rect, _ = painter(layout, cell)
 
     def array(name, x1, y1, x2, y2, size, space):
         """Squares of one cut layer centred in a box; at least one in each direction."""
@@ -635,13 +632,10 @@ def draw_mirror(layout):
 
 def draw(layout):
     cell = layout.create_cell("acavco_core")
-    index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def box(name, x1, y1, x2, y2):
-        cell.shapes(index[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    box, _ = painter(layout, cell)
 
     def label(name, text, x, y):
-        cell.shapes(index[name]).insert(db.DText(text, round(x / 0.005) * 0.005, round(y / 0.005) * 0.005))
+        cell.shapes(layout.layer(*LAYERS[name])).insert(db.DText(text, snap(x), snap(y)))
 
     def vias(name, x1, y1, x2, y2, size, space):
         x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
