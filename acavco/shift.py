@@ -1,9 +1,4 @@
-"""Schematic-to-extraction frequency shift of the core, a command bench.
-
-Runs the tuning staircase of benches/tune.sp twice at the corner that signoff gives: once with
-the schematic core and its n-well diodes, once with the extracted core from $SIGNOFF_NETLIST.
-Prints the shift at five vtune points, its worst, and the extracted capacitance and area of the core.
-"""
+"""Schematic-to-extraction frequency shift of the core, from the tuning staircase of benches/tune.sp."""
 
 import os
 import re

@@ -3,7 +3,6 @@ acavco tank with pair, varactor and inductor, vtune sweep
 .include ../../cells/acavco_inductor.spice
 .include ../../cells/acavco_pair.spice
 .include ../../cells/acavco_varactor.spice
-.include ../../cells/acavco_well.spice
 .param vdd=1.8
 
 * SUPPLY AND TUNING
@@ -14,7 +13,6 @@ Vvt vtune 0 0.2
 Xind tp tn ct 0 acavco_inductor
 Xpair tp tn tail 0 acavco_pair
 Xvar tp tn vtune 0 acavco_varactor
-Xwell tp tn 0 acavco_well
 
 * TAIL
 * The ideal source sits under 0.3 V of fixed headroom, and the capacitor
@@ -23,10 +21,14 @@ Itail tail0 0 2m
 Vhead tail tail0 0.3
 Ctail tail 0 200f
 
-* WIRE AND BUFFER LOAD ESTIMATES
-Cwp tp 0 60f
-Cwn tn 0 60f
-Ccross tp tn 4f
+* WIRE AND BUFFER LOADS
+* From Magic's extraction of the drawn core (pair and varactor wiring and the wells) and the
+* buffer's input capacitance: 141 fF to ground and 118 fF to vtune a side, 6.5 fF across the tank.
+Cwp tp 0 141f
+Cwn tn 0 141f
+Cvp tp vtune 118f
+Cvn tn vtune 118f
+Ccross tp tn 6.5f
 
 * START-UP NOISE
 Inoise tp tn dc 0 trrandom(2 20p 0 1u)

@@ -9,42 +9,61 @@ The gain cell is the point of the design. The cross-coupled pair is one merged c
                |  ct
         +--[acavco_inductor]--+          5 nH differential, Q 10 at 2.5 GHz
         |                     |
-   tp --+----+-----------+----+-- tn
-        |    |           |    |
-        | [acavco_varactor]   |          pfet gates on vtune
-        |                     |
-        +---[acavco_pair]-----+--------> [acavco_buffer] --> outp, outn
-                  | tail                       | nbias, on
-   ibias, en --> [acavco_tail] ----------------+
+   tp --+----------+----------+-- tn
+        |  +----[acavco_core]------------------+
+        |  |  [acavco_varactor]  pfet gates on vtune
+        |  |  [acavco_pair]      merged 72-finger pair
+        |  |  [acavco_mirror]    tail mirror, filter, switches
+        |  +-------------+---------------------+
+        |                | nbias           on, byp, bypb, win
+        +-----> [acavco_buffer] --> outp, outn     ^
+   ibias ------> acavco_core           en --> [acavco_enable]
 ```
+
+The core (pair, varactors and tail mirror with its filter, bypass and power-down switches) is drawn by one klayout.db script, layout/acavco_core.py. The gates that make the bypass and window signals (acavco_enable), the CML buffer and the lumped inductor stay on the schematic.
+
+![The drawn core](doc/layout.png)
 
 ## Results
 
-The table is build/signoff/acavco/spec/table.md of the sign-off run of commit d43bede, run by .ci/run on a clean clone. Every figure comes from the schematic with estimated wire loads ("on the schematic"), since the core is not drawn yet. Rows that are not measured wait for the Python model and are on the open list.
+The table is build/signoff/acavco/spec/table.md of the sign-off run of commit e810cb4, run by .ci/run on a clean clone, with the Source column added here. Every transistor row simulates the extracted core (Magic's extraction of the drawn pair, varactors and tail mirror, parasitic capacitance included) together with the schematic enable gates, buffer and lumped inductor. signoff marks such a row "on the schematic", because part of its circuit has no layout. Rows that are not measured wait for the Python model and are on the open list.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| frequency at Vtune = 0.2 V, whole circuit | at most 2.4 | 2.3352 | GHz | ss_cold | 2.2436 | 2.3352 | met on the schematic |
-| frequency at Vtune = 1.6 V, whole circuit | at least 2.6 | 3.1359 | GHz | ss_cold | 3.1359 | 3.3954 | met on the schematic |
-| least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | at least 10 | 760.61 | MHz/V | ss_hot | 760.61 | 828.27 | met on the schematic |
-| least differential buffer output over the Vtune sweep, 30 fF per side | at least 400 | 1098 | mVpp | ff_hot | 1098 | 1318.6 | met on the schematic |
-| at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | at most -108 |  | dBc/Hz |  |  |  | not measured |
-| enabled supply power, buffer and bias branch included | at most 14 | 6.4782 | mW | tt | 6.4782 | 6.4782 | met on the schematic |
-| supply current with enable low, bench bias excluded, on transistors | at most 5 | 0.40408 | uA | ff_hot | 0.40408 | 0.40408 | met on the schematic |
-| differential amplitude 250 ns after enable rises, over its final value | at least 0.9 | 0.99062 |  | ss_hot | 0.99062 | 0.99705 | met on the schematic |
-| frequency error 250 ns after enable rises, against the final frequency | at most 0.5 | 0.05769 | % | ss_cold | 0.0088035 | 0.05769 | met on the schematic |
-| 1 when the sample oscillates with full output after enable rises | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| duty cycle of the differential output | at least 47, at most 53 | 50.578 | % | tt sample 11 | 49.774 | 50.578 | met on the schematic |
-| woken by its enable at the nominal Vtune, the whole circuit runs inside the band | at least 2.4, at most 2.6 | 2.4945 | GHz | tt | 2.4945 | 2.4945 | met on the schematic |
-| woken by its enable, the whole circuit delivers its buffered clock | at least 400 | 1106.4 | mVpp | ff_hot | 1106.4 | 1406.3 | met on the schematic |
-| model frequency against the transistors at five Vtune points, worst error | at most 2 |  | % |  |  |  | not measured |
-| at 1 MHz offset, typical; an estimate from .noise | at most -115 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | at least 143 | 962.79 | MHz/V | tt | 962.79 | 1014.9 | met on the schematic (stretch) |
-| tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | at most 1000 | 1014.9 | MHz/V | ff_hot | 962.79 | 1014.9 | missed on the schematic (stretch) |
-| differential amplitude 250 ns after enable rises again after a short idle, over its final value | at least 0.9 | 0.99072 |  | ss_hot idle=3u | 0.99072 | 0.99712 | met on the schematic |
-| frequency error 250 ns after enable rises again after a short idle | at most 0.5 | 0.056301 | % | ss_cold idle=3u | 0.0085224 | 0.056301 | met on the schematic |
-| 1 when the sample oscillates with full output after enable rises, at every corner | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| duty cycle of the differential output, at every corner | at least 47, at most 53 | 50.672 | % | ss_hot sample 11 | 49.736 | 50.672 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| frequency at Vtune = 0.2 V, whole circuit | at most 2.4 | 2.297 | GHz | ss_cold | 2.2521 | 2.297 | met on the schematic | extracted core |
+| frequency at Vtune = 1.6 V, whole circuit | at least 2.6 | 2.6873 | GHz | ff_hot | 2.6873 | 2.8286 | met on the schematic | extracted core |
+| least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | at least 10 | 470.28 | MHz/V | ss_cold | 470.28 | 567.19 | met on the schematic | extracted core |
+| least differential buffer output over the Vtune sweep, 30 fF per side | at least 400 | 1095.5 | mVpp | ff_hot | 1095.5 | 1380.1 | met on the schematic | extracted core |
+| at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | at most -108 |  | dBc/Hz |  |  |  | not measured | Python model, not built yet |
+| enabled supply power, buffer and bias branch included | at most 14 | 6.4815 | mW | tt | 6.4815 | 6.4815 | met on the schematic | extracted core |
+| supply current with enable low, bench bias excluded, on transistors | at most 5 | 0.40433 | uA | ff_hot | 0.40433 | 0.40433 | met on the schematic | extracted core |
+| differential amplitude 250 ns after enable rises, over its final value | at least 0.9 | 0.99229 |  | ss_hot | 0.99229 | 0.99471 | met on the schematic | extracted core |
+| frequency error 250 ns after enable rises, against the final frequency | at most 0.5 | 0.094525 | % | ss_cold | 0.014692 | 0.094525 | met on the schematic | extracted core |
+| 1 when the sample oscillates with full output after enable rises, at every corner | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | extracted core |
+| duty cycle of the differential output, at every corner | at least 47, at most 53 | 50.55 | % | ff_hot sample 1 | 49.561 | 50.55 | met on the schematic | extracted core |
+| woken by its enable at the nominal Vtune, the whole circuit runs inside the band | at least 2.4, at most 2.6 | 2.4983 | GHz | tt | 2.4983 | 2.4983 | met on the schematic | extracted core |
+| woken by its enable, the whole circuit delivers its buffered clock | at least 400 | 1100.7 | mVpp | ff_hot | 1100.7 | 1368.6 | met on the schematic | extracted core |
+| model frequency against the transistors at five Vtune points, worst error | at most 2 |  | % |  |  |  | not measured | Python model, not built yet |
+| at 1 MHz offset, typical; an estimate from .noise | at most -115 |  | dBc/Hz |  |  |  | not measured (stretch) | Python model, not built yet |
+| tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | at least 143 | 563.92 | MHz/V | ss_cold | 563.92 | 653.6 | met on the schematic (stretch) | extracted core |
+| tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | at most 1000 | 653.6 | MHz/V | ss_hot | 563.92 | 653.6 | met on the schematic (stretch) | extracted core |
+| differential amplitude 250 ns after enable rises again after a short idle, over its final value | at least 0.9 | 0.99254 |  | ss_hot idle=3u | 0.99254 | 0.99568 | met on the schematic | extracted core |
+| frequency error 250 ns after enable rises again after a short idle | at most 0.5 | 0.087973 | % | ss_cold idle=3u | 0.013135 | 0.087973 | met on the schematic | extracted core |
+| differential amplitude 250 ns after enable rises again after a 200 ns idle, over its final value | at least 0.9 | 0.99298 |  | ss_hot idle=200n | 0.99298 | 0.99496 | met on the schematic | extracted core |
+
+The drawn core passes its own configuration, signoff/acavco_core.toml: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row core_oscillates (the extracted core with the lumped inductor and the buffer as its load swings at least 1.0 Vpp differential at the nominal vtune) at all four corners, least 1.69 (ff_hot) Vpp. Its planted layout fault, a drain strap of the pair landing on its own half's gates, is caught by LVS.
+
+## Schematic to extraction
+
+The command bench shift runs the tuning staircase twice at one corner, with the schematic core (its n-well diodes added) and with the extracted core, and prints the frequency shift at five vtune points. At tt (`signoff sim signoff/acavco.toml shift --corner tt`, run on commit e810cb4):
+
+| vtune (V) | 0.2 | 0.5 | 0.9 | 1.2 | 1.6 |
+|---|---|---|---|---|---|
+| Schematic (GHz) | 2.365 | 2.402 | 2.599 | 2.788 | 2.940 |
+| Extracted (GHz) | 2.270 | 2.302 | 2.474 | 2.645 | 2.782 |
+| Shift (%) | -4.00 | -4.16 | -4.80 | -5.11 | -5.37 |
+
+The worst shift is -5.37%. The core is 17,794 um2 (150 by 103.5 um, the 20 pF MIM included) and its extraction holds 1,978 fF of capacitance, most of it between the tank nodes and vtune (118 fF a side) and to the substrate (95 fF a side) in the varactor arrays.
 
 ## Use
 
@@ -55,23 +74,30 @@ Two commands, from the project's root:
 | `make typical` | installs the Python packages, runs the whole circuit at the typical corner (tuning sweep, wake-up, disabled current) and prints its table |
 | `make test` | installs the Python packages and runs the tests of the measurement code |
 
-The sign-off is `signoff run signoff/acavco.toml` (or `make signoff`). It needs the `signoff` command, ngspice and the sky130A kit under `$PDK_ROOT`, and a whole run took 738 s (12.3 minutes) of wall time on 8 cores in that CI run. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. The macro is not signed off yet.
+The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and a Python with the klayout module (`$PYTHON_EXE`, or the klayout package that `make setup` installs). In that CI run both sign-offs together took 771 s (12.9 minutes) of wall time on 8 cores. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. The drawn core is signed off in its own configuration; the macro is not signed off yet.
+
+Outside CI, `make crossings` runs the block benches and the whole circuit at the crossings of the supply, temperature and passive ranges (doc/crossings.md), and `make plots` writes the datasheet's plots from a sign-off run.
 
 ## Datasheet
 
-Ports, operating conditions, figures at each corner, wake-up, device stress and integration notes are in doc/datasheet.md. The design review of the plan is kept in doc/design_review.rst, and each failure met while designing is in doc/design_notes.md.
+Ports, operating conditions, figures at each corner, wake-up, device stress and integration notes are in doc/datasheet.md. The design review is kept in doc/design_review.rst, each failure met while designing in doc/design_notes.md, and the crossings in doc/crossings.md.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a file: acavco (top, with wire-load estimates), acavco_pair, acavco_varactor, acavco_tail, acavco_buffer, acavco_inductor |
-| benches/ | whole-circuit testbenches (tune, wake, rewake, off, mc) around a shared fixture and start-up noise source, and block benches in benches/blocks/ |
-| acavco/ | waveform measurements (measure.py), the figures of each bench (post.py) and the datasheet plots (plots.py) |
-| signoff/ | the configuration, the locked limits and the open list |
-| doc/ | datasheet, design review, design notes |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/, and planted faults in tests/faults/ |
+| cells/ | one SPICE subcircuit a file: acavco (top, with the wire-load estimates outside the core), acavco_core (the drawn core) with acavco_pair, acavco_varactor and acavco_mirror, acavco_enable, acavco_buffer, acavco_inductor, and acavco_well (the varactor wells, for schematic-only runs) |
+| layout/ | acavco_core.py, the klayout.db script that draws the core |
+| benches/ | whole-circuit testbenches (tune, wake, rewake, off, mc) around a shared fixture and start-up noise source, the core's own bench (core), the crossings configuration, and block benches in benches/blocks/ |
+| acavco/ | waveform measurements (measure.py), the figures of each bench (post.py), the joined-finger extraction (extracted.py), the shift bench (shift.py), the crossings tables (crossings.py) and the datasheet plots (plots.py) |
+| signoff/ | the two configurations, the locked limits and the open list |
+| doc/ | datasheet, design review, design notes, crossings |
+| tests/ | tests of the measurement code and of extracted.py, with their inputs in tests/cases/, and planted faults in tests/faults/ |
+
+## Extraction
+
+Magic writes each of the core's 625 transistor fingers as its own instance, which makes every transient about twenty times slower than the same circuit with multi-finger devices. `make extract` therefore takes Magic's extraction from `signoff extract` and joins parallel fingers (acavco/extracted.py): the varactor fingers with m, since the kit's model gives a multi-finger pfet a different depletion capacitance, and every other device with nf. All parasitic capacitors are kept, and signoff checks the joined netlist against the schematic and against Magic's capacitance. At tt the joined netlist and the finger-by-finger one gave the same tuning curve within 0.15%. The varactor's fingers then share one mismatch draw in the mismatch run, which overstates its mismatch.
 
 ## Status
 
-Every figure is from the schematic with estimated wire loads. The core is not drawn yet, and the Python model (phase noise and model agreement) is not built yet. Both are on the open list. Python 3 with numpy and pytest is used, and matplotlib only for `make plots`.
+The core is drawn and extracted, and every locked transistor row is met on it at all four corners. The Python model (phase noise and model agreement) and its planted fault are not built yet and are on the open list. Python 3 with numpy, klayout and pytest is used, and matplotlib only for `make plots`. scipy, which the specification names, is not used yet.
