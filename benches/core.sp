@@ -1,37 +1,15 @@
-acavco drawn core with the lumped inductor, the enable gates and the buffer as its load
+acavco drawn core in the macro, enabled from the start at the nominal vtune
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/acavco_core.spice
-.include ../cells/acavco_enable.spice
-.include ../cells/acavco_buffer.spice
-.include ../cells/acavco_inductor.spice
+.include ../cells/acavco.spice
+.include fixture.inc
 .include noise.inc
 
 .param vdd=1.8
 .param vtune_nominal=0.94
 
-* CORE AND ITS NEIGHBOURS
-.subckt core_load vdd vss en vtune ibias outp outn
-xcore tp tn vtune ibias nbias on byp bypb win vdd vss acavco_core
-xinductor tp tn vdd vss acavco_inductor
-xenable en on byp bypb win vdd vss acavco_enable
-xbuffer tp tn outp outn nbias on vdd vss acavco_buffer
-.ends core_load
-
-* SUPPLY, BIAS AND CONTROLS
-vsupply vdd 0 {vdd}
-vbiassupply vbias 0 {vdd}
-ibias vbias ibias 100u
-rbias vbias ibias 10meg
-cbias ibias 0 200f
+* CONTROLS
 ven en_source 0 {vdd}
-ren en_source en 1k
 vtune tune_source 0 {vtune_nominal}
-rtune tune_source vtune 200
-ctune vtune 0 10p
-
-xdut vdd 0 en vtune ibias outp outn core_load
-cloadp outp 0 30f
-cloadn outn 0 30f
 
 .control
 set num_threads=1
