@@ -26,7 +26,7 @@ The core (pair, varactors and tail mirror with its filter, bypass and power-down
 
 ## Results
 
-The table is build/signoff/acavco/spec/table.md of the sign-off run of commit e810cb4, run by .ci/run on a clean clone, with the Source column added here. Every transistor row simulates the extracted core (Magic's extraction of the drawn pair, varactors and tail mirror, parasitic capacitance included) together with the schematic enable gates, buffer and lumped inductor. signoff marks such a row "on the schematic", because part of its circuit has no layout. Rows that are not measured wait for the Python model and are on the open list.
+The table is build/signoff/acavco/spec/table.md of the sign-off run of commit 8c757a7, run by .ci/run on a clean clone, with the Source column added here (the run of e810cb4 gave the same table). Every transistor row simulates the extracted core (Magic's extraction of the drawn pair, varactors and tail mirror, parasitic capacitance included) together with the schematic enable gates, buffer and lumped inductor. signoff marks such a row "on the schematic", because part of its circuit has no layout. Rows that are not measured wait for the Python model and are on the open list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -51,7 +51,7 @@ The table is build/signoff/acavco/spec/table.md of the sign-off run of commit e8
 | frequency error 250 ns after enable rises again after a short idle | at most 0.5 | 0.087973 | % | ss_cold idle=3u | 0.013135 | 0.087973 | met on the schematic | extracted core |
 | differential amplitude 250 ns after enable rises again after a 200 ns idle, over its final value | at least 0.9 | 0.99298 |  | ss_hot idle=200n | 0.99298 | 0.99496 | met on the schematic | extracted core |
 
-The drawn core passes its own configuration, signoff/acavco_core.toml: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row core_oscillates (the extracted core with the lumped inductor and the buffer as its load swings at least 1.0 Vpp differential at the nominal vtune) at all four corners, least 1.69 (ff_hot) Vpp. Its planted layout fault, a drain strap of the pair landing on its own half's gates, is caught by LVS.
+The drawn core passes its own configuration, signoff/acavco_core.toml, in the same run: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row core_oscillates at all four corners. That row runs Magic's own extraction of the core, finger by finger, inside the macro at the nominal vtune, and needs at least 1.0 Vpp of differential tank swing; the least is 1.66 Vpp, at ff_hot. Its planted layout fault, a drain strap of the pair landing on its own half's gates, is caught by LVS.
 
 ## Schematic to extraction
 
@@ -74,7 +74,7 @@ Two commands, from the project's root:
 | `make typical` | installs the Python packages, runs the whole circuit at the typical corner (tuning sweep, wake-up, disabled current) and prints its table |
 | `make test` | installs the Python packages and runs the tests of the measurement code |
 
-The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and a Python with the klayout module (`$PYTHON_EXE`, or the klayout package that `make setup` installs). In that CI run both sign-offs together took 771 s (12.9 minutes) of wall time on 8 cores. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. The drawn core is signed off in its own configuration; the macro is not signed off yet.
+The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and a Python with the klayout module (`$PYTHON_EXE`, or the klayout package that `make setup` installs). In that CI run both sign-offs together took 753 s (12.6 minutes) of wall time on 8 cores. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. The drawn core is signed off in its own configuration; the macro is not signed off yet.
 
 Outside CI, `make crossings` runs the block benches and the whole circuit at the crossings of the supply, temperature and passive ranges (doc/crossings.md), and `make plots` writes the datasheet's plots from a sign-off run.
 
