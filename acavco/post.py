@@ -197,12 +197,9 @@ def time_mean(time, value, start, stop):
 # CORE
 
 def core(folder):
-    data = measure.read_wrdata(folder / "core.dat", ["v(xdut.tp)", "v(xdut.tn)", "v(outp)", "v(outn)"])
-    time = data["time"]
-    span = (time[-1] - FINAL_SPAN, time[-1])
-    tank = data["v(xdut.tp)"] - data["v(xdut.tn)"]
-    say("tank_vpp", measure.amplitude(time, tank, *span))
-    say("f_ghz", measure.frequency(time, tank, *span) / 1e9)
+    settled = final_state(measure.read_wrdata(folder / "core.dat", ["v(xdut.tp)", "v(xdut.tn)", "v(outp)", "v(outn)"]))
+    say("tank_vpp", settled["tank"])
+    say("f_ghz", settled["f"] / 1e9)
 
 
 # MISMATCH
