@@ -4,16 +4,16 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/acavco.toml
 
-.PHONY: setup typical test signoff cases clean plots crossings gds extract
+.PHONY: setup typical test signoff cases clean plots crossings gds extract pncheck
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 
-# whole circuit at the typical corner, with its table of figures
+# whole circuit and the model at the typical corner, with its table of figures
 typical: setup extract
-	$(SIGNOFF) sim $(CONFIG) tune wake off --corner tt --out build/typical
+	$(SIGNOFF) sim $(CONFIG) tune wake off model agree --corner tt --out build/typical
 	@cat build/typical/spec/table.md
 
 test: setup
@@ -52,3 +52,8 @@ crossings: setup extract
 	rm -rf build/crossings
 	printf '%s\n' $(CROSSINGS) | xargs -P 4 -I{} sh -c '$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner {} --out build/crossings/{} > build/crossings.{}.log 2>&1 || echo "crossing {}: a row missed or a run failed, see build/crossings.{}.log"'
 	$(PYTHON) -m acavco.crossings build/crossings > doc/crossings_figures.md
+
+# phase noise from a long transient at tt, outside CI, against the model's tank term
+pncheck: setup extract
+	$(SIGNOFF) sim $(CONFIG) pn_tran --corner tt --out build/pncheck
+	@cat build/pncheck/spec/pn_tran/tt/post.log

@@ -24,6 +24,19 @@ def printed(path):
     return found
 
 
+def model_points(log):
+    """(vtune, GHz) of the model in an agree bench's log, sorted by vtune."""
+    values, points = printed(log), []
+    for name, value in values.items():
+        match = re.fullmatch(r"f_model_(\w+)_ghz", name)
+        if match:
+            where = values["vtune_bottom_v"] if match[1] == "bottom" else float(match[1][1:].replace("p", "."))
+            points.append((where, value))
+    if not points:
+        raise SystemExit(f"no model frequency in {log}")
+    return sorted(points)
+
+
 def tuning(run, out):
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
     for corner in CORNERS:
@@ -34,10 +47,15 @@ def tuning(run, out):
         points = sorted((float(name[3:-4].replace("p", ".")), value)
                         for name, value in values.items() if re.fullmatch(r"f_v\d+p\d_ghz", name))
         volts, gigahertz = zip(*points)
-        axes.plot(volts, gigahertz, marker=".", label=corner)
+        line, = axes.plot(volts, gigahertz, marker=".", label=corner)
+        agree = run / "spec" / "agree" / corner / "command.log"
+        if agree.is_file():
+            axes.plot(*zip(*model_points(agree)), linestyle="none", marker="o", markersize=4,
+                      markerfacecolor="none", color=line.get_color())
     axes.axhspan(2.40, 2.60, color="0.9", zorder=0, label="band")
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
+    axes.set_title("transistors (lines) and the model (circles)", fontsize=7)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -60,6 +78,36 @@ def wake(run, out, corner="tt"):
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out / "wake.png")
+
+
+def phase_noise(run, out):
+    """Each term of the model against offset at the corner and vtune point with the worst total."""
+    worst = None
+    for corner in CORNERS:
+        log = run / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            raise SystemExit(f"no model run at {corner}: {log}")
+        values = printed(log)
+        if worst is None or values["pn_dbc"] > worst[1]["pn_dbc"]:
+            worst = (corner, values)
+    corner, values = worst
+    curve = measure.read_wrdata(run / "spec" / "model" / corner / "pn_offsets.dat",
+                                ["tank_dbc", "tune_dbc", "push_dbc", "ampm_dbc", "total_dbc"])
+    offsets = curve["time"]
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
+    for name, label in (("tank_dbc", "tank and devices"), ("tune_dbc", "tuning line, 200 ohm"),
+                        ("push_dbc", "tail pushing"), ("ampm_dbc", "AM to PM"), ("total_dbc", "sum")):
+        axes.semilogx(offsets, curve[name], label=label, linewidth=1.6 if name == "total_dbc" else 0.9)
+    axes.plot([1e6], [-108], marker="v", color="k", linestyle="none", label="limit at 1 MHz")
+    axes.set_xlim(1e4, 1e8)
+    axes.set_ylim(-180, -60)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(f"model estimate from .noise, {corner}, vtune {values['pn_worst_vtune_v']:.2f} V", fontsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out / "phase_noise.png")
 
 
 LAYOUT_LAYERS = [  # (layer, datatype), colour, filled; drawn from the bottom up
@@ -111,6 +159,7 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     tuning(run, out)
     wake(run, out)
+    phase_noise(run, out)
     if len(argv) == 4:
         layout(Path(argv[3]), out)
 

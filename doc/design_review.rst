@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the specification before design started (R1 to R6), again by
 reading alone (N1 to N3), and the first cut was reviewed from its netlists, decks and waveforms
-with short operating-point and .noise runs of the whole macro (R7 to R12). Each finding below is
+with short operating-point and .noise runs of the whole macro (R7 to R12). The Python model
+added its own failing cases (M1 to M4), and R3, R4, R7, R9 and R10 were rerun with it. Each finding below is
 a failing case. The fix is carried by the circuit, the layout or the benches, and the last column
 names what shows it. Figures of R1 to N3 were first worked on the schematic with estimated wire
 loads; the benches named now run on the extracted core.
@@ -48,8 +49,12 @@ loads; the benches named now run on the extracted core.
      - Tail and reference degenerated with res_high_po (gm Rs about 2), a 2 um tail, tail
        noise current budget of 20 pA/rtHz at 1 MHz, and a model that carries F with the tail
        term and the pushing term at each vtune point.
-     - block bench tail_dc, run while designing and not in CI: 13.4 to 16.8 pA/rtHz at 1 MHz
-       over the corners. Row phase_noise waits for the model and is listed in signoff/pending.
+     - Model bench at every corner (row phase_noise). Rerun with the model: the tail's noise
+       current at 1 MHz is 13.8 to 17.7 pA/rtHz (.noise of the whole circuit), pushing at
+       2.50 GHz 24 to 42 MHz/mA, and the pushing term -126.6 to -131.4 dBc/Hz there. The worst
+       corner is ss_cold at -109.2 dBc/Hz, at vtune 1.25 V, where AM-to-PM leads (M4), so the
+       case no longer fails, with 1.2 dB of margin. Block bench tail_dc gave 13.4 to
+       16.8 pA/rtHz while designing.
    * - R4
      - A model with Cfix from the core alone, a plain time average of C-V, the differential
        amplitude on a per-side curve and one Rp for the band misses 2% on frequency.
@@ -57,8 +62,11 @@ loads; the benches named now run on the extracted core.
      - Cfix from an AC run of everything on the tank less the varactor, first-harmonic
        weighting with the per-side amplitude, Rp and amplitude at each vtune point, and the
        1/(2Q^2) loss correction.
-     - Not built yet: row model_agreement and the averaging test are listed in
-       signoff/pending.
+     - Agree bench at every corner (row model_agreement) and tests of the averaging in
+       tests/test_model.py. Rerun with the model: the AC-based fixed capacitance still left
+       the model 2.7% low (M1), so the case failed with the fix as planned. With the drive runs
+       of M1 the worst error is 0.35% (ss_cold), and a sixth agreement point sits at the band
+       bottom (2.40 GHz on the model's own curve).
    * - R5
      - The varactor oxide carries vdd + A/2 - vtune, about 2 V at vtune 0.2 V, beyond the
        1.95 V range of the pfet_01v8 model.
@@ -114,8 +122,9 @@ loads; the benches named now run on the extracted core.
        re-centred at every corner. Estimated Q 42 at 0.3 V of overdrive and 27 at 0.15 V
        (doc/design_notes.md), so 40 holds only away from threshold.
      - tune bench at every corner on the extracted core (4.1% and 3.4% of margin at the band
-       edges). The model bench, which adds channel and gate resistance from the drawn
-       geometry, is listed in signoff/pending.
+       edges), and the model bench, which adds channel and gate resistance from the drawn
+       geometry and prints the varactor's Q at each point (q_var). The Q of 40 holds only
+       outside the band (M3).
    * - R8
      - The buffer tail was in triode at 1.62 V (Vds less Vdsat -92 mV at ss_hot in an
        operating point of the whole macro) and shared nbias with the core tail.
@@ -133,8 +142,11 @@ loads; the benches named now run on the extracted core.
        647 MHz/V on the extracted core. The model carries the tuning-line and supply terms,
        and the datasheet will give the loop-filter impedance and supply noise that keep them
        under the tank's.
-     - tune bench figure kvco_mhz_v at every corner (stretch rows kvco_least, kvco_greatest).
-       The model bench is listed in signoff/pending.
+     - tune bench figure kvco_mhz_v at every corner (stretch rows kvco_least, kvco_greatest),
+       and the model bench's separate terms: the 200 ohm of the testbench gives -119.5 to
+       -120.4 dBc/Hz at 2.50 GHz, and the tuning-line term equals the tank's at 477 to
+       800 ohm. The datasheet gives the loop-filter impedance and the supply noise density
+       (1.3 nV/rtHz at ss_cold) that keep them under the tank's.
    * - R10
      - The varactor's swing-dependent capacitance turns amplitude noise into phase noise
        (about 4.5 dB at the band bottom at ss_cold), and the model's amplitude from the
@@ -142,7 +154,10 @@ loads; the benches named now run on the extracted core.
      - serious for the model
      - The model adds an AM-to-PM term, takes the loaded Rp from block runs and puts an
        agreement point at the band bottom.
-     - Not built yet: rows phase_noise and model_agreement are listed in signoff/pending.
+     - Model and agree benches at every corner. The model's df/d(ln A) is 37 to 67 MHz at
+       2.50 GHz and up to -450 MHz at the top of vtune (M4), and the AM-to-PM term is printed
+       at every point. The model's own amplitude (drive runs, M1) is within 5% of the
+       transistors'.
    * - R11
      - acavco_varactor tied its well diodes and acavco_inductor its substrate capacitance to
        node 0, the well diode is no device in Magic's extraction, and resistors and mirror
@@ -158,3 +173,40 @@ loads; the benches named now run on the extracted core.
      - minor
      - The fault is aimed at the own row rewake_short_amplitude, one idle of 200 ns, four runs.
      - The faults group's time in the CI log.
+   * - M1
+     - The model's fixed capacitance from an AC run of the whole circuit at its operating
+       point, less the varactor, left its frequency 2.7 to 2.9% low at tt even with the
+       transistors' amplitude, and its amplitude from the pair's DC curve was 12% low. At the
+       balanced point the pair is in saturation and the buffer has its full Miller gain, and
+       the tail node makes the pair's current peak at the crossings.
+     - blocking for model_agreement
+     - Drive runs: the whole circuit less its inductor, with its tank nodes forced by a sine
+       at 13 amplitudes, gives the pair's negative conductance and the capacitance at the
+       swing (281 fF against 339 fF differential at tt).
+     - Agree bench at every corner: worst error 0.35%, amplitude within 5%.
+   * - M2
+     - The varactor's channel loss written as w^2 C^2 R diverges in depletion, where the
+       channel conductance goes to zero, and the first model found no start-up.
+     - blocking for the model
+     - The exact series-RC form, w^2 C^2 R / (1 + (w R C)^2).
+     - Model bench at every corner (q_var at each point); tests/test_model.py.
+   * - M3
+     - Over the band the tank swings each varactor through threshold every cycle, so its
+       swing-weighted Q is 10 to 15 (12.8 at 2.50 GHz, tt) against the 40 of R7. In
+       silicon the amplitude would be about 30% below the card's, which costs about 3 dB of
+       the tank term and brings the start-up loop gain at ss_hot to 2.7.
+     - serious
+     - None yet. Row phase_noise is met with this loss included (1.2 dB of margin at
+       ss_cold). A varactor at the kit's minimum length is the next step.
+     - Model bench figures q_var, amp and amp_card at every point and corner; doc/design_notes.md.
+   * - M4
+     - At the top of vtune the tank's troughs carry the varactor from depletion into
+       inversion, so df/d(ln A) reaches -400 MHz at tt and -450 MHz at ss_cold. The AM-to-PM
+       term (-111.9 dBc/Hz at tt, 1.6 V) then sets the worst point, and the stretch row's
+       -115 dBc/Hz at tt is out of reach at that point (-110.2).
+     - minor, stretch only
+     - None within the specification: three attempts (2.5 mA tail, a 0.15 um varactor, both
+       with a 50 ohm loop-filter resistor) left the worst point between -107.7 and
+       -109.2 dBc/Hz. The row stays open with its best figure.
+     - Model bench at tt (stretch row phase_noise_stretch, in signoff/pending), attempts in
+       doc/design_notes.md.

@@ -1,0 +1,617 @@
+"""Command benches of the model: `python3 -m acavco.modelbench model` and `... agree`.
+
+Both run at one corner and sample from $SIGNOFF_DIR, with the cells of $SIGNOFF_NETLIST and
+the models of $SIGNOFF_HEADER. model prints the model's figures; agree also runs the whole
+circuit's transient at the same vtune points and prints the model's frequency error.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import extracted, measure, post
+from .model import BOLTZMANN, ZERO_CELSIUS, Drive, ModelError, Tank, Varactor, dbc
+
+ROOT = Path(__file__).resolve().parent.parent
+POINTS = (0.2, 0.55, 0.9, 1.25, 1.6)
+CENTRE = 2.50e9  # Hz, the carrier of the link
+BAND_BOTTOM = 2.40e9
+OFFSET = 1e6  # Hz
+SUPPLY_DENSITY = 10e-9  # V/rtHz on vdd, for the printed supply term
+SUPPLY_MARGIN = 4.0  # 6 dB under the tank term
+CV_RANGE = (-3.2, 1.6)  # V of gate-to-tank voltage
+DRIVE_AMPLITUDES = (0.05, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4)  # V, differential peak
+DRIVE_FREQUENCY = 2.5e9
+DRIVE_CYCLES = 20  # periods a drive run
+DRIVE_KEPT = 5  # periods at its end that are measured
+DRIVE_VTUNE = 0.2  # V, strong inversion, where the varactor's C-V is flattest
+STAIR_START = 60e-9  # s of start-up on the first stair
+STAIR_LENGTH = 25e-9  # s a stair
+STAIR_KEPT = 12e-9  # s measured at the end of each stair
+PUSH_BIAS = 1.05  # bias current of the second drive run, over nominal
+CARRIER = (2.0e9, 3.0e9, 21)  # Hz, AC and .noise around the carrier
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or wrote something that cannot be read."""
+
+
+def tag(volt):
+    return "v" + f"{volt:.2f}".rstrip("0").rstrip(".").replace(".", "p")
+
+
+# SIMULATION
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": Path(os.environ["SIGNOFF_DIR"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temperature": float(os.environ["SIGNOFF_TEMP"])}
+
+
+def simulate(folder, name, body, env):
+    """Write NAME.sp with the corner's header and cells, run ngspice on it in folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = "\n".join([f"acavco model, {name}", f".include {env['header']}", f".include {env['netlist']}", body, ".end", ""])
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"(?i)\s*error\b", line) or "could not be simulated" in line]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {folder / name}.sp: {errors[0] if errors else 'exit ' + str(done.returncode)}")
+    return text
+
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file, complex where its flags say so."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: not written")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        flags = next(line for line in lines if line.startswith("Flags:")).split(":")[1].strip()
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: not an ngspice raw file") from None
+    header = [line.split() for line in lines[start:start + count]]
+    if start + count > values - 1 or any(len(words) < 2 for words in header):
+        raise BenchError(f"{path}: the header lists fewer than {count} vectors")
+    names = [words[1] for words in header]
+    words = " ".join(lines[values:]).split()
+    if len(words) != points * (count + 1):
+        raise BenchError(f"{path}: {len(words)} values where {points} points of {count} vectors need {points * (count + 1)}")
+    table = np.array(words, dtype=object).reshape(points, count + 1)[:, 1:]
+    try:
+        if "complex" in flags:
+            parts = [[word.split(",") for word in row] for row in table]
+            if any(len(pair) != 2 for row in parts for pair in row):
+                raise BenchError(f"{path}: a complex value does not have exactly two parts")
+            data = np.array([[complex(float(pair[0]), float(pair[1])) for pair in row] for row in parts])
+        else:
+            data = table.astype(float)
+    except ValueError:
+        raise BenchError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a value is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def subckt(text, cell):
+    """Port names and device lines of one subcircuit in a netlist."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not match:
+        raise BenchError(f"the netlist holds no {cell}")
+    return match[1].split(), match[2].splitlines()
+
+
+def instance(name, cell, netlist, nodes=None):
+    """An instance line that ties every port of cell to the node of its own name, vss to ground."""
+    ports, _ = subckt(netlist, cell)
+    nodes = {"vss": "0", **(nodes or {})}
+    return f"{name} {' '.join(nodes.get(port, port) for port in ports)} {cell}"
+
+
+def top_cell():
+    """cells/acavco.spice without its includes, since the netlist brings the cells."""
+    lines = (ROOT / "cells" / "acavco.spice").read_text().splitlines()
+    return "\n".join(line for line in lines if not re.match(r"(?i)\s*\.include\b", line))
+
+
+def device(line):
+    """(name, drain, gate, source, bulk, model, {parameter: value}) of a transistor line, m allowed, or None."""
+    words = re.split(r"[;$]", line)[0].split()
+    if len(words) < 6 or words[0][0] not in "Xx" or not extracted.MOS.match(words[5]):
+        return None
+    parameters = {}
+    for word in words[6:]:
+        key, _, text = word.partition("=")
+        if not text:
+            raise BenchError(f"unparsed parameter {word!r} in: {line}")
+        parameters[key.lower()] = extracted.value(text)
+    return (words[0], *words[1:6], parameters)
+
+
+def varactor_finger(netlist):
+    """One finger of the tp array and the number of fingers, from the netlist's varactor lines."""
+    fingers, shapes = 0, set()
+    for line in netlist.splitlines():
+        found = device(line)
+        if not found or not found[5].lower().endswith("pfet_01v8"):
+            continue
+        _, drain, gate, source, bulk, model, parameters = found
+        if (drain, gate, source, bulk) != ("tp", "vtune", "tp", "tp"):
+            continue
+        if parameters.get("nf", 1) != 1:
+            raise BenchError("a varactor line has nf; the C-V run needs fingers written with m")
+        fingers += int(round(parameters.get("m", 1)))
+        shapes.add(tuple(sorted((key, value) for key, value in parameters.items() if key != "m")))
+    if not fingers or len(shapes) != 1:
+        raise BenchError(f"found {fingers} varactor fingers on tp in {len(shapes)} shapes, one shape needed")
+    shape = dict(next(iter(shapes)))
+    return " ".join(f"{key}={value:.6g}" for key, value in shape.items()), fingers
+
+
+# BLOCK RUNS
+
+def block_runs(env, folder):
+    """Varactor C-V, inductor AC and the pair's current against the tank voltage."""
+    netlist = Path(env["netlist"]).read_text()
+    shape, fingers = varactor_finger(netlist)
+    vdd = env["vdd"]
+    params = [f"@m.xfinger.msky130_fd_pr__pfet_01v8[{name}]" for name in ("cgg", "cgs", "cgd", "gds")]
+    body = f"""
+* VARACTOR, one finger
+vtank tank 0 {vdd}
+vgate gate 0 0
+xfinger tank gate tank tank sky130_fd_pr__pfet_01v8 {shape}
+
+* INDUCTOR, differential drive
+vct ct 0 {vdd}
+ip 0 ltp dc 0 ac 1
+in 0 ltn dc 0 ac 1 180
+{instance("xind", "acavco_inductor", netlist, {"tp": "ltp", "tn": "ltn"})}
+
+.control
+set filetype=ascii
+save {' '.join(params)}
+dc vgate {vdd + CV_RANGE[0]:.4f} {vdd + CV_RANGE[1]:.4f} 0.01
+write cv.raw {' '.join(params)}
+save v(ltp) v(ltn)
+ac lin 1 10meg 10meg
+write inductor_low.raw v(ltp) v(ltn)
+ac lin 1 2.5g 2.5g
+write inductor_carrier.raw v(ltp) v(ltn)
+.endc"""
+    simulate(folder, "blocks", body, env)
+    cv = read_raw(folder / "cv.raw")
+    volts = cv[next(iter(cv))] - vdd
+    cgg, cgs, cgd, gds = (cv[name.lower()] if name.lower() in cv else cv[name] for name in params)
+    varactor = Varactor(volts=volts, capacitance=fingers * cgg, channel_capacitance=fingers * np.maximum(-(cgs + cgd), 0.0),
+                        channel_conductance=fingers * np.maximum(gds, 0.0), fingers=fingers)
+
+    low, carrier = (read_raw(folder / name) for name in ("inductor_low.raw", "inductor_carrier.raw"))
+    impedance = (low["v(ltp)"] - low["v(ltn)"])[0]
+    inductance, resistance = impedance.imag / (2 * np.pi * 10e6), impedance.real
+    admittance = 1 / (carrier["v(ltp)"] - carrier["v(ltn)"])[0]
+    omega = 2 * np.pi * 2.5e9
+    inductor_c = (admittance - 1 / (resistance + 1j * omega * inductance)).imag / omega
+
+    return {"varactor": varactor, "inductance": inductance, "series_resistance": resistance, "inductor_c": inductor_c,
+            "netlist": netlist}
+
+
+def driven_top():
+    """The top cell without its inductor, with the tank nodes as ports, for the drive runs."""
+    text = top_cell()
+    text, count = re.subn(r"(?im)^\.subckt\s+acavco\s+(.*)$", r".subckt acavco_driven \1 tp tn", text)
+    text, lines = re.subn(r"(?im)^xinductor\b.*$", "", text)
+    if count != 1 or lines != 1:
+        raise BenchError("cells/acavco.spice has no single acavco subcircuit with one xinductor")
+    return text
+
+
+def driven_fixture(bias):
+    """benches/fixture.inc with the driven top in place of the macro and the bias current scaled."""
+    text = (ROOT / "benches" / "fixture.inc").read_text()
+    text, count = re.subn(r"(?im)^(xdut\s+.*)\bacavco\s*$", r"\1tp tn acavco_driven", text)
+    source = re.findall(r"(?im)^ibias\s+vbias\s+ibias\s+(\S+)\s*$", text)
+    if count != 1 or len(source) != 1:
+        raise BenchError("benches/fixture.inc has no single xdut acavco line and ibias source")
+    current = extracted.value(source[0])
+    text = re.sub(r"(?im)^(ibias\s+vbias\s+ibias\s+)\S+\s*$", rf"\g<1>{current * bias:.6g}", text)
+    return text
+
+
+def drive_runs(env, folder, v0, bias=1.0):
+    """Fundamental admittance at the tank nodes, forced by a sine of each amplitude, at one vtune."""
+    amplitudes = " ".join(f"{amplitude:g}" for amplitude in DRIVE_AMPLITUDES)
+    body = f"""
+{driven_top()}
+{driven_fixture(bias)}
+ven en_source 0 {{vdd}}
+vtune tune_source 0 {DRIVE_VTUNE}
+
+* TANK DRIVE
+* 1 ohm of source resistance; the admittance is taken against the voltage at the nodes.
+.param amplitude=1
+vtp tp_source 0 dc {v0:.6f} sin({v0:.6f} {{amplitude/2}} {DRIVE_FREQUENCY:g} 0 0 0)
+vtn tn_source 0 dc {v0:.6f} sin({v0:.6f} {{amplitude/2}} {DRIVE_FREQUENCY:g} 0 0 180)
+rtp tp_source tp 1
+rtn tn_source tn 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tp) v(tn) i(vtp) i(vtn)
+foreach level {amplitudes}
+  alterparam amplitude = $level
+  reset
+  tran 4p {DRIVE_CYCLES / DRIVE_FREQUENCY:g} 0 4p
+  wrdata drive_{{$level}}.dat v(tp) v(tn) i(vtp) i(vtn)
+end
+.endc"""
+    simulate(folder, "drive", body, env)
+    period = 1 / DRIVE_FREQUENCY
+    amplitude, admittance, tail = [], [], []
+    for nominal in DRIVE_AMPLITUDES:
+        data = measure.read_wrdata(folder / f"drive_{nominal:g}.dat", ["v(tp)", "v(tn)", "i(vtp)", "i(vtn)"])
+        stop = data["time"][-1]
+        start = stop - DRIVE_KEPT * period
+        voltage = harmonic(data["time"], data["v(tp)"] - data["v(tn)"], start, stop)
+        current = harmonic(data["time"], 0.5 * (data["i(vtn)"] - data["i(vtp)"]), start, stop)
+        amplitude.append(abs(voltage))
+        admittance.append(current / voltage)
+        time, total = measure.window(data["time"], -(data["i(vtp)"] + data["i(vtn)"]), start, stop)
+        tail.append(np.trapezoid(total, time) / (time[-1] - time[0]))
+    order = np.argsort(amplitude)
+    return Drive(amplitude=np.array(amplitude)[order], admittance=np.array(admittance)[order], omega=2 * np.pi * DRIVE_FREQUENCY,
+                 vtune=DRIVE_VTUNE, v0=v0, tail_current=float(np.median(tail)))
+
+
+def harmonic(time, value, start, stop, frequency=None):
+    """Complex amplitude of the drive's fundamental over whole periods, on a uniform grid."""
+    frequency = DRIVE_FREQUENCY if frequency is None else frequency
+    time, value = measure.window(time, value, start, stop)
+    grid = np.linspace(time[0], time[-1], 64 * int(round((time[-1] - time[0]) * frequency)) + 1)
+    sample = np.interp(grid, time, value)
+    phasor = np.exp(-2j * np.pi * frequency * grid)
+    return 2 * np.trapezoid(sample * phasor, grid) / (grid[-1] - grid[0])
+
+
+def group(name, core):
+    """Block of a .noise vector that is one device's total, or None for a sub-generator or the sum."""
+    if name == "onoise_spectrum" or not re.match(r"onoise[._]", name):
+        return None
+    element = name[len("onoise_"):]
+    if re.search(r"(_thermal|_1overf|_shot|_flicker)$", element):
+        return None
+    if "msky130_fd_pr__" in element and not re.search(r"\.msky130_fd_pr__\w+$", element):
+        return None
+    if not re.match(r"[a-z]\.", element):
+        return "bench"
+    parts = re.sub(r"\.msky130_fd_pr__\w+$", "", element[2:]).split(".")
+    if parts[0] != "xdut":
+        return "bench"
+    if len(parts) < 3 or parts[1] != "xcore":
+        return {"xinductor": "inductor", "xbuffer": "buffer", "xenable": "enable"}.get(parts[1], parts[1])
+    return core.get(parts[2], {"xpair": "pair", "xvaractor": "varactor", "xmirror": "mirror"}.get(parts[2], "mirror"))
+
+
+def core_groups(netlist):
+    """Block of each device of a flat extracted core: pair, varactor or mirror."""
+    _, lines = subckt(netlist, "acavco_core")
+    blocks = {}
+    for line in lines:
+        found = device(line)
+        if found:
+            name, drain, gate, source, *_ = found
+            if gate == "vtune":
+                blocks[name.lower()] = "varactor"
+            elif gate in ("tp", "tn") and {drain, source} & {"tp", "tn"}:
+                blocks[name.lower()] = "pair"
+    return blocks
+
+
+def split(raw, core):
+    """Squared density of each block, checked against the total."""
+    blocks = {}
+    for name, values in raw.items():
+        block = group(name, core)
+        if block:
+            blocks[block] = blocks.get(block, 0.0) + values ** 2
+    total = raw["onoise_spectrum"] ** 2
+    if not np.allclose(sum(blocks.values()), total, rtol=1e-3, atol=0):
+        raise BenchError("the devices' noise does not add up to the total; a device kind is missing from the split")
+    return blocks
+
+
+def point_runs(env, folder, blocks, vtune):
+    """Operating point, tank admittance and .noise of the whole circuit at one vtune."""
+    netlist = blocks["netlist"]
+    start, stop, count = CARRIER
+    body = f"""
+{top_cell()}
+.include {ROOT / 'benches' / 'fixture.inc'}
+ven en_source 0 {{vdd}}
+vtune tune_source 0 {vtune}
+
+* PROBES
+* iac drives the tank differentially. probe reads the voltage across the inductor's two series
+* resistors, which carry the tail current at low frequency.
+iac xdut.tn xdut.tp dc 0 ac 1
+btail probe 0 v=v(xdut.xinductor.mp)+v(xdut.xinductor.mn)-2*v(vdd)
+
+.control
+set filetype=ascii
+op
+write op.raw v(xdut.tp) v(xdut.tn)
+ac lin {count} {start} {stop}
+write ac.raw v(xdut.tp) v(xdut.tn)
+noise v(xdut.tp, xdut.tn) iac lin {count} {start} {stop} 1
+setplot noise1
+write carrier.raw
+noise v(probe) iac dec 10 1k 100meg 1
+setplot noise3
+write tail.raw
+noise v(vtune) iac dec 10 1k 100meg 1
+setplot noise5
+write tune.raw
+.endc"""
+    simulate(folder, "whole", body, env)
+    operating = read_raw(folder / "op.raw")
+    tp, tn = operating["v(xdut.tp)"][0], operating["v(xdut.tn)"][0]
+    if abs(tp - tn) > 1e-3:
+        raise BenchError(f"the operating point is not the balanced one: tp {tp:.4f} V, tn {tn:.4f} V")
+    ac = read_raw(folder / "ac.raw")
+    core = core_groups(netlist)
+    carrier, tail, tune = (read_raw(folder / name) for name in ("carrier.raw", "tail.raw", "tune.raw"))
+    return {"v0": 0.5 * (tp + tn), "frequency": ac["frequency"].real, "impedance": ac["v(xdut.tp)"] - ac["v(xdut.tn)"],
+            "carrier": carrier, "carrier_split": split(carrier, core), "tail": tail, "tail_split": split(tail, core),
+            "tune": tune}
+
+
+def tank(env, blocks, drives, runs, vtune):
+    """The model's tank at one point, with the small-signal figures that it is held against."""
+    omega = 2 * np.pi * runs["frequency"]
+    series = 1 / (blocks["series_resistance"] + 1j * omega * blocks["inductance"])
+    rest = 1 / runs["impedance"] - series
+    at = int(np.argmin(np.abs(runs["frequency"] - CENTRE)))
+    varactor = blocks["varactor"]
+    small = np.interp(vtune - runs["v0"], varactor.volts, varactor.capacitance)
+
+    # the inductor's own resistors carry no tail noise, so they leave the probe's density
+    side = 0.5 * blocks["series_resistance"]
+    probe = sum(value for name, value in runs["tail_split"].items() if name != "inductor")
+    carrier = runs["carrier"]
+    gain = carrier["onoise_spectrum"] / carrier["inoise_spectrum"]
+    model = Tank(vtune=vtune, v0=runs["v0"], temperature=env["temperature"], varactor=varactor,
+                 drive=drives[0], raised=drives[1], inductance=blocks["inductance"],
+                 series_resistance=blocks["series_resistance"], inductor_capacitance=blocks["inductor_c"],
+                 noise_current=float(np.interp(CENTRE, runs["frequency"], carrier["inoise_spectrum"] ** 2)),
+                 tail_noise=probe / side ** 2, tune_noise=runs["tune"]["onoise_spectrum"] ** 2,
+                 offsets=runs["tune"]["frequency"])
+    extras = {"cfix_small": rest[at].imag / omega[at] - 0.5 * small - blocks["inductor_c"],
+              "split": {name: float(np.interp(CENTRE, runs["frequency"], value / gain ** 2))
+                        for name, value in runs["carrier_split"].items()}}
+    return model, extras
+
+
+# FIGURES
+
+def solve_points(env, blocks, points, drives=None):
+    """The model at each vtune point, with its own runs; the drive runs follow the first point's DC level."""
+    runs = {vtune: point_runs(env, env["folder"] / tag(vtune), blocks, vtune) for vtune in points}
+    if drives is None:
+        v0 = runs[points[0]]["v0"]
+        drives = (drive_runs(env, env["folder"] / "drive", v0), drive_runs(env, env["folder"] / "drive_raised", v0, PUSH_BIAS))
+    results = {}
+    for vtune in points:
+        model, extras = tank(env, blocks, drives, runs[vtune], vtune)
+        results[vtune] = (model, model.phase_noise(), extras)
+    return results, drives
+
+
+def vtune_for(results, target):
+    """vtune at which the model's own curve rises through target, from its five points."""
+    volts = np.array(sorted(results))
+    hertz = np.array([results[volt][1]["state"]["f"] for volt in volts])
+    found = post.vtune_at(volts, hertz, target)
+    if found is None:
+        raise ModelError(f"the model's curve never rises through {target / 1e9:.3f} GHz")
+    return round(found, 3)
+
+
+def report(name, model, result, extras, kelvin):
+    state, gains, terms = result["state"], result["gains"], result["terms"]
+    at = int(np.argmin(np.abs(result["offsets"] - OFFSET)))
+    if abs(result["offsets"][at] / OFFSET - 1) > 1e-6:
+        raise BenchError("the .noise sweep has no point at the offset")
+    post.say(f"f_{name}_ghz", state["f"] / 1e9)
+    post.say(f"amp_{name}_v", state["amplitude"])
+    post.say(f"amp_card_{name}_v", card(model)["amplitude"])
+    post.say(f"amp_simple_{name}_v", 2 / np.pi * model.drive.tail_current / state["loss"])
+    post.say(f"rp_{name}_ohm", 1 / state["loss"])
+    post.say(f"loop_gain_{name}", model.loop_gain(state))
+    post.say(f"q_var_{name}", model.varactor_q(state))
+    post.say(f"cfix_{name}_ff", model.drive.fixed_capacitance(state["amplitude"], model.varactor) * 1e15)
+    post.say(f"cfix_small_{name}_ff", extras["cfix_small"] * 1e15)
+    post.say(f"f_card_{name}_ghz", card(model)["f"] / 1e9)
+    post.say(f"kvco_{name}_mhz_v", gains["tuning"] / 1e6)
+    post.say(f"kpush_{name}_mhz_ma", gains["pushing"] / 1e9)
+    post.say(f"kam_{name}_mhz", gains["am"] / 1e6)
+    post.say(f"fam_{name}_mhz", result["relaxation"] / 1e6)
+    post.say(f"in_tank_{name}_pa", np.sqrt(result["tank_noise"]) * 1e12)
+    for block in ("pair", "inductor", "buffer", "mirror"):
+        post.say(f"tank_share_{block}_{name}_pct", 100 * extras["split"].get(block, 0.0) / result["tank_noise"])
+    post.say(f"tank_share_varactor_{name}_pct", 100 * result["varactor_noise"] / result["tank_noise"])
+    post.say(f"in_tail_{name}_pa", np.sqrt(np.interp(OFFSET, model.offsets, model.tail_noise)) * 1e12)
+    post.say(f"vn_tune_{name}_nv", np.sqrt(np.interp(OFFSET, model.offsets, model.tune_noise)) * 1e9)
+    for term in ("tank", "tune", "push", "ampm"):
+        post.say(f"pn_{term}_{name}_dbc", dbc(terms[term][at]))
+    post.say(f"pn_{name}_dbc", dbc(terms["total"][at]))
+    card_terms = Tank(**{**model.__dict__, "varactor_loss": False}).phase_noise()["terms"]
+    post.say(f"pn_card_tank_ampm_{name}_dbc", dbc(card_terms["tank"][at] + card_terms["ampm"][at]))
+    supply = gains["supply"] ** 2 * SUPPLY_DENSITY ** 2 / (2 * OFFSET ** 2)
+    post.say(f"ksupply_{name}_mhz_v", gains["supply"] / 1e6)
+    post.say(f"pn_supply_{name}_dbc", dbc(supply))
+    post.say(f"supply_max_{name}_nv", np.sqrt(terms["tank"][at] / SUPPLY_MARGIN * 2 * OFFSET ** 2 / gains["supply"] ** 2) * 1e9)
+    post.say(f"rtune_max_{name}_ohm", terms["tank"][at] * 2 * OFFSET ** 2 / (4 * BOLTZMANN * kelvin * gains["tuning"] ** 2))
+    return dbc(terms["total"][at])
+
+
+def worst(figures):
+    """(key, value) of the highest value; a NaN or an empty set fails."""
+    if not figures:
+        raise BenchError("no figures to pick the worst from")
+    values = np.array(list(figures.values()), float)
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a figure is not finite")
+    key = list(figures)[int(np.argmax(values))]
+    return key, figures[key]
+
+
+def card(model):
+    """The steady state of the circuit as the kit's card has it, with no varactor resistance."""
+    return Tank(**{**model.__dict__, "varactor_loss": False}).state()
+
+
+def write_curve(path, result):
+    names = ("tank", "tune", "push", "ampm", "total")
+    lines = ["offset_hz " + " ".join(f"{name}_dbc" for name in names)]
+    for index, offset in enumerate(result["offsets"]):
+        lines.append(f"{offset:.6e} " + " ".join(f"{dbc(result['terms'][name][index]):.4f}" for name in names))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def model_bench(env):
+    print("model: every phase-noise figure is an estimate from .noise at the operating point (Leeson form)")
+    blocks = block_runs(env, env["folder"] / "blocks")
+    kelvin = env["temperature"] + ZERO_CELSIUS
+    post.say("inductor_nh", blocks["inductance"] * 1e9)
+    post.say("inductor_r_ohm", blocks["series_resistance"])
+    post.say("inductor_c_ff", blocks["inductor_c"] * 1e15)
+    results, drives = solve_points(env, blocks, POINTS)
+    centre = vtune_for(results, CENTRE)
+    results.update(solve_points(env, blocks, [centre], drives)[0])
+    post.say("tail_ma", drives[0].tail_current * 1e3)
+    post.say("pair_start_ms", -drives[0].admittance.real[0] * 1e3)
+    post.say("vtune_centre_v", centre)
+
+    totals = {}
+    for vtune, (model, result, extras) in sorted(results.items()):
+        name = "centre" if vtune == centre and vtune not in POINTS else tag(vtune)
+        totals[vtune] = report(name, model, result, extras, kelvin)
+    where, highest = worst(totals)
+    post.say("pn_worst_vtune_v", where)
+    post.say("pn_dbc", highest)
+    write_curve(env["folder"] / "pn_offsets.dat", results[where][1])
+    return results
+
+
+def staircase(points):
+    """PWL of the vtune source and the measured span of each stair, 10 ps off the noise grid."""
+    pairs, spans, time = [(0, points[0])], [], STAIR_START
+    for index, volt in enumerate(points):
+        spans.append((time - STAIR_KEPT, time))
+        pairs.append((time + 0.01e-9, volt))
+        if index + 1 < len(points):
+            pairs.append((time + 1.01e-9, points[index + 1]))
+        time += STAIR_LENGTH
+    text = " ".join(f"{moment * 1e9:.2f}n {volt:.4f}" for moment, volt in pairs)
+    return text, spans, spans[-1][1]
+
+
+def transient(env, folder, points):
+    """Frequency and tank amplitude of the whole circuit at each point of a vtune staircase."""
+    wave, spans, stop = staircase(points)
+    body = f"""
+{top_cell()}
+.include {ROOT / 'benches' / 'fixture.inc'}
+.include {ROOT / 'benches' / 'noise.inc'}
+ven en_source 0 {{vdd}}
+vtune tune_source 0 pwl({wave})
+
+.control
+noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
+setplot const
+let sigma = noise1.inoise_spectrum / sqrt(2 * noise_dt)
+alterparam noise_sigma = $&sigma
+reset
+set wr_singlescale
+set wr_vecnames
+save v(tune_source) v(xdut.tp) v(xdut.tn) v(outp) v(outn)
+tran 4p {stop * 1e9:.2f}n 0 4p
+wrdata agree.dat v(tune_source) v(xdut.tp) v(xdut.tn) v(outp) v(outn)
+.endc"""
+    simulate(folder, "agree", body, env)
+    data = measure.read_wrdata(folder / "agree.dat", ["v(tune_source)", "v(xdut.tp)", "v(xdut.tn)", "v(outp)", "v(outn)"])
+    time, out, tank = data["time"], data["v(outp)"] - data["v(outn)"], data["v(xdut.tp)"] - data["v(xdut.tn)"]
+    found = {}
+    for volt, (start, end) in zip(points, spans):
+        _, source = measure.window(time, data["v(tune_source)"], start, end)
+        if np.max(np.abs(source - volt)) > 1e-4:
+            raise BenchError(f"vtune is not {volt} V from {start:.3g} to {end:.3g} s")
+        found[volt] = (measure.frequency(time, out, start, end), measure.amplitude(time, tank, start, end) / 2)
+    return found
+
+
+def agree_bench(env):
+    print("agree: the model as the kit's card has it (no varactor resistance) against the whole circuit's transient")
+    blocks = block_runs(env, env["folder"] / "blocks")
+    results, drives = solve_points(env, blocks, POINTS)
+    cards = {vtune: card(model) for vtune, (model, _, _) in results.items()}
+    volts = np.array(sorted(cards))
+    bottom = post.vtune_at(volts, np.array([cards[volt]["f"] for volt in volts]), BAND_BOTTOM)
+    if bottom is None:
+        raise ModelError(f"the model's curve never rises through {BAND_BOTTOM / 1e9:.2f} GHz")
+    bottom = round(bottom, 3)
+    cards[bottom] = card(solve_points(env, blocks, [bottom], drives)[0][bottom][0])
+    post.say("vtune_bottom_v", bottom)
+
+    points = sorted(cards)
+    measured = transient(env, env["folder"] / "transient", points)
+    errors = {}
+    for volt in points:
+        name = "bottom" if volt == bottom and volt not in POINTS else tag(volt)
+        frequency, amplitude = measured[volt]
+        error = 100 * (cards[volt]["f"] / frequency - 1)
+        errors[volt] = abs(error)
+        post.say(f"f_model_{name}_ghz", cards[volt]["f"] / 1e9)
+        post.say(f"f_tran_{name}_ghz", frequency / 1e9)
+        post.say(f"err_{name}_pct", error)
+        post.say(f"amp_model_{name}_v", cards[volt]["amplitude"])
+        post.say(f"amp_tran_{name}_v", amplitude)
+    where, highest = worst(errors)
+    post.say("f_err_worst_vtune_v", where)
+    post.say("f_err_pct", highest)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("model", "agree"):
+        sys.exit("usage: python3 -m acavco.modelbench {model|agree}")
+    try:
+        env = environment()
+        if argv[1] == "model":
+            model_bench(env)
+        else:
+            agree_bench(env)
+    except (BenchError, ModelError, measure.WaveformError, extracted.NetlistError, OSError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

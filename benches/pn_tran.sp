@@ -1,0 +1,36 @@
+acavco phase noise from a long transient, nominal vtune, tank noise only
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/acavco.spice
+.include fixture.inc
+.include noise.inc
+
+.param vdd=1.8
+.param vtune_nominal=0.94
+
+* CONTROLS
+ven en_source 0 {vdd}
+vtune tune_source 0 {vtune_nominal}
+
+.control
+set num_threads=1
+* Devices are silent in transient, so the seeded source of noise.inc is the only noise in the
+* run. It is sized from the tank's own .noise and stands for the tank's white noise throughout.
+* The result checks the model's tank and AM-to-PM terms, not flicker, pushing or the tuning line.
+noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
+setplot const
+let tank_noise_pa = noise1.inoise_spectrum * 1e12
+print tank_noise_pa
+let sigma = noise1.inoise_spectrum / sqrt(2 * noise_dt)
+alterparam noise_sigma = $&sigma
+reset
+
+* RECORD
+* 60 ns of start-up, then 10.14 us (about 25,300 cycles) for the 1 MHz offset. The 4 ps step
+* and trapezoidal integration hold the frequency to better than 0.1%.
+save v(outp) v(outn)
+tran 4p 10.2u 0 4p
+set wr_singlescale
+set wr_vecnames
+wrdata pn.dat v(outp) v(outn)
+.endc
+.end

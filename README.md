@@ -53,6 +53,12 @@ The table is build/signoff/acavco/spec/table.md of the sign-off run of commit 8c
 
 The drawn core passes its own configuration, signoff/acavco_core.toml, in the same run: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row core_oscillates at all four corners. That row runs Magic's own extraction of the core, finger by finger, inside the macro at the nominal vtune, and needs at least 1.0 Vpp of differential tank swing; the least is 1.66 Vpp, at ff_hot. Its planted layout fault, a drain strap of the pair landing on its own half's gates, is caught by LVS.
 
+## Python model
+
+acavco/model.py computes frequency against vtune and Leeson-form phase noise from block runs that its command bench makes at the same corner: a C-V run of one varactor finger, an AC run of the inductor, drive runs of everything else on the tank at 13 amplitudes (the whole circuit less its inductor, with its tank nodes forced by a sine), and the operating point, AC and .noise of the whole circuit at each vtune point. The frequency comes from the inductor with its series loss against the fixed capacitance at the swing plus the varactor's first-harmonic capacitance, and the amplitude from the pair's fundamental current against the tank loss. The model adds the varactor's channel and gate resistance from the drawn geometry, which the kit's card lacks. Phase noise carries four terms, each printed: tank and devices, tuning line, tail pushing and AM-to-PM.
+
+The model bench (`model`) prints model.pn_dbc, the worst of five vtune points and the 2.50 GHz point, and every figure that the datasheet quotes. The agreement bench (`agree`) runs the model as the kit's card has it, with no varactor resistance, against the whole circuit's transient at the same points and at the band bottom. Outside CI, `make pncheck` runs a 10.2 us transient at tt with the seeded noise current at the tank and extracts phase noise from its zero crossings (acavco/jitter.py).
+
 ## Schematic to extraction
 
 The command bench shift runs the tuning staircase twice at one corner, with the schematic core (its n-well diodes added) and with the extracted core, and prints the frequency shift at five vtune points. At tt (`signoff sim signoff/acavco.toml shift --corner tt`, run on commit e810cb4):
@@ -71,8 +77,8 @@ Two commands, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, runs the whole circuit at the typical corner (tuning sweep, wake-up, disabled current) and prints its table |
-| `make test` | installs the Python packages and runs the tests of the measurement code |
+| `make typical` | installs the Python packages, runs the whole circuit and the model at the typical corner (tuning sweep, wake-up, disabled current, model, agreement) and prints its table |
+| `make test` | installs the Python packages and runs the tests of the model and the measurement code |
 
 The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and a Python with the klayout module (`$PYTHON_EXE`, or the klayout package that `make setup` installs). In that CI run both sign-offs together took 753 s (12.6 minutes) of wall time on 8 cores. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. The drawn core is signed off in its own configuration; the macro is not signed off yet.
 
@@ -88,11 +94,11 @@ Ports, operating conditions, figures at each corner, wake-up, device stress and 
 |---|---|
 | cells/ | one SPICE subcircuit a file: acavco (top, with the wire-load estimates outside the core), acavco_core (the drawn core) with acavco_pair, acavco_varactor and acavco_mirror, acavco_enable, acavco_buffer, acavco_inductor, and acavco_well (the varactor wells, for schematic-only runs) |
 | layout/ | acavco_core.py, the klayout.db script that draws the core |
-| benches/ | whole-circuit testbenches (tune, wake, rewake, off, mc) around a shared fixture and start-up noise source, the core's own bench (core), the crossings configuration, and block benches in benches/blocks/ |
-| acavco/ | waveform measurements (measure.py), the figures of each bench (post.py), the joined-finger extraction (extracted.py), the shift bench (shift.py), the crossings tables (crossings.py) and the datasheet plots (plots.py) |
+| benches/ | whole-circuit testbenches (tune, wake, rewake, off, mc, and pn_tran outside CI) around a shared fixture and start-up noise source, the core's own bench (core), the crossings configuration, and block benches in benches/blocks/ |
+| acavco/ | the Python model (model.py) and its command benches (modelbench.py), waveform measurements (measure.py), phase noise from a transient (jitter.py), the figures of each bench (post.py), the joined-finger extraction (extracted.py), the shift bench (shift.py), the crossings tables (crossings.py) and the datasheet plots (plots.py) |
 | signoff/ | the two configurations, the locked limits and the open list |
 | doc/ | datasheet, design review, design notes, crossings |
-| tests/ | tests of the measurement code and of extracted.py, with their inputs in tests/cases/, and planted faults in tests/faults/ |
+| tests/ | tests of the model, the measurement code and extracted.py, with their inputs in tests/cases/, and planted faults in tests/faults/ |
 
 ## Extraction
 
@@ -100,4 +106,4 @@ Magic writes each of the core's 625 transistor fingers as its own instance, whic
 
 ## Status
 
-The core is drawn and extracted, and every locked transistor row is met on it at all four corners. The Python model (phase noise and model agreement) and its planted fault are not built yet and are on the open list. Python 3 with numpy, klayout and pytest is used, and matplotlib only for `make plots`. scipy, which the specification names, is not used yet.
+The core is drawn and extracted, every locked transistor row is met on it at all four corners, and the Python model meets the phase-noise row and the agreement row at all four. The stretch phase-noise row (-115 dBc/Hz at tt) is not met and stays on the open list with its best figure, after three recorded attempts (doc/design_notes.md). Python 3 with numpy, scipy, klayout and pytest is used, and matplotlib only for `make plots`.

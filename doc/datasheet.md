@@ -2,7 +2,7 @@
 
 acavco is a 2.5 GHz differential LC VCO for the reference PLL of a 2.5 Gb/s optical-link transceiver, on sky130A. It covers 2.40 to 2.60 GHz at every corner with vtune from 0.2 to 1.6 V, drives the divider through a CML buffer, and wakes from idle in under 250 ns, so the PLL can be powered down between bursts.
 
-Every figure below comes from ngspice at the four sign-off corners with the extracted core (pair, varactors and tail mirror as drawn, parasitic capacitance included) and the schematic enable gates, buffer and lumped inductor. They are taken from the sign-off run named in the README (build/signoff/acavco, report.json and each bench's post.log). Phase noise waits for the Python model and is not given here. The plots are written by `make plots` (acavco/plots.py) from the same run.
+Every figure below comes from ngspice at the four sign-off corners with the extracted core (pair, varactors and tail mirror as drawn, parasitic capacitance included) and the schematic enable gates, buffer and lumped inductor. They are taken from the sign-off run named in the README (build/signoff/acavco, report.json and each bench's post.log or command.log). Phase noise comes from the Python model and is an estimate from .noise at the operating point, since ngspice has no periodic noise analysis. The plots are written by `make plots` (acavco/plots.py) from the same run.
 
 ## Operating conditions
 
@@ -54,6 +54,46 @@ The curve is monotonic across the band at every corner. At ss_cold the pfet vara
 
 The band moves with the corner. A PLL must be able to acquire anywhere from vtune 0.49 V (ss_cold, 2.40 GHz) to 1.44 V (ff_hot, 2.60 GHz), and its loop must be stable for a tuning gain of 470 to 654 MHz/V. Over the crossings (doc/crossings.md) the band stays within vtune 0.65 to 1.34 V and the gain at 2.50 GHz within 553 to 652 MHz/V.
 
+## Phase noise
+
+The Python model (acavco/model.py) estimates phase noise in Leeson's form at five vtune points from 0.2 to 1.6 V and at the vtune that gives 2.50 GHz, at each corner, and the specification's figure is the worst of those points. Its inputs are made by the model bench at the same corner: a C-V run of one varactor finger, an AC run of the inductor, drive runs of everything else on the tank, and the operating point, AC and .noise of the whole circuit at each point. The terms are printed each on its own and summed:
+- tank and devices: the differential noise current at the tank from .noise at the operating point, with the thermal noise of the varactor's channel and gate resistance added;
+- tuning line: the model's tuning gain times the noise at the vtune pin, from .noise with the testbench's 200 ohm;
+- pushing: the tail's noise current at the offset, flicker included, times the model's df/dI;
+- AM-to-PM: the tank noise's amplitude part through the model's df/d(ln A), with the amplitude relaxing at f_sigma.
+
+| At 1 MHz offset | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|
+| Worst of the six points | -110.2 | -109.2 | -110.5 | -112.1 | dBc/Hz |
+| vtune of the worst point | 1.60 | 1.25 | 1.25 | 1.60 | V |
+| At 2.50 GHz, sum | -113.8 | -114.8 | -112.1 | -112.2 | dBc/Hz |
+| At 2.50 GHz, tank and devices | -115.5 | -116.6 | -113.7 | -113.8 | dBc/Hz |
+| At 2.50 GHz, tuning line (200 ohm) | -119.9 | -120.4 | -119.7 | -119.5 | dBc/Hz |
+| At 2.50 GHz, pushing | -131.4 | -129.9 | -127.6 | -126.6 | dBc/Hz |
+| At 2.50 GHz, AM-to-PM | -125.5 | -128.7 | -121.9 | -123.3 | dBc/Hz |
+| vtune for 2.50 GHz (model) | 0.94 | 0.65 | 0.82 | 1.29 | V |
+| Tuning gain at 2.50 GHz (model) | 787 | 777 | 735 | 754 | MHz/V |
+| Pushing at 2.50 GHz | 24 | 33 | 42 | 37 | MHz/mA |
+| Tail noise current at 1 MHz | 15.7 | 13.8 | 14.2 | 17.7 | pA/rtHz |
+| Varactor Q at 2.50 GHz | 12.8 | 13.0 | 13.2 | 13.1 | |
+| Amplitude at 2.50 GHz, differential peak | 0.80 | 0.87 | 0.70 | 0.70 | V |
+
+The limit is -108 dBc/Hz at every corner, met with 1.2 dB to spare at ss_cold. The stretch target, -115 dBc/Hz at tt, is not met (doc/design_notes.md). The worst points lie above the band, where the tank's troughs carry the varactor into inversion and its AM-to-PM term leads. Below about 300 kHz the tail's flicker noise through pushing leads.
+
+![Phase noise against offset, worst corner](phase_noise.png)
+
+The kit's pfet_01v8 card has no channel or gate resistance, so no transistor bench sees the varactor's loss. The model adds it from the drawn geometry (channel R/12 with both ends on the tank, 4 um poly fingers contacted at both ends, the vtune straps). Over the band the varactor's Q is 10 to 15 and its loss lowers the amplitude by about 30% against the card, and the amplitude above is the model's figure with that loss. The model's tuning gain is therefore higher than the transistors' (591 MHz/V at tt), and the model's own frequency with the loss lies up to 3.3% above the transistors' above mid-band. A PLL should allow for both.
+
+## The model against the transistors
+
+With the varactor's resistance left out, as in the kit's card, the model's frequency agrees with the whole circuit's transient (extracted core, agree bench) within 0.35% at every corner, at vtune 0.2, 0.55, 0.9, 1.25 and 1.6 V and at the band bottom (2.40 GHz on the model's curve). The model's amplitude is within 5% of the transistors'.
+
+| Agreement | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|
+| Worst frequency error over the six points | 0.34 | 0.35 | 0.33 | 0.19 | % |
+
+A long transient cross-checks the tank and AM-to-PM terms at tt (`make pncheck`, outside CI). It runs the whole circuit at vtune 0.94 V for 10.2 us (25,331 cycles) with a seeded noise current at the tank, sized from .noise, which is the only noise in the run. Its zero crossings give a phase diffusion of 3.27e-19 s and -116.9 dBc/Hz at 1 MHz (-116.8 from the spectrum of the phase), against -117.5 dBc/Hz from the model's tank and AM-to-PM terms on the kit's card at 2.50 GHz. Flicker, pushing and the tuning line are not in that run.
+
 ## Schematic to extraction
 
 The extracted core runs 4.0% (vtune 0.2 V) to 5.4% (1.6 V) lower in frequency than its schematic at tt (shift bench, named in the README). Most of the difference is the varactor arrays' wiring: 118 fF a side from the tank to vtune and 95 fF a side to the substrate. The core is 150 by 103.5 um.
@@ -88,6 +128,10 @@ The varactor's oxide carries vdd plus half the tank swing less vtune. With vtune
 The overstress therefore occurs only with vtune below the band, during acquisition or with a railed loop. The tail current is fixed by design and never raised to gain swing.
 
 ## Integration notes
+
+- The loop filter's impedance at the vtune pin sets the tuning-line term. At 2.50 GHz the term equals the tank's at 477 ohm (ss_cold), 549 ohm (tt), 745 ohm (ff_hot) and 800 ohm (ss_hot) of thermal noise, so the filter's noise resistance seen at the pin must stay under about 120 ohm at 1 MHz to keep the term 6 dB below the tank's at every corner. The testbenches use 200 ohm, which leaves it 3.8 (ss_cold) to 6.0 dB (ss_hot) below.
+- The varactor is referred to the tank's DC level, vdd, so supply noise moves the frequency as vtune does, with a gain of -735 to -787 MHz/V at 2.50 GHz. 10 nV/rtHz on vdd at 1 MHz gives -105 dBc/Hz. The supply noise density must stay under 1.3 nV/rtHz at 1 MHz (ss_cold; 1.5 at tt, 1.9 at ff_hot, 2.0 at ss_hot) to keep its term 6 dB below the tank's.
+- The loop must be stable for a tuning gain of 470 to 654 MHz/V on transistors, and up to about 860 MHz/V in the model's estimate with the varactor's loss.
 
 - The testbenches drive vtune through 200 ohm with 10 pF to ground at the pin, as a loop filter does. The varactor gates couple ripple from the tank onto vtune, so the loop filter must keep a capacitor at the pin.
 - en is driven through 1 kohm with a 100 ps edge in the testbenches. It loads one inverter and one gate input, both of minimum size.

@@ -92,6 +92,40 @@ The tail gate drops by about 0.5 V when en rises and recovers through the refere
 - Left open: the tail-gate offset 250 ns after a wake-up is unchanged, -4.0 mV at tt, -6.2 at ss_cold, -6.3 at ss_hot and -2.7 at ff_hot (wake bench, extracted core). It therefore does not come from the buffer's gate-drain charge.
 
 
+## Python model
+
+The model (acavco/model.py) and its benches (acavco/modelbench.py) are described in the datasheet. The entries below were met while building it. Figures are from `signoff sim signoff/acavco.toml model` and `... agree` at each corner on the extracted core.
+
+### The small-signal fixed capacitance left the model 2.7% low
+- Failed: with the fixed capacitance from an AC run of the whole circuit at its operating point, less the varactor's small-signal capacitance, the model was 2.7% low at vtune 0.2 V and 2.9% low at 0.9 V at tt, even with the amplitude forced to the transistors' 1.12 V.
+- Cause: at the balanced operating point both halves of the pair are in saturation and the buffer's input pair has its full Miller gain. Over a cycle each half spends half its time off and the buffer limits, so everything but the varactor loads the tank with about 281 fF at the swing against 339 fF in the AC run (differential, tt).
+- Fix: the model takes the fixed capacitance and the pair's current from drive runs. The whole circuit less its inductor has its tank nodes forced by a sine through 1 ohm, at 13 amplitudes from 0.05 to 2.4 V, and the fundamental admittance at the nodes gives the pair's negative conductance and the capacitance at each amplitude. The varactor's own first-harmonic capacitance is taken out of it, and added back at each vtune. The AC figure is still printed (cfix_small).
+
+### The amplitude from the pair's DC curve was 12% low
+- Failed: (2/pi) I Rp with the inductor's own Rp (767 ohm at 2.47 GHz) gives 0.98 V of amplitude at tt and vtune 0.9 V, against 1.11 V on transistors, which alone moves the frequency by about 1% at the band bottom. The describing function of the pair's DC current against the tank voltage cannot give more, since the pair's DC current saturates at 1.0 mA a side beyond 0.5 V.
+- Cause: the tail node and the pair's capacitance make the pair's current peak at the crossings, so its fundamental is larger than the (2/pi) I of a square wave. A DC sweep cannot see it.
+- Fix: the drive runs above. The model's amplitude is within 5% of the transistors' and its frequency within 0.35% at every corner and point (agree bench).
+
+### The varactor's channel loss diverged in depletion
+- Failed: the first model gave no start-up at any vtune, with a tank loss of 11.8 mS.
+- Cause: the channel loss was written as w^2 C^2 R, which holds only while w R C is small. In depletion the channel conductance goes to zero and R to infinity, while the transcapacitance of the channel does not vanish as fast.
+- Fix: the exact form of a series RC, w^2 C^2 R / (1 + (w R C)^2), which falls to 1/R.
+
+### The varactor's Q across the band is 10 to 15, not 40 (open)
+- Failed: the model's swing-weighted varactor Q is 36 to 59 with vtune in strong inversion or depletion, but 10 to 15 over the band (12.8 at 2.50 GHz at tt), against the 40 sought for the resize of the varactor.
+- Cause: over the band the tank swings each varactor through its threshold every cycle. In weak inversion the channel's Q no longer rises with overdrive. It settles at about 12 mu n kT/q / (w L^2), about 6 for 0.18 um gates (hole mobility of about 80 cm2/Vs from the kit's model at 2.5 GHz), whatever the width.
+- Effect: the model's amplitude with the varactor's resistance is about 30% below the amplitude on the kit's card, which has no such resistance (0.80 V against 1.15 V at tt and 2.50 GHz), so the tank term loses about 3 dB. The start-up loop gain at ss_hot falls from about 3 to 2.7. Frequency above mid-band rises by up to 3.3% (ss_cold, 0.9 V), because the smaller swing reaches less of the varactor's inversion capacitance. The transistor rows do not see it, since the card has no such resistance.
+- Fix: none yet. The phase-noise row is met with 1.2 dB of margin (ss_cold). A varactor at the kit's minimum length (0.15 um) would raise the weak-inversion Q by 1.44, and is the first thing to try when the band is re-centred again.
+
+### The phase-noise stretch row is out of reach
+The stretch row asks -115 dBc/Hz at tt, at the worst of the model's points. At tt the model gives -113.8 dBc/Hz at 2.50 GHz and -110.2 at vtune 1.6 V, where the varactor's AM-to-PM term (-111.9) is largest. Three attempts were made, each on a copy of the project at tt with the model bench.
+1. Tail current raised from 2.0 to 2.5 mA (125 uA into ibias, extracted core). The point at 2.50 GHz improved to -115.2, but the worst point fell to -109.2 at 1.6 V, because the larger swing raises df/d(ln A) there. It would also raise the varactor's oxide stress (design review R5), which the architecture does not allow.
+2. Varactor at the kit's minimum length, 0.15 um, with 278 fingers a side for the same gate area (schematic core, against a schematic baseline). At 2.50 GHz -115.8 against -115.7, and the worst point -108.2 against -105.2. The weak-inversion loss is not the limit at the worst point.
+3. Attempt 2 with the 2.5 mA tail and a 50 ohm loop-filter resistor (schematic core). At 2.50 GHz -117.5, but the worst point is still -107.7, at 1.6 V, set by AM-to-PM.
+
+Analysis: at the top of vtune the tank's troughs carry the varactor from depletion into inversion, so its capacitance depends steeply on the swing (df/d(ln A) of -400 MHz at tt and 1.6 V). Amplitude noise becomes phase noise at (K / f_sigma)^2 = (400/230)^2, 3 times the tank's own term. The inversion-mode varactor referred to vdd, its gate on vtune and the vtune range are fixed by the specification, and a larger swing makes it worse. The row stays open with its best figure, -110.2 dBc/Hz at tt, in signoff/pending.
+
+
 ## Benches
 
 ### Timestep too small at the en edge
