@@ -230,8 +230,9 @@ BENCHES = {"tune": tune, "wake": wake, "mc": mc, "core": core}
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in BENCHES:
         sys.exit(f"usage: python3 -m acavco.post {{{'|'.join(BENCHES)}}} [FOLDER]")
-    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
+    name = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    folder = Path(name)
+    if not name or not folder.is_dir():
         sys.exit("no run folder: give one or set SIGNOFF_DIR")
     try:
         BENCHES[argv[1]](folder)
