@@ -26,15 +26,15 @@ The core (pair, varactors and tail mirror with its filter, bypass and power-down
 
 ## Results
 
-The table is build/signoff/acavco/spec/table.md of the sign-off run of commit 8c757a7, run by .ci/run on a clean clone, with the Source column added here (the run of e810cb4 gave the same table). Every transistor row simulates the extracted core (Magic's extraction of the drawn pair, varactors and tail mirror, parasitic capacitance included) together with the schematic enable gates, buffer and lumped inductor. signoff marks such a row "on the schematic", because part of its circuit has no layout. Rows that are not measured wait for the Python model and are on the open list.
+The table is build/signoff/acavco/spec/table.md of the sign-off run of commit f96859b, run by .ci/run on a clean clone with an empty HOME, with the Source column added here. Every transistor row simulates the extracted core (Magic's extraction of the drawn pair, varactors and tail mirror, parasitic capacitance included) together with the schematic enable gates, buffer and lumped inductor. signoff marks such a row "on the schematic", because part of its circuit has no layout. The phase-noise rows come from the Python model and are estimates from .noise at the operating point. The run ends SIGNOFF PASS. The stretch phase-noise row is missed (stretch rows gate nothing) and stays on the open list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+|---|---|---|---|---|---|---|---|---|
 | frequency at Vtune = 0.2 V, whole circuit | at most 2.4 | 2.297 | GHz | ss_cold | 2.2521 | 2.297 | met on the schematic | extracted core |
 | frequency at Vtune = 1.6 V, whole circuit | at least 2.6 | 2.6873 | GHz | ff_hot | 2.6873 | 2.8286 | met on the schematic | extracted core |
 | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | at least 10 | 470.28 | MHz/V | ss_cold | 470.28 | 567.19 | met on the schematic | extracted core |
 | least differential buffer output over the Vtune sweep, 30 fF per side | at least 400 | 1095.5 | mVpp | ff_hot | 1095.5 | 1380.1 | met on the schematic | extracted core |
-| at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | at most -108 |  | dBc/Hz |  |  |  | not measured | Python model, not built yet |
+| at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | at most -108 | -109.24 | dBc/Hz | ss_cold | -112.09 | -109.24 | met on the schematic | Python model on the extracted core's block runs |
 | enabled supply power, buffer and bias branch included | at most 14 | 6.4815 | mW | tt | 6.4815 | 6.4815 | met on the schematic | extracted core |
 | supply current with enable low, bench bias excluded, on transistors | at most 5 | 0.40433 | uA | ff_hot | 0.40433 | 0.40433 | met on the schematic | extracted core |
 | differential amplitude 250 ns after enable rises, over its final value | at least 0.9 | 0.99229 |  | ss_hot | 0.99229 | 0.99471 | met on the schematic | extracted core |
@@ -43,15 +43,15 @@ The table is build/signoff/acavco/spec/table.md of the sign-off run of commit 8c
 | duty cycle of the differential output, at every corner | at least 47, at most 53 | 50.55 | % | ff_hot sample 1 | 49.561 | 50.55 | met on the schematic | extracted core |
 | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | at least 2.4, at most 2.6 | 2.4983 | GHz | tt | 2.4983 | 2.4983 | met on the schematic | extracted core |
 | woken by its enable, the whole circuit delivers its buffered clock | at least 400 | 1100.7 | mVpp | ff_hot | 1100.7 | 1368.6 | met on the schematic | extracted core |
-| model frequency against the transistors at five Vtune points, worst error | at most 2 |  | % |  |  |  | not measured | Python model, not built yet |
-| at 1 MHz offset, typical; an estimate from .noise | at most -115 |  | dBc/Hz |  |  |  | not measured (stretch) | Python model, not built yet |
+| model frequency against the transistors at five Vtune points, worst error | at most 2 | 0.34951 | % | ss_cold | 0.18911 | 0.34951 | met on the schematic | Python model against the extracted core |
+| at 1 MHz offset, typical; an estimate from .noise | at most -115 | -110.24 | dBc/Hz | tt | -110.24 | -110.24 | missed on the schematic (stretch) | Python model on the extracted core's block runs |
 | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | at least 143 | 563.92 | MHz/V | ss_cold | 563.92 | 653.6 | met on the schematic (stretch) | extracted core |
 | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | at most 1000 | 653.6 | MHz/V | ss_hot | 563.92 | 653.6 | met on the schematic (stretch) | extracted core |
 | differential amplitude 250 ns after enable rises again after a short idle, over its final value | at least 0.9 | 0.99254 |  | ss_hot idle=3u | 0.99254 | 0.99568 | met on the schematic | extracted core |
 | frequency error 250 ns after enable rises again after a short idle | at most 0.5 | 0.087973 | % | ss_cold idle=3u | 0.013135 | 0.087973 | met on the schematic | extracted core |
 | differential amplitude 250 ns after enable rises again after a 200 ns idle, over its final value | at least 0.9 | 0.99298 |  | ss_hot idle=200n | 0.99298 | 0.99496 | met on the schematic | extracted core |
 
-The drawn core passes its own configuration, signoff/acavco_core.toml, in the same run: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row core_oscillates at all four corners. That row runs Magic's own extraction of the core, finger by finger, inside the macro at the nominal vtune, and needs at least 1.0 Vpp of differential tank swing; the least is 1.66 Vpp, at ff_hot. Its planted layout fault, a drain strap of the pair landing on its own half's gates, is caught by LVS.
+The drawn core passes its own configuration, signoff/acavco_core.toml, in the same run: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row core_oscillates at all four corners. That row runs Magic's own extraction of the core, finger by finger, inside the macro at the nominal vtune, and needs at least 1.0 Vpp of differential tank swing; the least is 1.66 Vpp, at ff_hot. Its planted layout fault, a drain strap of the pair landing on its own half's gates, is caught by LVS. In signoff/acavco.toml two planted circuit faults are caught in the same run (58 s for both): a window reset switch with its gate on vss, caught by the own row rewake_short_amplitude, and a window delay resistor with its top on vss, which leaves the tail filter bypassed for good and raises the tail's noise at 1 MHz from 14 to 52 pA/rtHz at ss_cold, caught by the model's phase-noise row (-104.5 dBc/Hz at ss_cold, and below -108 at two of the four corners).
 
 ## Python model
 
@@ -80,7 +80,7 @@ Two commands, from the project's root:
 | `make typical` | installs the Python packages, runs the whole circuit and the model at the typical corner (tuning sweep, wake-up, disabled current, model, agreement) and prints its table |
 | `make test` | installs the Python packages and runs the tests of the model and the measurement code |
 
-The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and a Python with the klayout module (`$PYTHON_EXE`, or the klayout package that `make setup` installs). In that CI run both sign-offs together took 753 s (12.6 minutes) of wall time on 8 cores. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. The drawn core is signed off in its own configuration; the macro is not signed off yet.
+The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and a Python with the klayout module (`$PYTHON_EXE`, or the klayout package that `make setup` installs). In that CI run both sign-offs together took 755 s (12.6 minutes) of wall time on 8 cores. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. Both configurations ended SIGNOFF PASS in that run.
 
 Outside CI, `make crossings` runs the block benches and the whole circuit at the crossings of the supply, temperature and passive ranges (doc/crossings.md), and `make plots` writes the datasheet's plots from a sign-off run.
 

@@ -92,7 +92,7 @@ With the varactor's resistance left out, as in the kit's card, the model's frequ
 |---|---|---|---|---|---|
 | Worst frequency error over the six points | 0.34 | 0.35 | 0.33 | 0.19 | % |
 
-A long transient cross-checks the tank and AM-to-PM terms at tt (`make pncheck`, outside CI). It runs the whole circuit at vtune 0.94 V for 10.2 us (25,331 cycles) with a seeded noise current at the tank, sized from .noise, which is the only noise in the run. Its zero crossings give a phase diffusion of 3.27e-19 s and -116.9 dBc/Hz at 1 MHz (-116.8 from the spectrum of the phase), against -117.5 dBc/Hz from the model's tank and AM-to-PM terms on the kit's card at 2.50 GHz. Flicker, pushing and the tuning line are not in that run.
+A long transient cross-checks the tank and AM-to-PM terms at tt (`make pncheck`, outside CI, run once on the circuit and code of commit 4ca33ac; 962 s on one thread). It runs the whole circuit at vtune 0.94 V for 10.2 us (25,331 cycles) with a seeded noise current at the tank, sized from .noise, which is the only noise in the run. Its zero crossings give a phase diffusion of 3.27e-19 s and -116.9 dBc/Hz at 1 MHz (-116.8 from the spectrum of the phase), against -117.5 dBc/Hz from the model's tank and AM-to-PM terms on the kit's card at 2.50 GHz. Flicker, pushing and the tuning line are not in that run.
 
 ## Schematic to extraction
 
