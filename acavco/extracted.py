@@ -34,8 +34,11 @@ def value(text):
     return float(match[1]) * SUFFIX[match[2].lower()]
 
 
-def parse(line):
-    """(name, drain, gate, source, bulk, model, {parameter: value}) of a transistor line, or None."""
+def parse(line, multiplier=False):
+    """(name, drain, gate, source, bulk, model, {parameter: value}) of a transistor line, or None.
+
+    A multiplier (m) is refused unless asked for, since the joined netlist writes its own.
+    """
     words = line.split()
     if len(words) < 6 or words[0][0] not in "Xx" or not MOS.match(words[5]):
         return None
@@ -48,7 +51,7 @@ def parse(line):
     for key in ("w", "l"):
         if key not in parameters:
             raise NetlistError(f"no {key} in: {line}")
-    if "m" in parameters:
+    if "m" in parameters and not multiplier:
         raise NetlistError(f"a multiplier is already set in: {line}")
     return (words[0], *words[1:6], parameters)
 

@@ -131,17 +131,11 @@ def top_cell():
 
 
 def device(line):
-    """(name, drain, gate, source, bulk, model, {parameter: value}) of a transistor line, m allowed, or None."""
-    words = re.split(r"[;$]", line)[0].split()
-    if len(words) < 6 or words[0][0] not in "Xx" or not extracted.MOS.match(words[5]):
-        return None
-    parameters = {}
-    for word in words[6:]:
-        key, _, text = word.partition("=")
-        if not text:
-            raise BenchError(f"unparsed parameter {word!r} in: {line}")
-        parameters[key.lower()] = extracted.value(text)
-    return (words[0], *words[1:6], parameters)
+    """A transistor line of the netlist as extracted.parse reads it, m allowed, comments cut."""
+    try:
+        return extracted.parse(re.split(r"[;$]", line)[0], multiplier=True)
+    except extracted.NetlistError as error:
+        raise BenchError(str(error)) from None
 
 
 def varactor_finger(netlist):
@@ -441,14 +435,16 @@ def report(name, model, result, extras, kelvin):
         raise BenchError("the .noise sweep has no point at the offset")
     post.say(f"f_{name}_ghz", state["f"] / 1e9)
     post.say(f"amp_{name}_v", state["amplitude"])
-    post.say(f"amp_card_{name}_v", card(model)["amplitude"])
+    card_model = card(model)
+    card_state = card_model.state()
+    post.say(f"amp_card_{name}_v", card_state["amplitude"])
     post.say(f"amp_simple_{name}_v", 2 / np.pi * model.drive.tail_current / state["loss"])
     post.say(f"rp_{name}_ohm", 1 / state["loss"])
     post.say(f"loop_gain_{name}", model.loop_gain(state))
     post.say(f"q_var_{name}", model.varactor_q(state))
     post.say(f"cfix_{name}_ff", model.drive.fixed_capacitance(state["amplitude"], model.varactor) * 1e15)
     post.say(f"cfix_small_{name}_ff", extras["cfix_small"] * 1e15)
-    post.say(f"f_card_{name}_ghz", card(model)["f"] / 1e9)
+    post.say(f"f_card_{name}_ghz", card_state["f"] / 1e9)
     post.say(f"kvco_{name}_mhz_v", gains["tuning"] / 1e6)
     post.say(f"kpush_{name}_mhz_ma", gains["pushing"] / 1e9)
     post.say(f"kam_{name}_mhz", gains["am"] / 1e6)
@@ -462,7 +458,7 @@ def report(name, model, result, extras, kelvin):
     for term in ("tank", "tune", "push", "ampm"):
         post.say(f"pn_{term}_{name}_dbc", dbc(terms[term][at]))
     post.say(f"pn_{name}_dbc", dbc(terms["total"][at]))
-    card_terms = Tank(**{**model.__dict__, "varactor_loss": False}).phase_noise()["terms"]
+    card_terms = card_model.phase_noise()["terms"]
     post.say(f"pn_card_tank_ampm_{name}_dbc", dbc(card_terms["tank"][at] + card_terms["ampm"][at]))
     supply = gains["supply"] ** 2 * SUPPLY_DENSITY ** 2 / (2 * OFFSET ** 2)
     post.say(f"ksupply_{name}_mhz_v", gains["supply"] / 1e6)
@@ -484,8 +480,8 @@ def worst(figures):
 
 
 def card(model):
-    """The steady state of the circuit as the kit's card has it, with no varactor resistance."""
-    return Tank(**{**model.__dict__, "varactor_loss": False}).state()
+    """The model of the circuit as the kit's card has it, with no varactor resistance."""
+    return Tank(**{**model.__dict__, "varactor_loss": False})
 
 
 def write_curve(path, result):
@@ -572,13 +568,13 @@ def agree_bench(env):
     print("agree: the model as the kit's card has it (no varactor resistance) against the whole circuit's transient")
     blocks = block_runs(env, env["folder"] / "blocks")
     results, drives = solve_points(env, blocks, POINTS)
-    cards = {vtune: card(model) for vtune, (model, _, _) in results.items()}
+    cards = {vtune: card(model).state() for vtune, (model, _, _) in results.items()}
     volts = np.array(sorted(cards))
     bottom = post.vtune_at(volts, np.array([cards[volt]["f"] for volt in volts]), BAND_BOTTOM)
     if bottom is None:
         raise ModelError(f"the model's curve never rises through {BAND_BOTTOM / 1e9:.2f} GHz")
     bottom = round(bottom, 3)
-    cards[bottom] = card(solve_points(env, blocks, [bottom], drives)[0][bottom][0])
+    cards[bottom] = card(solve_points(env, blocks, [bottom], drives)[0][bottom][0]).state()
     post.say("vtune_bottom_v", bottom)
 
     points = sorted(cards)
