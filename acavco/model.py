@@ -19,6 +19,18 @@ FINGER_LENGTH = 0.18  # um
 POLY_SHEET = 48.2  # ohm per square, sky130 poly
 VTUNE_JOIN = 0.9  # ohm, met3 straps and met2 rails between the two arrays
 
+# SUBSTRATE UNDER THE CORE AS DRAWN, with the kit's sheet figures (sky130A Magic tech file)
+WELL_WIDTH = 42.18  # um, one side's varactor n-well, contacted by an n-tap ring inside its edge
+WELL_HEIGHT = 15.78  # um
+TAP_GAP = 0.3 + 0.41  # um, n-well edge to the p-tap ring, and the ring itself
+WELL_AREA_CAP = 120e-18  # F/um^2, n-well to substrate
+WELL_SHEET = 950.0  # ohm per square, n-well
+SUBSTRATE_SHEET = 4400.0  # ohm per square, p-well and substrate surface
+PAIR_LENGTH = 32.0  # um, the pair's diffusion across its fingers
+PAIR_WIDTH = 2.8  # um
+PAIR_GAP = 1.2  # um, diffusion edge to the p-tap ring along both long sides
+PAIR_DRAIN_CAP = 20e-15  # F, one half's drain junctions at the kit's cj, cjsw and cjswg, 1.8 V reverse
+
 
 class ModelError(ValueError):
     """Inputs that the model cannot use: a curve out of range, no amplitude, no resonance."""
@@ -36,6 +48,82 @@ def first_harmonic(volts, values, centre, swing):
     if points.min() < volts[0] or points.max() > volts[-1]:
         raise ModelError(f"a swing of {swing:.3g} V about {centre:.3g} V leaves the curve, {volts[0]:.3g} to {volts[-1]:.3g} V")
     return 2.0 / np.pi * np.trapezoid(np.interp(points, volts, values) * np.sin(THETA) ** 2, THETA)
+
+
+# CYCLE WEIGHTING
+# Noise is sampled with the tank held at A cos(phi) at phases evenly spaced over one cycle. The
+# tank's impulse sensitivity is sin(phi) for phase and cos(phi) for amplitude.
+
+def cycle_grid(phases):
+    phases = np.asarray(phases, float)
+    count = len(phases)
+    if count < 8 or not np.allclose(phases, 2 * np.pi * np.arange(count) / count, atol=1e-9):
+        raise ModelError("the phases are not an even grid over one whole cycle")
+    return phases
+
+
+def cycle_parts(phases, density):
+    """Phase and amplitude parts of a white noise whose density follows the cycle.
+
+    It acts on phase as a stationary density of 2 <S sin^2> and on amplitude as 2 <S cos^2>, so a
+    stationary S gives S to each.
+    """
+    phases = cycle_grid(phases)
+    density = np.asarray(density, float)
+    if density.shape != phases.shape or np.any(density < 0):
+        raise ModelError("a density over the cycle is negative or of another length than its phases")
+    return 2 * np.mean(density * np.sin(phases) ** 2), 2 * np.mean(density * np.cos(phases) ** 2)
+
+
+def second_harmonic(phases, values):
+    """Peak amplitude of the 2 phi component of a periodic function sampled over one cycle."""
+    phases = cycle_grid(phases)
+    return 2 * abs(np.mean(np.asarray(values) * np.exp(-2j * phases)))
+
+
+def tail_parts(phases, transfer, density):
+    """Phase and amplitude parts of the tail's noise near 2 f0.
+
+    The pair steers a tail current i into the tank as alpha(phi) i. Noise near 2 f0 reaches the
+    carrier's sidebands through the 2 phi component c2 of alpha sin (phase) and alpha cos
+    (amplitude), as a stationary density c2^2 S. Noise near DC is the pushing term.
+    """
+    phases = cycle_grid(phases)
+    transfer = np.asarray(transfer, float)
+    if transfer.shape != phases.shape or not density >= 0:
+        raise ModelError("the tail's transfer is of another length than its phases, or its density is negative")
+    return (second_harmonic(phases, transfer * np.sin(phases)) ** 2 * density,
+            second_harmonic(phases, transfer * np.cos(phases)) ** 2 * density)
+
+
+# SUBSTRATE
+
+def sheet_resistance(sheet, width, length):
+    """Series resistance of a sheet whose capacitance is spread over it, contacted along both long edges."""
+    return sheet * min(width, length) / max(width, length) / 12
+
+
+def substrate_sides():
+    """(capacitance, series resistance) of each path from one tank side to the substrate taps.
+
+    The varactor's well is tp's own, so its bottom junction sits behind the well's sheet on one
+    side and the substrate's on the other, then the gap to the p-tap ring. The pair's drains sit
+    on the substrate inside their own ring.
+    """
+    area = WELL_WIDTH * WELL_HEIGHT
+    perimeter = 2 * (WELL_WIDTH + WELL_HEIGHT)
+    well = (WELL_AREA_CAP * area,
+            sheet_resistance(WELL_SHEET, WELL_WIDTH, WELL_HEIGHT) + sheet_resistance(SUBSTRATE_SHEET, WELL_WIDTH, WELL_HEIGHT)
+            + SUBSTRATE_SHEET * TAP_GAP / perimeter)
+    pair = (PAIR_DRAIN_CAP,
+            sheet_resistance(SUBSTRATE_SHEET, PAIR_LENGTH, PAIR_WIDTH) + SUBSTRATE_SHEET * PAIR_GAP / (2 * PAIR_LENGTH))
+    return {"well": well, "pair": pair}
+
+
+def substrate_conductance(omega, paths):
+    """Differential parallel conductance of series-RC paths from each side to ground."""
+    return 0.5 * sum(omega ** 2 * capacitance ** 2 * resistance / (1 + (omega * capacitance * resistance) ** 2)
+                     for capacitance, resistance in paths)
 
 
 # RESONANCE
@@ -153,6 +241,8 @@ class Tank:
     tune_noise: np.ndarray  # V^2/Hz at the vtune pin against offset, from .noise
     offsets: np.ndarray  # Hz
     varactor_loss: bool = True  # False models the kit's card, which has no channel or gate resistance
+    substrate: tuple = ()  # (C, R) of each side's paths to the substrate taps; none on the kit's card
+    cycle: dict = None  # A^2/Hz: pair_phase, pair_amplitude, tail_phase, tail_amplitude
 
     def inductor_conductance(self, omega):
         """Parallel conductance of the inductor's series loss at this frequency."""
@@ -170,7 +260,7 @@ class Tank:
         amplitude = 1.0 if held is None else held
         for _ in range(60):
             omega = 2 * np.pi * frequency
-            loss = self.inductor_conductance(omega)
+            loss = self.inductor_conductance(omega) + substrate_conductance(omega, self.substrate)
             if held is None:
                 amplitude = self.steady_amplitude(drive, vtune, v0, omega, loss)
             varactor = first_harmonic(self.varactor.volts, self.varactor.capacitance, vtune - v0, 0.5 * amplitude)
@@ -183,7 +273,8 @@ class Tank:
         else:
             raise ModelError(f"no fixed point of frequency and amplitude at vtune {vtune:.3g} V")
         return {"f": updated, "amplitude": amplitude, "capacitance": capacitance, "loss": loss + 0.5 * varactor_loss,
-                "varactor": varactor, "varactor_loss": varactor_loss, "omega": 2 * np.pi * updated}
+                "varactor": varactor, "varactor_loss": varactor_loss, "omega": 2 * np.pi * updated,
+                "substrate": substrate_conductance(2 * np.pi * updated, self.substrate)}
 
     def varactor_conductance(self, vtune, v0, omega, amplitude):
         """One side's swing-weighted varactor loss, zero for the kit's card."""
@@ -231,18 +322,34 @@ class Tank:
             raise ModelError("the kit's card has no varactor loss, so its Q is not defined")
         return base["omega"] * base["varactor"] / base["varactor_loss"]
 
-    def phase_noise(self, offsets=None):
-        """Each term and their sum against offset, with the steady state and the gains."""
+    def phase_noise(self, offsets=None, balanced=False):
+        """Each term and their sum against offset, with the steady state and the gains.
+
+        With the cycle's parts the pair and the tail are weighted over the cycle and the phase
+        parts feed the tank terms, the amplitude parts AM-to-PM. balanced, or no cycle, takes the
+        whole circuit's .noise at the balanced operating point for both, as a stationary noise.
+        """
         offsets = self.offsets if offsets is None else np.asarray(offsets, float)
         base, gains = self.state(), self.gains()
         kelvin = self.temperature + ZERO_CELSIUS
-        varactor_noise = 4 * BOLTZMANN * kelvin * 0.5 * base["varactor_loss"]
-        tank_noise = self.noise_current + varactor_noise
+        stationary = {"varactor": 4 * BOLTZMANN * kelvin * 0.5 * base["varactor_loss"],
+                      "substrate": 4 * BOLTZMANN * kelvin * base["substrate"]}
+        if balanced or self.cycle is None:
+            phase = {"balanced": self.noise_current, **stationary}
+            amplitude = dict(phase)
+        else:
+            cycle = self.cycle
+            inductor = 4 * BOLTZMANN * kelvin * self.inductor_conductance(base["omega"])
+            phase = {"pair": cycle["pair_phase"], "tail": cycle["tail_phase"], "inductor": inductor, **stationary}
+            amplitude = {"pair": cycle["pair_amplitude"], "tail": cycle["tail_amplitude"], "inductor": inductor, **stationary}
         relax = self.relaxation(base)
-        terms = {"tank": leeson(tank_noise, base["capacitance"], base["amplitude"], offsets)}
+        terms = {name: leeson(value, base["capacitance"], base["amplitude"], offsets) for name, value in phase.items()}
+        terms["tank"] = sum(terms[name] for name in phase)
         terms["tune"] = modulation(gains["tuning"], np.interp(offsets, self.offsets, self.tune_noise), offsets)
         terms["push"] = modulation(gains["pushing"], np.interp(offsets, self.offsets, self.tail_noise), offsets)
-        terms["ampm"] = am_to_pm(terms["tank"], gains["am"], relax, offsets)
+        amplitude_term = leeson(sum(amplitude.values()), base["capacitance"], base["amplitude"], offsets)
+        terms["ampm"] = am_to_pm(amplitude_term, gains["am"], relax, offsets)
         terms["total"] = sum(terms[name] for name in ("tank", "tune", "push", "ampm"))
         return {"offsets": offsets, "terms": terms, "state": base, "gains": gains, "relaxation": relax,
-                "tank_noise": tank_noise, "varactor_noise": varactor_noise}
+                "tank_noise": sum(phase.values()), "amplitude_noise": sum(amplitude.values()),
+                "varactor_noise": stationary["varactor"], "substrate_noise": stationary["substrate"], "phase": phase}

@@ -14,12 +14,14 @@ from pathlib import Path
 import numpy as np
 
 from . import extracted, measure, post
-from .model import BOLTZMANN, ZERO_CELSIUS, Drive, ModelError, Tank, Varactor, dbc
+from .model import (BOLTZMANN, ZERO_CELSIUS, Drive, ModelError, Tank, Varactor, cycle_parts, dbc, second_harmonic,
+                    substrate_sides, tail_parts)
 
 ROOT = Path(__file__).resolve().parent.parent
 POINTS = (0.2, 0.55, 0.9, 1.25, 1.6)
 CENTRE = 2.50e9  # Hz, the carrier of the link
 BAND_BOTTOM = 2.40e9
+BAND_POINTS = {"low": 2.40e9, "centre": CENTRE, "high": 2.60e9}  # Hz, points named in the datasheet
 OFFSET = 1e6  # Hz
 SUPPLY_DENSITY = 10e-9  # V/rtHz on vdd, for the printed supply term
 SUPPLY_MARGIN = 4.0  # 6 dB under the tank term
@@ -34,6 +36,11 @@ STAIR_LENGTH = 25e-9  # s a stair
 STAIR_KEPT = 12e-9  # s measured at the end of each stair
 PUSH_BIAS = 1.05  # bias current of the second drive run, over nominal
 CARRIER = (2.0e9, 3.0e9, 21)  # Hz, AC and .noise around the carrier
+PHASES = 32  # tank phases of the cycle weighting
+WEIGHT_CYCLES = 16  # periods of the weighting transient, of which the last two are compared
+WEIGHT_STEPS = 200  # transient steps a period
+WEIGHT_SETTLED = 0.01  # V, largest change of a sampled node between the last two periods
+STEERING_FLOOR = 0.5  # of the largest steering, below which a phase gives no tail density
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
 
@@ -351,7 +358,7 @@ btail probe 0 v=v(xdut.xinductor.mp)+v(xdut.xinductor.mn)-2*v(vdd)
 .control
 set filetype=ascii
 op
-write op.raw v(xdut.tp) v(xdut.tn)
+write op.raw v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail)
 ac lin {count} {start} {stop}
 write ac.raw v(xdut.tp) v(xdut.tn)
 noise v(xdut.tp, xdut.tn) iac lin {count} {start} {stop} 1
@@ -372,7 +379,7 @@ write tune.raw
     ac = read_raw(folder / "ac.raw")
     core = core_groups(netlist)
     carrier, tail, tune = (read_raw(folder / name) for name in ("carrier.raw", "tail.raw", "tune.raw"))
-    return {"v0": 0.5 * (tp + tn), "frequency": ac["frequency"].real, "impedance": ac["v(xdut.tp)"] - ac["v(xdut.tn)"],
+    return {"v0": 0.5 * (tp + tn), "tail_v": operating["v(xdut.xcore.tail)"][0], "frequency": ac["frequency"].real, "impedance": ac["v(xdut.tp)"] - ac["v(xdut.tn)"],
             "carrier": carrier, "carrier_split": split(carrier, core), "tail": tail, "tail_split": split(tail, core),
             "tune": tune}
 
@@ -396,11 +403,140 @@ def tank(env, blocks, drives, runs, vtune):
                  series_resistance=blocks["series_resistance"], inductor_capacitance=blocks["inductor_c"],
                  noise_current=float(np.interp(CENTRE, runs["frequency"], carrier["inoise_spectrum"] ** 2)),
                  tail_noise=probe / side ** 2, tune_noise=runs["tune"]["onoise_spectrum"] ** 2,
-                 offsets=runs["tune"]["frequency"])
-    extras = {"cfix_small": rest[at].imag / omega[at] - 0.5 * small - blocks["inductor_c"],
+                 offsets=runs["tune"]["frequency"], substrate=tuple(substrate_sides().values()))
+    extras = {"cfix_small": rest[at].imag / omega[at] - 0.5 * small - blocks["inductor_c"], "tail_v": runs["tail_v"],
               "split": {name: float(np.interp(CENTRE, runs["frequency"], value / gain ** 2))
                         for name, value in runs["carrier_split"].items()}}
     return model, extras
+
+
+# CYCLE WEIGHTING
+
+def weighting_run(env, folder, vtune, frequency, amplitude):
+    """Tank and tail voltages at evenly spaced phases of one steady cycle, tank at A cos(phi).
+
+    Only the differential mode is forced, by an ideal source across the tank of the whole circuit,
+    so the coil's centre tap and the circuit set the common mode, which rings near 2 f0.
+    """
+    period = 1 / frequency
+    body = f"""
+{top_cell()}
+.include {ROOT / 'benches' / 'fixture.inc'}
+ven en_source 0 {{vdd}}
+vtune tune_source 0 {vtune}
+
+* DIFFERENTIAL DRIVE
+vdrive xdut.tp xdut.tn dc 0 sin(0 {amplitude:.6f} {frequency:.6f} 0 0 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail)
+tran {period / WEIGHT_STEPS:.6g} {WEIGHT_CYCLES * period:.6g} 0 {period / WEIGHT_STEPS:.6g}
+wrdata weight.dat v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail)
+.endc"""
+    simulate(folder, "weight", body, env)
+    return sample_cycle(folder / "weight.dat", frequency)
+
+
+def sample_cycle(path, frequency):
+    """(phases, tp, tn, tail) over the last period of a weighting run; an unsettled run fails.
+
+    The drive is A sin(w t), so phase phi = w t - pi/2 puts the tank at A cos(phi).
+    """
+    data = measure.read_wrdata(path, ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.xcore.tail)"])
+    time = data["time"]
+    periods = int(np.floor(time[-1] * frequency + 1e-6))
+    if periods < 3:
+        raise BenchError(f"{path}: {time[-1]:.3g} s holds fewer than three periods")
+    phases = 2 * np.pi * np.arange(PHASES) / PHASES
+    moments = (np.mod(phases / (2 * np.pi) + 0.25, 1.0) + periods - 1) / frequency
+    nodes = [np.interp(moments, time, data[name]) for name in ("v(xdut.tp)", "v(xdut.tn)", "v(xdut.xcore.tail)")]
+    earlier = [np.interp(moments - 1 / frequency, time, data[name]) for name in ("v(xdut.tp)", "v(xdut.tn)", "v(xdut.xcore.tail)")]
+    change = max(np.max(np.abs(now - before)) for now, before in zip(nodes, earlier))
+    if change > WEIGHT_SETTLED:
+        raise BenchError(f"{path}: a sampled node moves {change * 1e3:.1f} mV from one period to the next")
+    return phases, *nodes
+
+
+def held_runs(env, folder, vtune, frequency, samples):
+    """.noise of the tank's short-circuit current and the tail's steering, held at each phase.
+
+    The tank nodes are held by ideal sources. The tail is held at DC only, through an inductor
+    that is open at the carrier, so it moves with the noise as it does running.
+    """
+    controls = []
+    for index, (tp, tn, tail) in enumerate(zip(*samples)):
+        controls += [f"alterparam tp_held = {tp:.6f}", f"alterparam tn_held = {tn:.6f}", f"alterparam tail_held = {tail:.6f}",
+                     "reset", f"noise v(current) isteer lin 2 {frequency:.6f} {2 * frequency:.6f} 1",
+                     f"setplot noise{2 * index + 1}", f"write held_{index}.raw",
+                     f"ac lin 1 {2 * frequency:.6f} {2 * frequency:.6f}", f"write steer_{index}.raw v(current)"]
+    body = f"""
+{driven_top()}
+{driven_fixture(1.0)}
+ven en_source 0 {{vdd}}
+vtune tune_source 0 {vtune}
+
+* HELD TANK
+.param tp_held=0 tn_held=0 tail_held=0
+vtp tp 0 {{tp_held}}
+vtn tn 0 {{tn_held}}
+vtail tail_hold 0 {{tail_held}}
+ltail tail_hold xdut.xcore.tail 1
+
+* OUTPUTS
+* current is the differential current into the tank in volts, one ohm a volt; isteer is a unit
+* current into the tail for its steering.
+bcurrent current 0 v=0.5*i(vtp)-0.5*i(vtn)
+isteer 0 xdut.xcore.tail dc 0 ac 1
+
+.control
+set filetype=ascii
+{chr(10).join(controls)}
+.endc"""
+    simulate(folder, "held", body, env)
+    return [(read_raw(folder / f"held_{index}.raw"), read_raw(folder / f"steer_{index}.raw")) for index in range(len(samples[0]))]
+
+
+def cycle_noise(phases, held, core):
+    """The cycle's parts from the held runs, with the densities they come from.
+
+    Devices on the tank nodes (pair, varactor, buffer) are taken at the carrier as white. Devices
+    that reach the tank only through the tail node (mirror, enable) are referred to the tail by its
+    steering at 2 f0, and only their noise near 2 f0 is counted here, since near DC it is pushing.
+    """
+    direct, through, steering = [], [], []
+    for noise, steer in held:
+        blocks = split(noise, core)
+        direct.append(sum(blocks.get(name, np.zeros(2))[0] for name in ("pair", "varactor", "buffer")))
+        through.append(sum(blocks.get(name, np.zeros(2))[1] for name in ("mirror", "enable")))
+        steering.append(steer["v(current)"][0])
+    direct, through, steering = np.array(direct), np.array(through), np.array(steering)
+    size = np.abs(steering)
+    if not np.all(np.isfinite(size)) or size.max() <= 0:
+        raise BenchError("the tail steers no current into the tank at any phase")
+    strong = size >= STEERING_FLOOR * size.max()
+    tail_density = float(np.median(through[strong] / size[strong] ** 2))
+    reference = steering[int(np.argmax(size))]
+    transfer = (steering * np.conj(reference) / abs(reference)).real
+    pair_phase, pair_amplitude = cycle_parts(phases, direct)
+    tail_phase, tail_amplitude = tail_parts(phases, transfer, tail_density)
+    return {"pair_phase": pair_phase, "pair_amplitude": pair_amplitude, "tail_phase": tail_phase,
+            "tail_amplitude": tail_amplitude, "tail_density": tail_density, "pair_crossing": float(direct[PHASES // 4]),
+            "pair_peak": float(direct[0]), "steering_peak": float(size.max())}
+
+
+def weigh(env, folder, model, state, core, tail_v):
+    """The cycle's parts at the model's steady state, with the balanced point held as a check."""
+    phases, *nodes = weighting_run(env, folder, model.vtune, state["f"], state["amplitude"])
+    balanced = ([model.v0], [model.v0], [tail_v])
+    held = held_runs(env, folder, model.vtune, state["f"], [np.append(node, point) for node, point in zip(nodes, balanced)])
+    parts = cycle_noise(phases, held[:-1], core)
+    parts["pair_balanced"] = sum(split(held[-1][0], core).get(name, np.zeros(2))[0] for name in ("pair", "varactor", "buffer"))
+    common = 0.5 * (nodes[0] + nodes[1])
+    parts["cm_2f0"] = second_harmonic(phases, common)
+    parts["tail_2f0"] = second_harmonic(phases, nodes[2])
+    return parts
 
 
 # FIGURES
@@ -428,7 +564,8 @@ def vtune_for(results, target):
     return round(found, 3)
 
 
-def report(name, model, result, extras, kelvin):
+def report(name, model, result, balanced, extras, parts, kelvin):
+    """Figures of one point; result is weighted over the cycle, balanced is the operating point's."""
     state, gains, terms = result["state"], result["gains"], result["terms"]
     at = int(np.argmin(np.abs(result["offsets"] - OFFSET)))
     if abs(result["offsets"][at] / OFFSET - 1) > 1e-6:
@@ -440,6 +577,7 @@ def report(name, model, result, extras, kelvin):
     post.say(f"amp_card_{name}_v", card_state["amplitude"])
     post.say(f"amp_simple_{name}_v", 2 / np.pi * model.drive.tail_current / state["loss"])
     post.say(f"rp_{name}_ohm", 1 / state["loss"])
+    post.say(f"g_sub_{name}_ms", state["substrate"] * 1e3)
     post.say(f"loop_gain_{name}", model.loop_gain(state))
     post.say(f"q_var_{name}", model.varactor_q(state))
     post.say(f"cfix_{name}_ff", model.drive.fixed_capacitance(state["amplitude"], model.varactor) * 1e15)
@@ -449,23 +587,51 @@ def report(name, model, result, extras, kelvin):
     post.say(f"kpush_{name}_mhz_ma", gains["pushing"] / 1e9)
     post.say(f"kam_{name}_mhz", gains["am"] / 1e6)
     post.say(f"fam_{name}_mhz", result["relaxation"] / 1e6)
-    post.say(f"in_tank_{name}_pa", np.sqrt(result["tank_noise"]) * 1e12)
+
+    # NOISE AT THE BALANCED POINT
+    post.say(f"in_tank_{name}_pa", np.sqrt(balanced["tank_noise"]) * 1e12)
     for block in ("pair", "inductor", "buffer", "mirror"):
-        post.say(f"tank_share_{block}_{name}_pct", 100 * extras["split"].get(block, 0.0) / result["tank_noise"])
-    post.say(f"tank_share_varactor_{name}_pct", 100 * result["varactor_noise"] / result["tank_noise"])
+        post.say(f"tank_share_{block}_{name}_pct", 100 * extras["split"].get(block, 0.0) / balanced["tank_noise"])
+    post.say(f"tank_share_varactor_{name}_pct", 100 * balanced["varactor_noise"] / balanced["tank_noise"])
+    on_tank = sum(extras["split"].get(block, 0.0) for block in ("pair", "varactor", "buffer"))
+    post.say(f"in_pair_balanced_{name}_pa", np.sqrt(on_tank) * 1e12)
+    post.say(f"in_pair_held_balanced_{name}_pa", np.sqrt(parts["pair_balanced"]) * 1e12)
+
+    # NOISE OVER THE CYCLE
+    post.say(f"in_pair_phase_{name}_pa", np.sqrt(parts["pair_phase"]) * 1e12)
+    post.say(f"in_pair_amp_{name}_pa", np.sqrt(parts["pair_amplitude"]) * 1e12)
+    post.say(f"in_pair_crossing_{name}_pa", np.sqrt(parts["pair_crossing"]) * 1e12)
+    post.say(f"in_pair_peak_{name}_pa", np.sqrt(parts["pair_peak"]) * 1e12)
+    post.say(f"in_tail_2f0_{name}_pa", np.sqrt(parts["tail_density"]) * 1e12)
+    post.say(f"steering_{name}", parts["steering_peak"])
+    post.say(f"in_tail_phase_{name}_pa", np.sqrt(parts["tail_phase"]) * 1e12)
+    post.say(f"in_tail_amp_{name}_pa", np.sqrt(parts["tail_amplitude"]) * 1e12)
+    post.say(f"tail_2f0_{name}_mv", parts["tail_2f0"] * 1e3)
+    post.say(f"cm_2f0_{name}_mv", parts["cm_2f0"] * 1e3)
     post.say(f"in_tail_{name}_pa", np.sqrt(np.interp(OFFSET, model.offsets, model.tail_noise)) * 1e12)
     post.say(f"vn_tune_{name}_nv", np.sqrt(np.interp(OFFSET, model.offsets, model.tune_noise)) * 1e9)
-    for term in ("tank", "tune", "push", "ampm"):
+
+    # TERMS AT THE OFFSET
+    for term in ("pair", "tail", "inductor", "varactor", "substrate", "tank", "tune", "push", "ampm"):
         post.say(f"pn_{term}_{name}_dbc", dbc(terms[term][at]))
+    post.say(f"pn_ampm_pair_{name}_dbc", dbc(terms["ampm"][at] * parts["pair_amplitude"] / result["amplitude_noise"]))
     post.say(f"pn_{name}_dbc", dbc(terms["total"][at]))
-    card_terms = card_model.phase_noise()["terms"]
-    post.say(f"pn_card_tank_ampm_{name}_dbc", dbc(card_terms["tank"][at] + card_terms["ampm"][at]))
+    post.say(f"pn_balanced_{name}_dbc", dbc(balanced["terms"]["total"][at]))
+
+    # THE KIT'S CARD, for the transient check
+    card_balanced = card_model.phase_noise(balanced=True)["terms"]
+    post.say(f"pn_card_tank_ampm_{name}_dbc", dbc(card_balanced["tank"][at] + card_balanced["ampm"][at]))
+    for label, cycle in (("notail", {**parts, "tail_phase": 0.0, "tail_amplitude": 0.0}), ("cycle", parts)):
+        weighted = Tank(**{**card_model.__dict__, "cycle": cycle}).phase_noise()["terms"]
+        post.say(f"pn_card_{label}_tank_{name}_dbc", dbc(weighted["tank"][at]))
+        post.say(f"pn_card_{label}_tank_ampm_{name}_dbc", dbc(weighted["tank"][at] + weighted["ampm"][at]))
+
     supply = gains["supply"] ** 2 * SUPPLY_DENSITY ** 2 / (2 * OFFSET ** 2)
     post.say(f"ksupply_{name}_mhz_v", gains["supply"] / 1e6)
     post.say(f"pn_supply_{name}_dbc", dbc(supply))
     post.say(f"supply_max_{name}_nv", np.sqrt(terms["tank"][at] / SUPPLY_MARGIN * 2 * OFFSET ** 2 / gains["supply"] ** 2) * 1e9)
     post.say(f"rtune_max_{name}_ohm", terms["tank"][at] * 2 * OFFSET ** 2 / (4 * BOLTZMANN * kelvin * gains["tuning"] ** 2))
-    return dbc(terms["total"][at])
+    return dbc(terms["total"][at]), dbc(balanced["terms"]["total"][at])
 
 
 def worst(figures):
@@ -480,12 +646,12 @@ def worst(figures):
 
 
 def card(model):
-    """The model of the circuit as the kit's card has it, with no varactor resistance."""
-    return Tank(**{**model.__dict__, "varactor_loss": False})
+    """The model of the circuit as the kit's card and the extraction have it, with no varactor or substrate resistance."""
+    return Tank(**{**model.__dict__, "varactor_loss": False, "substrate": (), "cycle": None})
 
 
 def write_curve(path, result):
-    names = ("tank", "tune", "push", "ampm", "total")
+    names = ("pair", "tail", "inductor", "varactor", "substrate", "tank", "tune", "push", "ampm", "total")
     lines = ["offset_hz " + " ".join(f"{name}_dbc" for name in names)]
     for index, offset in enumerate(result["offsets"]):
         lines.append(f"{offset:.6e} " + " ".join(f"{dbc(result['terms'][name][index]):.4f}" for name in names))
@@ -493,28 +659,38 @@ def write_curve(path, result):
 
 
 def model_bench(env):
-    print("model: every phase-noise figure is an estimate from .noise at the operating point (Leeson form)")
+    print("model: every phase-noise figure is an estimate from .noise, weighted over the cycle (Leeson form)")
     blocks = block_runs(env, env["folder"] / "blocks")
     kelvin = env["temperature"] + ZERO_CELSIUS
     post.say("inductor_nh", blocks["inductance"] * 1e9)
     post.say("inductor_r_ohm", blocks["series_resistance"])
     post.say("inductor_c_ff", blocks["inductor_c"] * 1e15)
     results, drives = solve_points(env, blocks, POINTS)
-    centre = vtune_for(results, CENTRE)
-    results.update(solve_points(env, blocks, [centre], drives)[0])
+    band = {name: vtune_for(results, target) for name, target in BAND_POINTS.items()}
+    results.update(solve_points(env, blocks, sorted(set(band.values()) - set(results)), drives)[0])
     post.say("tail_ma", drives[0].tail_current * 1e3)
     post.say("pair_start_ms", -drives[0].admittance.real[0] * 1e3)
-    post.say("vtune_centre_v", centre)
+    for name, vtune in band.items():
+        post.say(f"vtune_{name}_v", vtune)
 
-    totals = {}
-    for vtune, (model, result, extras) in sorted(results.items()):
-        name = "centre" if vtune == centre and vtune not in POINTS else tag(vtune)
-        totals[vtune] = report(name, model, result, extras, kelvin)
+    core = core_groups(blocks["netlist"])
+    weighted = {}
+    for vtune, (model, balanced, extras) in sorted(results.items()):
+        parts = weigh(env, env["folder"] / f"{tag(vtune)}_cycle", model, balanced["state"], core, extras["tail_v"])
+        model.cycle = parts
+        weighted[vtune] = (model, model.phase_noise(), balanced, extras, parts)
+
+    totals, old = {}, {}
+    labels = [(tag(vtune), vtune) for vtune in POINTS] + [(name, vtune) for name, vtune in band.items()]
+    for name, vtune in labels:
+        model, result, balanced, extras, parts = weighted[vtune]
+        totals[vtune], old[vtune] = report(name, model, result, balanced, extras, parts, kelvin)
     where, highest = worst(totals)
     post.say("pn_worst_vtune_v", where)
     post.say("pn_dbc", highest)
-    write_curve(env["folder"] / "pn_offsets.dat", results[where][1])
-    return results
+    post.say("pn_balanced_dbc", worst(old)[1])
+    write_curve(env["folder"] / "pn_offsets.dat", weighted[where][1])
+    return weighted
 
 
 def staircase(points):

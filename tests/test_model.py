@@ -76,17 +76,17 @@ def tank_loss(omega, varactor_loss=True):
 @pytest.mark.parametrize("centre, swing", [(-1.0, 0.8), (0.4, 0.3), (-2.0, 1.1)])
 def test_first_harmonic_of_a_line_is_its_centre_value(centre, swing):
     values = 2e-12 + 0.3e-12 * VOLTS
-    assert model.first_harmonic(VOLTS, values, centre, swing) == pytest.approx(2e-12 + 0.3e-12 * centre, rel=1e-6)
+    assert model.first_harmonic(VOLTS, values, centre, swing) == pytest.approx(2e-12 + 0.3e-12 * centre, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("centre, swing", [(-1.0, 0.8), (0.4, 0.6), (-1.5, 1.6)])
 def test_first_harmonic_of_a_square(centre, swing):
     result = model.first_harmonic(VOLTS, VOLTS ** 2, centre, swing)
-    assert result == pytest.approx(centre ** 2 + swing ** 2 / 4, rel=1e-5)
+    assert result == pytest.approx(centre ** 2 + swing ** 2 / 4, rel=1e-5, abs=0)
 
 
 def test_first_harmonic_of_a_constant_is_the_constant():
-    assert model.first_harmonic(VOLTS, flat(7.0), 0.0, 1.0) == pytest.approx(7.0, rel=1e-9)
+    assert model.first_harmonic(VOLTS, flat(7.0), 0.0, 1.0) == pytest.approx(7.0, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("centre, swing", [(1.0, 0.7), (-2.5, 0.8)])
@@ -102,10 +102,10 @@ def test_resonance_of_a_lossy_tank():
     inductance, resistance, capacitance = 5e-9, 7.85, 0.8e-12
     lossless = 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
     found = model.resonance(inductance, resistance, capacitance)
-    assert found == pytest.approx(lossless * np.sqrt(1 - resistance ** 2 * capacitance / inductance), rel=1e-12)
+    assert found == pytest.approx(lossless * np.sqrt(1 - resistance ** 2 * capacitance / inductance), rel=1e-12, abs=0)
 
     quality = 2 * np.pi * lossless * inductance / resistance
-    assert 1 - found / lossless == pytest.approx(1 / (2 * quality ** 2), rel=0.01)
+    assert 1 - found / lossless == pytest.approx(1 / (2 * quality ** 2), rel=0.01, abs=0)
     assert found < lossless
 
 
@@ -125,33 +125,33 @@ def test_leeson_form(offset):
     power = amplitude ** 2 / (2 * resistance)
     quality = 2 * np.pi * f0 * resistance * capacitance
     known = 2 * model.BOLTZMANN * KELVIN * factor / power * (f0 / (2 * quality * offset)) ** 2
-    assert model.leeson(density, capacitance, amplitude, offset) == pytest.approx(known, rel=1e-12)
+    assert model.leeson(density, capacitance, amplitude, offset) == pytest.approx(known, rel=1e-12, abs=0)
 
 
 def test_modulation_of_a_known_density():
-    assert model.modulation(100e6, (10e-9) ** 2, 1e6) == pytest.approx(5e-13, rel=1e-12)
-    assert model.modulation(100e6, (10e-9) ** 2, 2e6) == pytest.approx(1.25e-13, rel=1e-12)
+    assert model.modulation(100e6, (10e-9) ** 2, 1e6) == pytest.approx(5e-13, rel=1e-12, abs=0)
+    assert model.modulation(100e6, (10e-9) ** 2, 2e6) == pytest.approx(1.25e-13, rel=1e-12, abs=0)
 
 
 def test_modulation_matches_the_sidebands_of_a_tone():
     # a tone of peak a at df gives FM sidebands (beta/2)^2 with beta = K a / df, its density a^2/2 in one bin
     gain, tone, offset = 80e6, 1e-4, 1e6
     beta = gain * tone / offset
-    assert model.modulation(gain, tone ** 2 / 2, offset) == pytest.approx((beta / 2) ** 2, rel=1e-12)
+    assert model.modulation(gain, tone ** 2 / 2, offset) == pytest.approx((beta / 2) ** 2, rel=1e-12, abs=0)
 
 
 def test_am_to_pm_of_known_values():
-    assert model.am_to_pm(1e-12, 20e6, 50e6, 1e6) == pytest.approx(1e-12 * 4e14 / (1e12 + 2.5e15), rel=1e-12)
+    assert model.am_to_pm(1e-12, 20e6, 50e6, 1e6) == pytest.approx(1e-12 * 4e14 / (1e12 + 2.5e15), rel=1e-12, abs=0)
 
 
 def test_am_to_pm_falls_with_offset_past_the_relaxation():
     tank_term, gain, relaxation = 1e-12, 20e6, 5e6
     low = model.am_to_pm(tank_term, gain, relaxation, 1e3)
-    assert model.am_to_pm(tank_term, gain, relaxation, relaxation) == pytest.approx(low / 2, rel=1e-6)
+    assert model.am_to_pm(tank_term, gain, relaxation, relaxation) == pytest.approx(low / 2, rel=1e-6, abs=0)
     offsets = np.array([1e6, 1e7, 1e8])
     found = model.am_to_pm(tank_term, gain, relaxation, offsets)
-    assert found[1] / found[0] == pytest.approx((1e12 + 25e12) / (1e14 + 25e12), rel=1e-12)
-    assert found[2] / found[1] == pytest.approx((1e14 + 25e12) / (1e16 + 25e12), rel=1e-12)
+    assert found[1] / found[0] == pytest.approx((1e12 + 25e12) / (1e14 + 25e12), rel=1e-12, abs=0)
+    assert found[2] / found[1] == pytest.approx((1e14 + 25e12) / (1e16 + 25e12), rel=1e-12, abs=0)
 
 
 def test_dbc_of_known_values():
@@ -168,7 +168,7 @@ def test_dbc_of_a_value_that_is_not_positive_fails(value):
 # VARACTOR LOSS
 
 def test_gate_resistance_of_the_drawn_finger():
-    assert varactor().gate_resistance() == pytest.approx(48.2 * 4.0 / 0.18 / 12 / 40 + 0.45, rel=1e-12)
+    assert varactor().gate_resistance() == pytest.approx(48.2 * 4.0 / 0.18 / 12 / 40 + 0.45, rel=1e-12, abs=0)
 
 
 def test_varactor_loss_of_a_constant_channel():
@@ -183,19 +183,19 @@ def test_varactor_loss_peaks_at_w_r_c_of_one():
     conductance = omega * CHANNEL_CAPACITANCE / 12  # 1/(12 g) C w = 1
     gate = 48.2 * 4.0 / 0.18 / 12 / FINGERS + 0.45
     loss = varactor(conductance=conductance).loss_curve(omega)
-    assert loss == pytest.approx(omega * CHANNEL_CAPACITANCE / 2 + omega ** 2 * SIDE_CAPACITANCE ** 2 * gate, rel=1e-12)
+    assert loss == pytest.approx(omega * CHANNEL_CAPACITANCE / 2 + omega ** 2 * SIDE_CAPACITANCE ** 2 * gate, rel=1e-12, abs=0)
 
 
 def test_varactor_loss_falls_with_a_closing_channel():
     omega = 2 * np.pi * 2.5e9
     gate = omega ** 2 * SIDE_CAPACITANCE ** 2 * (48.2 * 4.0 / 0.18 / 12 / FINGERS + 0.45)
     channel = [varactor(conductance=value).loss_curve(omega)[0] - gate for value in (1e-6, 1e-9, 1e-12)]
-    assert channel[0] == pytest.approx(12e-6, rel=1e-4)
-    assert channel[1] == pytest.approx(12e-9, rel=1e-4)
-    assert channel[2] == pytest.approx(12e-12, rel=1e-4)
+    assert channel[0] == pytest.approx(12e-6, rel=1e-4, abs=0)
+    assert channel[1] == pytest.approx(12e-9, rel=1e-4, abs=0)
+    assert channel[2] == pytest.approx(12e-12, rel=1e-4, abs=0)
     closed = varactor(conductance=0.0).loss_curve(omega)
     assert np.all(np.isfinite(closed))
-    assert closed == pytest.approx(gate, rel=1e-9)
+    assert closed == pytest.approx(gate, rel=1e-9, abs=0)
 
 
 # STEADY STATE
@@ -207,11 +207,11 @@ def test_steady_state_of_a_known_drive(varactor_loss):
     amplitude = KNEE * np.sqrt(PAIR_CONDUCTANCE / loss - 1)
 
     state = tank(varactor_loss).state()
-    assert state["f"] == pytest.approx(frequency, rel=1e-9)
-    assert state["amplitude"] == pytest.approx(amplitude, rel=1e-5)
-    assert state["loss"] == pytest.approx(loss, rel=1e-9)
-    assert state["capacitance"] == pytest.approx(DRIVE_CAPACITANCE + INDUCTOR_CAPACITANCE, rel=1e-9)
-    assert state["varactor"] == pytest.approx(SIDE_CAPACITANCE, rel=1e-9)
+    assert state["f"] == pytest.approx(frequency, rel=1e-9, abs=0)
+    assert state["amplitude"] == pytest.approx(amplitude, rel=1e-5, abs=0)
+    assert state["loss"] == pytest.approx(loss, rel=1e-9, abs=0)
+    assert state["capacitance"] == pytest.approx(DRIVE_CAPACITANCE + INDUCTOR_CAPACITANCE, rel=1e-9, abs=0)
+    assert state["varactor"] == pytest.approx(SIDE_CAPACITANCE, rel=1e-9, abs=0)
 
 
 def test_varactor_loss_lowers_the_amplitude():
@@ -222,7 +222,7 @@ def test_steady_amplitude_of_a_held_loss():
     loss = 1.25e-3
     omega = 2 * np.pi * 2.5e9
     found = tank(False).steady_amplitude(drive(), 0.2, 1.8, omega, loss)
-    assert found == pytest.approx(KNEE * np.sqrt(PAIR_CONDUCTANCE / loss - 1), rel=1e-5)
+    assert found == pytest.approx(KNEE * np.sqrt(PAIR_CONDUCTANCE / loss - 1), rel=1e-5, abs=0)
 
 
 def test_no_start_up_fails():
@@ -247,8 +247,8 @@ def test_varactor_is_added_back_at_its_own_vtune(vtune):
     model_tank = tank(False, side=SIDE_CAPACITANCE + slope * VOLTS, vtune=vtune)
     capacitance = DRIVE_CAPACITANCE + INDUCTOR_CAPACITANCE + 0.5 * slope * (vtune - 0.2)
     state = model_tank.state()
-    assert state["capacitance"] == pytest.approx(capacitance, rel=1e-9)
-    assert state["f"] == pytest.approx(resonant(capacitance), rel=1e-9)
+    assert state["capacitance"] == pytest.approx(capacitance, rel=1e-9, abs=0)
+    assert state["f"] == pytest.approx(resonant(capacitance), rel=1e-9, abs=0)
 
 
 # GAINS
@@ -264,10 +264,10 @@ def test_tuning_supply_and_pushing_gains():
     model_tank = tank(False, side=SIDE_CAPACITANCE + slope * VOLTS, vtune=0.9)
     capacitance = DRIVE_CAPACITANCE + INDUCTOR_CAPACITANCE + 0.5 * slope * 0.7
     gains = model_tank.gains()
-    assert gains["tuning"] == pytest.approx(0.5 * slope * frequency_slope(capacitance), rel=1e-4)
-    assert gains["supply"] == pytest.approx(-gains["tuning"], rel=1e-6)
+    assert gains["tuning"] == pytest.approx(0.5 * slope * frequency_slope(capacitance), rel=1e-4, abs=0)
+    assert gains["supply"] == pytest.approx(-gains["tuning"], rel=1e-6, abs=0)
     pushed = (resonant(capacitance + 2e-15) - resonant(capacitance)) / 0.1e-3
-    assert gains["pushing"] == pytest.approx(pushed, rel=1e-6)
+    assert gains["pushing"] == pytest.approx(pushed, rel=1e-6, abs=0)
     assert gains["am"] == pytest.approx(0.0, abs=1.0)
 
 
@@ -277,12 +277,12 @@ def test_am_to_pm_gain_of_an_amplitude_dependent_capacitance():
     state = model_tank.state()
     amplitude = state["amplitude"]
     capacitance = DRIVE_CAPACITANCE + slope * amplitude + INDUCTOR_CAPACITANCE
-    assert state["f"] == pytest.approx(resonant(capacitance), rel=1e-9)
-    assert PAIR_CONDUCTANCE / (1 + (amplitude / KNEE) ** 2) == pytest.approx(tank_loss(state["omega"], False), rel=1e-5)
+    assert state["f"] == pytest.approx(resonant(capacitance), rel=1e-9, abs=0)
+    assert PAIR_CONDUCTANCE / (1 + (amplitude / KNEE) ** 2) == pytest.approx(tank_loss(state["omega"], False), rel=1e-5, abs=0)
 
     high = resonant(capacitance + slope * 0.02 * amplitude)
     low = resonant(capacitance - slope * 0.02 * amplitude)
-    assert model_tank.gains()["am"] == pytest.approx((high - low) / 0.04, rel=1e-4)
+    assert model_tank.gains()["am"] == pytest.approx((high - low) / 0.04, rel=1e-4, abs=0)
 
 
 def test_relaxation_and_loop_gain_of_a_known_drive():
@@ -290,13 +290,13 @@ def test_relaxation_and_loop_gain_of_a_known_drive():
     state = model_tank.state()
     ratio = (state["amplitude"] / KNEE) ** 2
     sigma = state["loss"] * ratio / ((1 + ratio) * state["capacitance"])
-    assert model_tank.relaxation(state) == pytest.approx(sigma / (2 * np.pi), rel=1e-3)
-    assert model_tank.loop_gain(state) == pytest.approx(PAIR_CONDUCTANCE / (1 + 0.01 ** 2) / state["loss"], rel=1e-9)
+    assert model_tank.relaxation(state) == pytest.approx(sigma / (2 * np.pi), rel=1e-3, abs=0)
+    assert model_tank.loop_gain(state) == pytest.approx(PAIR_CONDUCTANCE / (1 + 0.01 ** 2) / state["loss"], rel=1e-9, abs=0)
 
 
 def test_varactor_q_needs_a_varactor_loss():
     state = tank().state()
-    assert tank().varactor_q(state) == pytest.approx(state["omega"] * SIDE_CAPACITANCE / side_loss(state["omega"]), rel=1e-6)
+    assert tank().varactor_q(state) == pytest.approx(state["omega"] * SIDE_CAPACITANCE / side_loss(state["omega"]), rel=1e-6, abs=0)
     with pytest.raises(ModelError):
         tank(False).varactor_q(tank(False).state())
 
@@ -306,7 +306,7 @@ def test_phase_noise_terms_add_up():
     result = model_tank.phase_noise([1e5, 1e6])
     state, terms = result["state"], result["terms"]
     varactor_noise = 4 * model.BOLTZMANN * KELVIN * 0.5 * side_loss(state["omega"])
-    assert result["varactor_noise"] == pytest.approx(varactor_noise, rel=1e-6)
+    assert result["varactor_noise"] == pytest.approx(varactor_noise, rel=1e-6, abs=0)
     assert np.allclose(terms["tank"], model.leeson((20e-12) ** 2 + varactor_noise, state["capacitance"], state["amplitude"],
                                                    np.array([1e5, 1e6])), rtol=1e-6, atol=0)
     assert np.allclose(terms["tune"], result["gains"]["tuning"] ** 2 * 1e-16 / (2 * np.array([1e5, 1e6]) ** 2), rtol=1e-9, atol=0)
@@ -335,7 +335,7 @@ def test_harmonic_amplitude_and_phase_sign(delay):
     time = uneven_time()
     value = 0.6 * np.cos(2 * np.pi * 2.5e9 * time - delay)
     found = modelbench.harmonic(time, value, 2e-9, 4e-9)
-    assert abs(found) == pytest.approx(0.6, rel=5e-3)
+    assert abs(found) == pytest.approx(0.6, rel=5e-3, abs=0)
     assert np.angle(found) == pytest.approx(-delay, abs=5e-3)
 
 
@@ -405,8 +405,8 @@ def test_read_real_raw(tmp_path):
     vectors = modelbench.read_raw(write_raw(tmp_path, REAL_RAW))
     assert list(vectors) == ["v(v-sweep)", "@m.xfinger.msky130_fd_pr__pfet_01v8[cgg]", "@m.xfinger.msky130_fd_pr__pfet_01v8[gds]"]
     assert np.allclose(vectors["v(v-sweep)"], [-1.40, -1.39, -1.38], rtol=0, atol=1e-15)
-    assert vectors["@m.xfinger.msky130_fd_pr__pfet_01v8[cgg]"][2] == pytest.approx(5.843682198101270e-15, rel=1e-15)
-    assert vectors["@m.xfinger.msky130_fd_pr__pfet_01v8[gds]"][0] == pytest.approx(1.527085644458957e-03, rel=1e-15)
+    assert vectors["@m.xfinger.msky130_fd_pr__pfet_01v8[cgg]"][2] == pytest.approx(5.843682198101270e-15, rel=1e-15, abs=0)
+    assert vectors["@m.xfinger.msky130_fd_pr__pfet_01v8[gds]"][0] == pytest.approx(1.527085644458957e-03, rel=1e-15, abs=0)
     assert vectors["v(v-sweep)"].dtype == float
 
 
@@ -414,8 +414,8 @@ def test_read_complex_raw(tmp_path):
     vectors = modelbench.read_raw(write_raw(tmp_path, COMPLEX_RAW))
     assert np.iscomplexobj(vectors["v(ltp)"])
     assert vectors["frequency"].real.tolist() == [1e7, 2.5e9]
-    assert vectors["v(ltp)"][0] == pytest.approx(3.927004650095820 + 0.1570215885544313j, rel=1e-15)
-    assert vectors["v(ltn)"][1] == pytest.approx(-4.234594688645646 - 40.76291228724993j, rel=1e-15)
+    assert vectors["v(ltp)"][0] == pytest.approx(3.927004650095820 + 0.1570215885544313j, rel=1e-15, abs=0)
+    assert vectors["v(ltn)"][1] == pytest.approx(-4.234594688645646 - 40.76291228724993j, rel=1e-15, abs=0)
 
 
 def test_missing_raw_fails(tmp_path):
