@@ -91,19 +91,20 @@ def phase_noise(run, out):
         if worst is None or values["pn_dbc"] > worst[1]["pn_dbc"]:
             worst = (corner, values)
     corner, values = worst
-    curve = measure.read_wrdata(run / "spec" / "model" / corner / "pn_offsets.dat",
-                                ["tank_dbc", "tune_dbc", "push_dbc", "ampm_dbc", "total_dbc"])
+    terms = (("pair_dbc", "pair, phase part"), ("tail_dbc", "tail near 2 f0"), ("inductor_dbc", "inductor"),
+             ("varactor_dbc", "varactor resistance"), ("substrate_dbc", "substrate"), ("tune_dbc", "tuning line, 200 ohm"),
+             ("push_dbc", "tail pushing"), ("ampm_dbc", "AM to PM"), ("total_dbc", "sum"))
+    curve = measure.read_wrdata(run / "spec" / "model" / corner / "pn_offsets.dat", [name for name, _ in terms])
     offsets = curve["time"]
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
-    for name, label in (("tank_dbc", "tank and devices"), ("tune_dbc", "tuning line, 200 ohm"),
-                        ("push_dbc", "tail pushing"), ("ampm_dbc", "AM to PM"), ("total_dbc", "sum")):
+    for name, label in terms:
         axes.semilogx(offsets, curve[name], label=label, linewidth=1.6 if name == "total_dbc" else 0.9)
     axes.plot([1e6], [-108], marker="v", color="k", linestyle="none", label="limit at 1 MHz")
     axes.set_xlim(1e4, 1e8)
     axes.set_ylim(-180, -60)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(f"model estimate from .noise, {corner}, vtune {values['pn_worst_vtune_v']:.2f} V", fontsize=7)
+    axes.set_title(f"model estimate, weighted over the cycle, {corner}, vtune {values['pn_worst_vtune_v']:.2f} V", fontsize=7)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6)
     figure.tight_layout()
