@@ -2,6 +2,7 @@ acavco_mirror and acavco_enable bias point, headroom, disabled current and noise
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/acavco_mirror.spice
 .include ../../cells/acavco_enable.spice
+.include ../../cells/acavco_buffer.spice
 
 * TAIL BLOCK
 .subckt tailblock ibias en tail nbias on vdd vss
@@ -10,13 +11,13 @@ xenable en on byp bypb win vdd vss acavco_enable
 .ends tailblock
 .param vdd=1.8
 
-* BUFFER TAIL REPLICA
-.subckt replica nbias on drain vss
-XRbg nbias bgate vss sky130_fd_pr__res_high_po w=0.35 l=10
-XMbt drain bgate src vss sky130_fd_pr__nfet_01v8 w=375 l=2 nf=30 ad=54.37 as=58 pd=383.7 ps=409.3
-XRbt src sw vss sky130_fd_pr__res_high_po w=21.15 l=11.2
-XMbsw sw on vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.15 nf=15 ad=5.8 as=5.8 pd=44.64 ps=44.64
-.ends replica
+* BUFFER
+* The buffer cell itself loads nbias and on, so its tail is exactly the cell's (gate filter,
+* 15 units, 15 degeneration strips and the 15-finger switch). Its inputs sit at the tank's DC
+* level and it has its own supply, so the tail block's currents stay apart.
+.subckt buffer nbias on bvdd vss
+Xbuf bvdd bvdd outp outn nbias on bvdd vss acavco_buffer
+.ends buffer
 
 * ENABLED COPY
 * The bias source has the output resistance of a cascoded PLL bias generator.
@@ -27,9 +28,9 @@ Rbs vbs ibias 10meg
 Ven en 0 {vdd}
 Vd drain 0 0.75
 Hsense nout 0 Vd 1
-Vbd bdrain 0 0.75
+Vbd bvdd 0 {vdd}
 Xdut ibias en drain nbias on vdd 0 tailblock
-Xrep nbias on bdrain 0 replica
+Xrep nbias on bvdd 0 buffer
 
 * DISABLED COPY
 Vdd_off vdd_off 0 {vdd}
@@ -38,9 +39,9 @@ Ibs_off vbs_off ibias_off 100u
 Rbs_off vbs_off ibias_off 10meg
 Ven_off en_off 0 0
 Vd_off drain_off 0 0.75
-Vbd_off bdrain_off 0 0.75
+Vbd_off bvdd_off 0 {vdd}
 Xoff ibias_off en_off drain_off nbias_off on_off vdd_off 0 tailblock
-Xrep_off nbias_off on_off bdrain_off 0 replica
+Xrep_off nbias_off on_off bvdd_off 0 buffer
 
 .control
 set num_threads=1
@@ -52,7 +53,9 @@ let margin_mv = (@m.xdut.xmirror.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.
 let v_src_mv = v(xdut.xmirror.tail_src)*1e3
 let v_sw_mv = v(xdut.xmirror.tail_sw)*1e3
 let i_buffer_ma = -i(vbd)*1e3
-print i_tail_ma v_nbias margin_mv v_src_mv v_sw_mv i_buffer_ma
+let buffer_margin_mv = (@m.xrep.xbuf.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xrep.xbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let buffer_sw_mv = v(xrep.xbuf.switch)*1e3
+print i_tail_ma v_nbias margin_mv v_src_mv v_sw_mv i_buffer_ma buffer_margin_mv buffer_sw_mv
 
 * LOW DRAIN
 dc vd 0.55 0.75 0.2

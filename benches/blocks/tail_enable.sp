@@ -2,6 +2,7 @@ acavco_mirror and acavco_enable enable step after long and short idles
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/acavco_mirror.spice
 .include ../../cells/acavco_enable.spice
+.include ../../cells/acavco_buffer.spice
 
 * TAIL BLOCK
 .subckt tailblock ibias en tail nbias on vdd vss
@@ -10,13 +11,13 @@ xenable en on byp bypb win vdd vss acavco_enable
 .ends tailblock
 .param vdd=1.8
 
-* BUFFER TAIL REPLICA
-.subckt replica nbias on drain vss
-XRbg nbias bgate vss sky130_fd_pr__res_high_po w=0.35 l=10
-XMbt drain bgate src vss sky130_fd_pr__nfet_01v8 w=375 l=2 nf=30 ad=54.37 as=58 pd=383.7 ps=409.3
-XRbt src sw vss sky130_fd_pr__res_high_po w=21.15 l=11.2
-XMbsw sw on vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.15 nf=15 ad=5.8 as=5.8 pd=44.64 ps=44.64
-.ends replica
+* BUFFER
+* The buffer cell itself loads nbias and on, so its tail is exactly the cell's (gate filter,
+* 15 units, 15 degeneration strips and the 15-finger switch). Its inputs sit at the tank's DC
+* level and it has its own supply, so the tail block's currents stay apart.
+.subckt buffer nbias on bvdd vss
+Xbuf bvdd bvdd outp outn nbias on bvdd vss acavco_buffer
+.ends buffer
 
 * ONE TAIL WITH ITS LOADS
 .subckt stage drive vdd
@@ -25,9 +26,9 @@ Vbs vbs 0 {vdd}
 Ibs vbs ibias 100u
 Rbs vbs ibias 10meg
 Vd drain 0 0.75
-Vbd bdrain 0 0.75
+Vbd bvdd 0 {vdd}
 Xdut ibias en drain nbias on vdd 0 tailblock
-Xrep nbias on bdrain 0 replica
+Xrep nbias on bvdd 0 buffer
 .ends stage
 
 Vdd vdd 0 {vdd}
