@@ -109,6 +109,15 @@ def tune(folder):
         if volt is not None:
             say(name, volt)
 
+    # second harmonic at the stair nearest the band centre
+    nearest = int(np.argmin(np.abs(hertz - CENTRE)))
+    start, stop = points[nearest][4]
+    tank = data["v(xdut.tp)"] - data["v(xdut.tn)"]
+    common = 0.5 * (data["v(xdut.tp)"] + data["v(xdut.tn)"])
+    say("vtune_2f0_v", volts[nearest])
+    say("tail_2f0_mv", 1e3 * second_harmonic(data["time"], data["v(xdut.xcore.tail)"], tank, start, stop))
+    say("cm_2f0_mv", 1e3 * second_harmonic(data["time"], common, tank, start, stop))
+
     # device stress, over the measured spans
     time, peaks = data["time"], {"vgc": [], "vgs": [], "vds": []}
     for volt, *_, (start, stop) in points:
@@ -122,6 +131,34 @@ def tune(folder):
     say("pair_vgs_peak_v", max(peaks["vgs"]))
     say("pair_vds_peak_v", max(peaks["vds"]))
     say("varactor_rated_from_v", rated_from(volts, peaks["vgc"]))
+
+
+def harmonic(time, value, start, stop, frequency):
+    """Complex amplitude of value at frequency, by a Fourier sum on a uniform grid from start to stop.
+
+    The span must hold whole periods of frequency, or the mean and the other harmonics leak in.
+    """
+    time, value = measure.check(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.WaveformError(f"span {start:g} to {stop:g} s lies outside the record")
+    cycles = max(1, int(round((stop - start) * frequency)))
+    grid = np.linspace(start, stop, 128 * cycles + 1)
+    sample = np.interp(grid, time, value)
+    phasor = np.exp(-2j * np.pi * frequency * grid)
+    return 2 * np.trapezoid(sample * phasor, grid) / (stop - start)
+
+
+def second_harmonic(time, value, reference, start, stop):
+    """Peak amplitude of value at twice the frequency of reference, over its whole periods in the window.
+
+    The periods run from the first to the last rising zero crossing of reference, so the sum
+    holds an exact number of cycles at 2 f0 whatever the sampling.
+    """
+    edges = measure.crossings(*measure.window(time, reference, start, stop))
+    if len(edges) < 3:
+        raise measure.WaveformError(f"{len(edges)} rising crossings from {start:g} to {stop:g} s, 3 needed")
+    fundamental = (len(edges) - 1) / (edges[-1] - edges[0])
+    return float(abs(harmonic(time, value, edges[0], edges[-1], 2 * fundamental)))
 
 
 def rated_from(volts, stress, rating=OXIDE_RATING):
