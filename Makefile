@@ -45,12 +45,16 @@ extract: gds
 	$(SIGNOFF) extract signoff/acavco_core.toml acavco_core
 	$(PYTHON) -m acavco.extracted build/extracted/acavco_core.spice build/extracted/acavco_core.merged.spice
 
-# crossings of the ranges, outside CI: one run folder a corner, four at a time
+# crossings of the ranges, outside CI: one run folder a corner
+# mc runs the sample count of its sign-off rows, with the same seeds. signoff sim takes every
+# core unless told, so each crossing is held to CROSSING_CORES.
 CROSSINGS := ff_low_hot ss_high_cold sf fs tt_low_hot ss_hot_rc_low ff_cold_rc_high
-CROSSING_BENCHES := varactor_cv pair_op inductor_ac tail_dc buffer_tran tune wake off
+CROSSING_BENCHES := varactor_cv pair_op inductor_ac tail_dc buffer_tran tune wake off model mc
+CROSSING_PARALLEL ?= 2
+CROSSING_CORES ?= 2
 crossings: setup extract
 	rm -rf build/crossings
-	printf '%s\n' $(CROSSINGS) | xargs -P 4 -I{} sh -c '$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner {} --out build/crossings/{} > build/crossings.{}.log 2>&1 || echo "crossing {}: a row missed or a run failed, see build/crossings.{}.log"'
+	printf '%s\n' $(CROSSINGS) | xargs -P $(CROSSING_PARALLEL) -I{} sh -c '$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner {} -j $(CROSSING_CORES) --out build/crossings/{} > build/crossings.{}.log 2>&1 || echo "crossing {}: a row missed or a run failed, see build/crossings.{}.log"'
 	$(PYTHON) -m acavco.crossings build/crossings > doc/crossings_figures.md
 
 # phase noise from a long transient at tt, outside CI, against the model's tank term

@@ -1,12 +1,23 @@
 # Crossings
 
-The sign-off corners hold process, supply and temperature at their usual pairings. The crossings below take the other combinations that the specification's ranges allow, and each block's shortest bench and the whole-circuit tune, wake and off benches run once at each of them, outside CI:
+The sign-off corners hold process, supply and temperature at their usual pairings. The crossings below take the other combinations that the specification's ranges allow. Each block's shortest bench, the whole-circuit tune, wake and off benches, the model bench and the mismatch bench run once at each of them, outside CI:
 
 ```
 make crossings
 ```
 
-It runs `signoff sim benches/crossings.toml varactor_cv pair_op inductor_ac tail_dc buffer_tran tune wake off --corner C` for each crossing, one run folder each under build/crossings/, and writes every printed figure and every row to doc/crossings_figures.md with acavco/crossings.py. The whole circuit runs with the extracted core, as in the sign-off. The figures quoted here come from the run of the commit that added this page.
+It runs `signoff sim benches/crossings.toml varactor_cv pair_op inductor_ac tail_dc buffer_tran tune wake off model mc --corner C -j 2` for each crossing, two crossings at a time (CROSSING_PARALLEL and CROSSING_CORES in the Makefile), with one run folder each under build/crossings/. The whole circuit runs with the extracted core, as in the sign-off. The mismatch bench runs the 30 samples of the sign-off's mismatch rows with the same seeds (sample n has seed n), because the crossing replaces the rows' corners and keeps their sample count.
+
+acavco/crossings.py then writes doc/crossings_figures.md. It holds every row, every figure that the block and whole-circuit benches print, the model's phase noise with its worst vtune point and its loop gain at each vtune point and the least of them, and the range of the mismatch samples' output, frequency and duty cycle. It ends with every miss:
+
+- a row that is not met, stretch rows included
+- a crossing, bench or mismatch sample that ran and printed no figures, or did not run
+- a model figure that is absent, or a loop gain under 1
+- a mismatch sample that did not start
+
+A failed or missing run makes the script exit with status 1, so `make crossings` fails after writing the page. The model and mismatch benches alone took 171 s at sf on three cores (478 s of processor time, `signoff sim benches/crossings.toml model mc --corner sf -j 3`, this branch's run of 2026-12-23).
+
+The figures quoted below come from the run of the commit that added this page, before the model and mismatch benches joined the run, so they hold neither.
 
 | Crossing | Process | vdd (V) | Temperature (C) | Resistors and MIM |
 |---|---|---|---|---|
