@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "acavco.limits.toml"
 CORNERS = ["ff_low_hot", "ss_high_cold", "sf", "fs", "tt_low_hot", "ss_hot_rc_low", "ff_cold_rc_high"]
 BENCHES = ["varactor_cv", "pair_op", "inductor_ac", "tail_dc", "buffer_tran", "tune", "wake", "off"]
-MODEL_FIGURES = ["pn_dbc", "pn_worst_vtune_v", "vtune_centre_v"]
+MODEL_FIGURES = ["pn_dbc", "pn_worst_vtune_v", "pn_balanced_dbc", "pn_low_dbc", "pn_centre_dbc", "pn_high_dbc",
+                 "vtune_centre_v"]
 LOOP_GAIN = re.compile(r"^loop_gain_(\w+)$")
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 LOGS = ("run.log", "post.log", "command.log")
