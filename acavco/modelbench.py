@@ -685,6 +685,11 @@ def model_bench(env):
     for name, vtune in labels:
         model, result, balanced, extras, parts = weighted[vtune]
         totals[vtune], old[vtune] = report(name, model, result, balanced, extras, parts, kelvin)
+    # FIGURE OF MERIT at 2.50 GHz, with the core's power: the tail current from vdd through the coil
+    power = env["vdd"] * drives[0].tail_current
+    post.say("p_core_mw", power * 1e3)
+    post.say("fom_centre_db", -totals[band["centre"]] + 20 * np.log10(CENTRE / OFFSET) - 10 * np.log10(power / 1e-3))
+
     where, highest = worst(totals)
     post.say("pn_worst_vtune_v", where)
     post.say("pn_dbc", highest)
