@@ -55,6 +55,7 @@ def painter(layout, cell):
 # PAIR
 def draw_pair(layout):
     UNITS = 36  # two-finger units, 18 per half
+    ORDER = "ABBA" * 5 + "BAAB" * 4  # one letter a unit, west to east
     WIDTH = 2.8  # finger width
     GATE = 0.15
     STRIP = 0.29  # contacted source or drain strip
@@ -79,17 +80,21 @@ def draw_pair(layout):
     top = WIDTH / 2
 
     # DIFFUSION
-    box("diff", left, -top, -left, top)
-    box("nsdm", left - 0.125, -top - 0.125, -left + 0.125, top + 0.125)
+    # It runs one dummy finger and one strip past the end source strips.
+    edge = -left + PITCH
+    box("diff", -edge, -top, edge, top)
+    box("nsdm", -edge - 0.125, -top - 0.125, edge + 0.125, top + 0.125)
 
     # GATES
     # The layout follows "A Low-Parasitic and Common-Centroid Cross-Coupled
     # CMOS Transistor Structure for High-Frequency VCO Design", Section II and
-    # Fig. 1(b): one multi-finger device split into two halves, units placed
-    # ABBA so that both halves share one centroid. Half A gates (tn) run down
-    # to the tn bar and half B gates (tp) up to the tp bar.
+    # Fig. 1(b): one multi-finger device split into two halves that share one
+    # centroid. Each group of four units is ABBA or BAAB and so is centred on
+    # its own, and the row starts with ABBA and ends with BAAB, so that half A
+    # owns the west edge unit and half B the east one. Half A gates (tn) run
+    # down to the tn bar and half B gates (tp) up to the tp bar.
     for g, x in enumerate(gate_x):
-        half = "ABBA"[(g // 2) % 4]
+        half = ORDER[g // 2]
         if half == "A":
             box("poly", x - GATE / 2, -BAR_HIGH, x + GATE / 2, top + 0.13)
         else:
@@ -112,7 +117,7 @@ def draw_pair(layout):
 
         # each half's drain joins the rail of its own net, which also
         # carries the other half's gates
-        side = 1 if "ABBA"[(k // 2) % 4] == "A" else -1
+        side = 1 if ORDER[k // 2] == "A" else -1
         box("li1", x - CUT / 2, min(-side * 1.355, side * BAR_HIGH),
             x + CUT / 2, max(-side * 1.355, side * BAR_HIGH))
         box("met1", x - 0.13, min(-side * 1.355, side * RAIL_HIGH),
@@ -127,7 +132,8 @@ def draw_pair(layout):
         def rail(name, x1, y1, x2, y2):
             box(name, x1, min(side * y1, side * y2), x2, max(side * y1, side * y2))
 
-        rail("poly", gate_x[0] - 0.165, RAIL_LOW, gate_x[-1] + 0.165, BAR_HIGH)
+        # 0.05 um past the end licons only, for poly spacing to the dummies
+        rail("poly", gate_x[0] - 0.135, RAIL_LOW, gate_x[-1] + 0.135, BAR_HIGH)
         rail("npc", gate_x[0] - 0.185, RAIL_LOW - 0.02, gate_x[-1] + 0.185, BAR_HIGH + 0.02)
         rail("li1", left, RAIL_LOW, -left, BAR_HIGH)
         rail("met1", left, RAIL_LOW, -left, RAIL_HIGH)
@@ -140,20 +146,23 @@ def draw_pair(layout):
             square("via1", x, side * (RAIL_HIGH - 0.16), VIA)
 
     # DUMMY FINGERS
-    # Dummies stand 0.075 um off the diffusion so that they form no device,
-    # and tie to vss through a poly pad and li1 to the ring.
+    # One dummy gate on the diffusion at each end shares the end source strip
+    # (tail) and has an outer strip on vss, so it is an off device. Its gate
+    # runs past the diffusion at both ends to poly pads over the outer strip,
+    # which li1 joins to that strip and to the ring.
+    pad_y = top + 0.32  # licon centre, 0.235 um clear of the diffusion
     for side in (1, -1):
-        inner = -left + 0.075
-        outer = inner + PITCH
-        xs = sorted((side * inner, side * (inner + GATE), side * outer, side * (outer + GATE)))
-        box("poly", xs[0], -top - 0.13, xs[1], top + 0.13)
-        box("poly", xs[2], -top - 0.13, xs[3], top + 0.13)
-        box("poly", xs[0], -0.165, xs[3], 0.165)
-        pad = side * (inner + outer + GATE) / 2
-        square("licon", pad, 0, CUT)
-        square("npc", pad, 0, CUT + 0.2)
-        box("li1", min(side * RING_X, pad - side * 0.165), -0.085,
-            max(side * RING_X, pad - side * 0.165), 0.085)
+        finger = (side * -left, side * (-left + GATE))
+        strip = side * (-left + GATE + STRIP / 2)
+        box("poly", finger[0], -pad_y - 0.135, finger[1], pad_y + 0.135)
+        for y in licon_y:
+            square("licon", strip, y, CUT)
+        box("li1", strip - CUT / 2, -pad_y - 0.165, strip + CUT / 2, pad_y + 0.165)
+        for level in (1, -1):
+            box("poly", finger[0], level * (pad_y - 0.135), strip + side * 0.165, level * (pad_y + 0.135))
+            square("licon", strip, level * pad_y, CUT)
+            square("npc", strip, level * pad_y, CUT + 0.2)
+            box("li1", strip - side * CUT / 2, level * (pad_y - 0.165), side * RING_X, level * (pad_y + 0.165))
 
     # TAP RING
     outer_x, outer_y = RING_X + RING, RING_Y + RING
