@@ -122,16 +122,57 @@ LAYOUT_LAYERS = [  # (layer, datatype), colour, filled; drawn from the bottom up
 ]
 
 
+HALF_COLOURS = {"A": "#e53935", "B": "#1e88e5", "dummy": "#757575"}
+
+
+def pair_units(source, pair):
+    """Poly shapes of the pair by half, and (x, text) of a label over each unit and dummy.
+
+    A gate polygon that crosses the diffusion once is a dummy. Of the two large ones, half A's
+    runs down to the tn bar and half B's up to the tp bar. Channels are taken two by two from
+    the west, one two-finger unit each.
+    """
+    import klayout.db as db
+
+    diff = db.Region(pair.begin_shapes_rec(source.layer(65, 20))).merged()
+    poly = db.Region(pair.begin_shapes_rec(source.layer(66, 20))).merged()
+    shapes, channels = {"A": [], "B": [], "dummy": []}, []
+    for polygon in poly.each():
+        gates = db.Region(polygon) & diff
+        if gates.is_empty():
+            continue
+        if gates.count() == 1:
+            half = "dummy"
+        else:
+            box = polygon.bbox()
+            half = "A" if -box.bottom > box.top else "B"
+        shapes[half].append(polygon)
+        channels += [(gate.bbox().center().x * source.dbu, half) for gate in gates.each()]
+    channels.sort()
+    dummies = [(x, "D") for x, half in channels if half == "dummy"]
+    fingers = [(x, half) for x, half in channels if half != "dummy"]
+    if len(fingers) % 2 or any(fingers[k][1] != fingers[k + 1][1] for k in range(0, len(fingers), 2)):
+        raise SystemExit("the pair's fingers do not pair up into two-finger units of one half")
+    units = [((fingers[k][0] + fingers[k + 1][0]) / 2, fingers[k][1]) for k in range(0, len(fingers), 2)]
+    return shapes, units + dummies
+
+
 def layout(gds, out):
     import klayout.db as db
     from matplotlib.collections import PolyCollection
 
     source = db.Layout()
     source.read(str(gds))
-    top = source.cell("acavco_core")
-    if top is None:
-        raise SystemExit(f"{gds} holds no cell acavco_core")
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=130)
+    top, pair = source.cell("acavco_core"), source.cell("acavco_pair")
+    if top is None or pair is None:
+        raise SystemExit(f"{gds} holds no cell acavco_core with an acavco_pair")
+
+    def points(polygon):
+        return [(point.x * source.dbu, point.y * source.dbu) for point in polygon.each_point_hull()]
+
+    figure, (axes, zoom) = plt.subplots(2, 1, figsize=(6, 5.2), dpi=130, gridspec_kw={"height_ratios": [3.6, 1.6]})
+
+    # WHOLE CORE
     for (number, datatype), colour, filled in LAYOUT_LAYERS:
         region = db.Region(top.begin_shapes_rec(source.layer(number, datatype))).merged()
         shapes = [[(point.x * source.dbu, point.y * source.dbu) for point in trapezoid.each_point()]
@@ -139,7 +180,7 @@ def layout(gds, out):
         if filled:
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.55))
         else:
-            outlines = [[(point.x * source.dbu, point.y * source.dbu) for point in polygon.each_point_hull()] for polygon in region.each()]
+            outlines = [points(polygon) for polygon in region.each()]
             axes.add_collection(PolyCollection(outlines, facecolors="none", edgecolors=colour, linewidths=0.8))
     box = top.dbbox()
     axes.set_xlim(box.left, box.right)
@@ -148,6 +189,25 @@ def layout(gds, out):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title("acavco_core: pair and varactors (left), mirror under the 20 pF MIM (right)", fontsize=7)
+
+    # PAIR UNITS
+    diff = db.Region(pair.begin_shapes_rec(source.layer(65, 20))).merged()
+    zoom.add_collection(PolyCollection([points(polygon) for polygon in diff.each()],
+                                       facecolors=LAYOUT_LAYERS[1][1], edgecolors="none", alpha=0.55))
+    shapes, labels = pair_units(source, pair)
+    for half, polygons in shapes.items():
+        zoom.add_collection(PolyCollection([points(polygon) for polygon in polygons],
+                                           facecolors=HALF_COLOURS[half], edgecolors="none", alpha=0.8))
+    box = diff.bbox()
+    for x, text in labels:
+        colour = HALF_COLOURS.get(text, HALF_COLOURS["dummy"])
+        zoom.text(x, box.top * source.dbu + 1.0, text, ha="center", va="bottom", fontsize=5, color=colour)
+    zoom.set_xlim(box.left * source.dbu - 0.8, box.right * source.dbu + 0.8)
+    zoom.set_ylim(box.bottom * source.dbu - 1.2, box.top * source.dbu + 2.2)
+    zoom.set_aspect("equal")
+    zoom.set_xlabel("x (um)")
+    zoom.set_yticks([])
+    zoom.set_title("acavco_pair units: A (gate tn, drain tp), B (gate tp, drain tn), D dummy on vss", fontsize=7)
     figure.tight_layout()
     figure.savefig(out / "layout.png")
 
