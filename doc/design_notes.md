@@ -117,6 +117,16 @@ The model (acavco/model.py) and its benches (acavco/modelbench.py) are described
 - Effect: the model's amplitude with the varactor's resistance is about 30% below the amplitude on the kit's card, which has no such resistance (0.80 V against 1.15 V at tt and 2.50 GHz), so the tank term loses about 3 dB. The start-up loop gain at ss_hot falls from about 3 to 2.7. Frequency above mid-band rises by up to 3.3% (ss_cold, 0.9 V), because the smaller swing reaches less of the varactor's inversion capacitance. The transistor rows do not see it, since the card has no such resistance.
 - Fix: none yet. The phase-noise row is met with 1.2 dB of margin (ss_cold). A varactor at the kit's minimum length (0.15 um) would raise the weak-inversion Q by 1.44, and is the first thing to try when the band is re-centred again.
 
+### The pair's noise at the balanced point stood for the whole cycle
+- Failed: the tank term took the pair's noise from .noise at the balanced operating point, 12.3 pA/rtHz at tt and 2.50 GHz, with both halves at full gm for the whole cycle (design review R13).
+- Cause: running, the tail node's capacitance carries most of the tail current while the tank crosses zero. Held at the crossing (tank at its sampled voltages, tail at its own), each half of the pair draws 60 uA and its gm is 1.4 mS, against 1 mA and about 12 mS at the balanced point. At the peaks the half that conducts is in triode. The pair's noise weighted by the tank's phase sensitivity is 4.5 pA/rtHz (model bench at tt, 2.50 GHz).
+- Fix: the model bench drives the whole circuit's tank differentially at the model's amplitude and frequency, with the coupled coil in place and the common mode free, and takes .noise held at 32 phases of the cycle. The phase part feeds the tank term and the amplitude part AM-to-PM. Held at the balanced point, the same runs give the balanced .noise figure to within 1%, which the bench prints beside it.
+
+### The tail's noise near 2 f0 reached no term
+- Failed: at the balanced point the tail's noise is common mode and gives no differential current, so the model carried it only through pushing. The switching pair steers the tail current into one side or the other each half cycle, and the steering's 2 f0 component turns tail noise near 2 f0 into phase noise.
+- Cause: the mirror's output device is not degenerated at 5 GHz (its source capacitance bypasses the resistors), so its noise near 2 f0 is about 30 pA/rtHz (held runs at tt), twice its 1 MHz figure.
+- Fix: the held runs take the tail's steering into the tank at 2 f0 by AC and its noise at 2 f0 by .noise, and the model carries the term as c2^2 S, with c2 the 2 f0 component of the steering times the phase sensitivity. At tt and 2.50 GHz it is the largest of the tank's terms. The filter of "A Filtering Technique to Lower LC Oscillator Phase Noise" (a large capacitor on the tail with an inductor resonant at 2 f0) is the known cure and is not in the architecture.
+
 ### The phase-noise stretch row is out of reach
 The stretch row asks -115 dBc/Hz at tt, at the worst of the model's points. At tt the model gives -113.8 dBc/Hz at 2.50 GHz and -110.2 at vtune 1.6 V, where the varactor's AM-to-PM term (-111.9) is largest. Three attempts were made, each on a copy of the project at tt with the model bench.
 1. Tail current raised from 2.0 to 2.5 mA (125 uA into ibias, extracted core). The point at 2.50 GHz improved to -115.2, but the worst point fell to -109.2 at 1.6 V, because the larger swing raises df/d(ln A) there. It would also raise the varactor's oxide stress (design review R5), which the architecture does not allow.
@@ -132,6 +142,16 @@ Analysis: at the top of vtune the tank's troughs carry the varactor from depleti
 - Failed: the rewake runs with a 3 us idle stopped with "timestep too small" at the en edge, at every corner.
 - Cause: the edge fell exactly on a breakpoint of the 20 ps random noise source, and floating-point rounding left two breakpoints 5e-24 s apart.
 - Fix: every source edge in the whole-circuit benches sits 10 ps off the 20 ps grid.
+
+### Tests of small densities passed whatever the value
+- Failed: a deliberate factor of 2 in the cycle weighting still passed its first known-answer test.
+- Cause: pytest.approx and numpy.isclose keep an absolute tolerance (1e-12 and 1e-8) unless told otherwise, far above any noise density in A^2/Hz, so every comparison of a density passed. 42 comparisons in tests/test_model.py had the same fault.
+- Fix: every comparison of a small quantity sets its absolute tolerance to zero. The doubled weight is kept as a planted patch (tests/cases/cycle_weight_doubled.patch) that a test applies to a copy of the model and must catch. All 42 older comparisons still pass with the tolerance removed.
+
+### The first held runs wrote no device noise
+- Failed: the held .noise runs stopped at "no such plot" and then wrote only the total density.
+- Cause: ngspice's noise analysis needs an input source with an AC value, and writes each device's part only when the points-per-summary argument is given.
+- Fix: the tail's unit AC current source is the noise input, and the sweep ends in 1.
 
 ### Meas results counted as figures
 - Failed: every intermediate `meas` of the buffer bench was printed as `name = value` and read by signoff as a figure.
