@@ -125,7 +125,7 @@ The model (acavco/model.py) and its benches (acavco/modelbench.py) are described
 ### The tail's noise near 2 f0 reached no term
 - Failed: at the balanced point the tail's noise is common mode and gives no differential current, so the model carried it only through pushing. The switching pair steers the tail current into one side or the other each half cycle, and the steering's 2 f0 component turns tail noise near 2 f0 into phase noise.
 - Cause: the mirror's output device is not degenerated at 5 GHz (its source capacitance bypasses the resistors), so its noise near 2 f0 is about 30 pA/rtHz (held runs at tt), twice its 1 MHz figure.
-- Fix: the held runs take the tail's steering into the tank at 2 f0 by AC and its noise at 2 f0 by .noise, and the model carries the term as c2^2 S, with c2 the 2 f0 component of the steering times the phase sensitivity. At tt and 2.50 GHz it is the largest of the tank's terms. The filter of "A Filtering Technique to Lower LC Oscillator Phase Noise" (a large capacitor on the tail with an inductor resonant at 2 f0) is the known cure and is not in the architecture.
+- Fix: the held runs take the tail's steering into the tank at 2 f0 by AC and its noise at 2 f0 by .noise, and the model carries the term as c2^2 S, with c2 the 2 f0 component of the steering times the phase sensitivity. At tt and 2.50 GHz it is the largest of the tank's terms. A tail filter resonant at 2 f0 (a large capacitor on the mirror's drain and an inductor to the pair's sources) is the usual cure, and it is not in the architecture.
 
 ### The phase-noise stretch row is out of reach
 The stretch row asks -115 dBc/Hz at tt, at the worst of the model's points. At tt the model gives -113.8 dBc/Hz at 2.50 GHz and -110.2 at vtune 1.6 V, where the varactor's AM-to-PM term (-111.9) is largest. Three attempts were made, each on a copy of the project at tt with the model bench.
