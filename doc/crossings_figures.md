@@ -4,90 +4,118 @@
 
 | Corner | Row | Value | Status |
 |---|---|---|---|
-| ff_low_hot | frequency at Vtune = 0.2 V, whole circuit | 2.2627 GHz (limit at most 2.4) | met on the schematic |
-| ff_low_hot | frequency at Vtune = 1.6 V, whole circuit | 2.792 GHz (limit at least 2.6) | met on the schematic |
-| ff_low_hot | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 521.88 MHz/V (limit at least 10) | met on the schematic |
-| ff_low_hot | least differential buffer output over the Vtune sweep, 30 fF per side | 1087.6 mVpp (limit at least 400) | met on the schematic |
-| ff_low_hot | enabled supply power, buffer and bias branch included | 5.8061 mW (limit at most 14) | met on the schematic |
-| ff_low_hot | supply current with enable low, bench bias excluded, on transistors | 0.19895 uA (limit at most 5) | met on the schematic |
-| ff_low_hot | differential amplitude 250 ns after enable rises, over its final value | 0.99372  (limit at least 0.9) | met on the schematic |
-| ff_low_hot | frequency error 250 ns after enable rises, against the final frequency | 0.020216 % (limit at most 0.5) | met on the schematic |
-| ff_low_hot | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.5065 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
-| ff_low_hot | woken by its enable, the whole circuit delivers its buffered clock | 1083 mVpp (limit at least 400) | met on the schematic |
-| ff_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 631.68 MHz/V (limit at least 143) | met on the schematic (stretch) |
-| ff_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 631.68 MHz/V (limit at most 1000) | met on the schematic (stretch) |
-| ss_high_cold | frequency at Vtune = 0.2 V, whole circuit | 2.271 GHz (limit at most 2.4) | met on the schematic |
-| ss_high_cold | frequency at Vtune = 1.6 V, whole circuit | 2.7614 GHz (limit at least 2.6) | met on the schematic |
-| ss_high_cold | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 504.36 MHz/V (limit at least 10) | met on the schematic |
-| ss_high_cold | least differential buffer output over the Vtune sweep, 30 fF per side | 1373.1 mVpp (limit at least 400) | met on the schematic |
-| ss_high_cold | enabled supply power, buffer and bias branch included | 7.1282 mW (limit at most 14) | met on the schematic |
-| ss_high_cold | supply current with enable low, bench bias excluded, on transistors | 7.8138e-05 uA (limit at most 5) | met on the schematic |
-| ss_high_cold | differential amplitude 250 ns after enable rises, over its final value | 0.99479  (limit at least 0.9) | met on the schematic |
-| ss_high_cold | frequency error 250 ns after enable rises, against the final frequency | 0.018153 % (limit at most 0.5) | met on the schematic |
-| ss_high_cold | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.4564 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
-| ss_high_cold | woken by its enable, the whole circuit delivers its buffered clock | 1375.8 mVpp (limit at least 400) | met on the schematic |
-| ss_high_cold | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 564.1 MHz/V (limit at least 143) | met on the schematic (stretch) |
-| ss_high_cold | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 564.1 MHz/V (limit at most 1000) | met on the schematic (stretch) |
-| sf | frequency at Vtune = 0.2 V, whole circuit | 2.2751 GHz (limit at most 2.4) | met on the schematic |
-| sf | frequency at Vtune = 1.6 V, whole circuit | 2.7924 GHz (limit at least 2.6) | met on the schematic |
-| sf | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 476.1 MHz/V (limit at least 10) | met on the schematic |
-| sf | least differential buffer output over the Vtune sweep, 30 fF per side | 1223.3 mVpp (limit at least 400) | met on the schematic |
-| sf | enabled supply power, buffer and bias branch included | 6.4741 mW (limit at most 14) | met on the schematic |
-| sf | supply current with enable low, bench bias excluded, on transistors | 0.00043818 uA (limit at most 5) | met on the schematic |
-| sf | differential amplitude 250 ns after enable rises, over its final value | 0.99387  (limit at least 0.9) | met on the schematic |
-| sf | frequency error 250 ns after enable rises, against the final frequency | 0.046475 % (limit at most 0.5) | met on the schematic |
-| sf | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.5447 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
-| sf | woken by its enable, the whole circuit delivers its buffered clock | 1214 mVpp (limit at least 400) | met on the schematic |
-| sf | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 595.88 MHz/V (limit at least 143) | met on the schematic (stretch) |
-| sf | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 595.88 MHz/V (limit at most 1000) | met on the schematic (stretch) |
-| fs | frequency at Vtune = 0.2 V, whole circuit | 2.2661 GHz (limit at most 2.4) | met on the schematic |
-| fs | frequency at Vtune = 1.6 V, whole circuit | 2.7657 GHz (limit at least 2.6) | met on the schematic |
-| fs | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 513.8 MHz/V (limit at least 10) | met on the schematic |
-| fs | least differential buffer output over the Vtune sweep, 30 fF per side | 1251.4 mVpp (limit at least 400) | met on the schematic |
-| fs | enabled supply power, buffer and bias branch included | 6.4831 mW (limit at most 14) | met on the schematic |
-| fs | supply current with enable low, bench bias excluded, on transistors | 0.0061798 uA (limit at most 5) | met on the schematic |
-| fs | differential amplitude 250 ns after enable rises, over its final value | 0.9945  (limit at least 0.9) | met on the schematic |
-| fs | frequency error 250 ns after enable rises, against the final frequency | 0.014606 % (limit at most 0.5) | met on the schematic |
-| fs | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.4535 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
-| fs | woken by its enable, the whole circuit delivers its buffered clock | 1258.7 mVpp (limit at least 400) | met on the schematic |
-| fs | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 585.27 MHz/V (limit at least 143) | met on the schematic (stretch) |
-| fs | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 585.27 MHz/V (limit at most 1000) | met on the schematic (stretch) |
-| tt_low_hot | frequency at Vtune = 0.2 V, whole circuit | 2.2699 GHz (limit at most 2.4) | met on the schematic |
-| tt_low_hot | frequency at Vtune = 1.6 V, whole circuit | 2.8124 GHz (limit at least 2.6) | met on the schematic |
-| tt_low_hot | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 577.19 MHz/V (limit at least 10) | met on the schematic |
-| tt_low_hot | least differential buffer output over the Vtune sweep, 30 fF per side | 1244 mVpp (limit at least 400) | met on the schematic |
-| tt_low_hot | enabled supply power, buffer and bias branch included | 5.8087 mW (limit at most 14) | met on the schematic |
-| tt_low_hot | supply current with enable low, bench bias excluded, on transistors | 0.028568 uA (limit at most 5) | met on the schematic |
-| tt_low_hot | differential amplitude 250 ns after enable rises, over its final value | 0.99327  (limit at least 0.9) | met on the schematic |
-| tt_low_hot | frequency error 250 ns after enable rises, against the final frequency | 0.028394 % (limit at most 0.5) | met on the schematic |
-| tt_low_hot | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.5457 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
-| tt_low_hot | woken by its enable, the whole circuit delivers its buffered clock | 1236 mVpp (limit at least 400) | met on the schematic |
-| tt_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 633.61 MHz/V (limit at least 143) | met on the schematic (stretch) |
-| tt_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 633.61 MHz/V (limit at most 1000) | met on the schematic (stretch) |
-| ss_hot_rc_low | frequency at Vtune = 0.2 V, whole circuit | 2.2779 GHz (limit at most 2.4) | met on the schematic |
-| ss_hot_rc_low | frequency at Vtune = 1.6 V, whole circuit | 2.8287 GHz (limit at least 2.6) | met on the schematic |
-| ss_hot_rc_low | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 533.92 MHz/V (limit at least 10) | met on the schematic |
-| ss_hot_rc_low | least differential buffer output over the Vtune sweep, 30 fF per side | 1127 mVpp (limit at least 400) | met on the schematic |
-| ss_hot_rc_low | enabled supply power, buffer and bias branch included | 5.811 mW (limit at most 14) | met on the schematic |
-| ss_hot_rc_low | supply current with enable low, bench bias excluded, on transistors | 0.0044507 uA (limit at most 5) | met on the schematic |
-| ss_hot_rc_low | differential amplitude 250 ns after enable rises, over its final value | 0.9927  (limit at least 0.9) | met on the schematic |
-| ss_hot_rc_low | frequency error 250 ns after enable rises, against the final frequency | 0.036557 % (limit at most 0.5) | met on the schematic |
-| ss_hot_rc_low | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.583 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
-| ss_hot_rc_low | woken by its enable, the whole circuit delivers its buffered clock | 1120.7 mVpp (limit at least 400) | met on the schematic |
-| ss_hot_rc_low | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 651.64 MHz/V (limit at least 143) | met on the schematic (stretch) |
-| ss_hot_rc_low | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 651.64 MHz/V (limit at most 1000) | met on the schematic (stretch) |
-| ff_cold_rc_high | frequency at Vtune = 0.2 V, whole circuit | 2.2569 GHz (limit at most 2.4) | met on the schematic |
-| ff_cold_rc_high | frequency at Vtune = 1.6 V, whole circuit | 2.7086 GHz (limit at least 2.6) | met on the schematic |
-| ff_cold_rc_high | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 486.14 MHz/V (limit at least 10) | met on the schematic |
-| ff_cold_rc_high | least differential buffer output over the Vtune sweep, 30 fF per side | 1369.8 mVpp (limit at least 400) | met on the schematic |
-| ff_cold_rc_high | enabled supply power, buffer and bias branch included | 7.1425 mW (limit at most 14) | met on the schematic |
-| ff_cold_rc_high | supply current with enable low, bench bias excluded, on transistors | 0.0067934 uA (limit at most 5) | met on the schematic |
-| ff_cold_rc_high | differential amplitude 250 ns after enable rises, over its final value | 0.9952  (limit at least 0.9) | met on the schematic |
-| ff_cold_rc_high | frequency error 250 ns after enable rises, against the final frequency | 0.011624 % (limit at most 0.5) | met on the schematic |
-| ff_cold_rc_high | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.3896 GHz (limit at least 2.4, at most 2.6) | missed on the schematic |
-| ff_cold_rc_high | woken by its enable, the whole circuit delivers its buffered clock | 1363.8 mVpp (limit at least 400) | met on the schematic |
-| ff_cold_rc_high | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 552.88 MHz/V (limit at least 143) | met on the schematic (stretch) |
-| ff_cold_rc_high | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 552.88 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| ff_low_hot | frequency at Vtune = 0.2 V, whole circuit | 2.2557 GHz (limit at most 2.4) | met on the schematic |
+| ff_low_hot | frequency at Vtune = 1.6 V, whole circuit | 2.7763 GHz (limit at least 2.6) | met on the schematic |
+| ff_low_hot | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 549.55 MHz/V (limit at least 10) | met on the schematic |
+| ff_low_hot | least differential buffer output over the Vtune sweep, 30 fF per side | 1125.7 mVpp (limit at least 400) | met on the schematic |
+| ff_low_hot | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -111.68 dBc/Hz (limit at most -108) | met on the schematic |
+| ff_low_hot | enabled supply power, buffer and bias branch included | 5.8401 mW (limit at most 14) | met on the schematic |
+| ff_low_hot | supply current with enable low, bench bias excluded, on transistors | 0.19949 uA (limit at most 5) | met on the schematic |
+| ff_low_hot | differential amplitude 250 ns after enable rises, over its final value | 0.99297  (limit at least 0.9) | met on the schematic |
+| ff_low_hot | frequency error 250 ns after enable rises, against the final frequency | 0.022523 % (limit at most 0.5) | met on the schematic |
+| ff_low_hot | 1 when the sample oscillates with full output after enable rises, at every corner | 1  (limit at least 1) | met on the schematic |
+| ff_low_hot | duty cycle of the differential output, at every corner | 50.399 % (limit at least 47, at most 53) | met on the schematic |
+| ff_low_hot | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.4759 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
+| ff_low_hot | woken by its enable, the whole circuit delivers its buffered clock | 1165.3 mVpp (limit at least 400) | met on the schematic |
+| ff_low_hot | at 1 MHz offset, typical; an estimate from .noise | -111.68 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
+| ff_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 619.67 MHz/V (limit at least 143) | met on the schematic (stretch) |
+| ff_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 619.67 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| ss_high_cold | frequency at Vtune = 0.2 V, whole circuit | 2.2592 GHz (limit at most 2.4) | met on the schematic |
+| ss_high_cold | frequency at Vtune = 1.6 V, whole circuit | 2.7348 GHz (limit at least 2.6) | met on the schematic |
+| ss_high_cold | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 531.59 MHz/V (limit at least 10) | met on the schematic |
+| ss_high_cold | least differential buffer output over the Vtune sweep, 30 fF per side | 1433 mVpp (limit at least 400) | met on the schematic |
+| ss_high_cold | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -112.34 dBc/Hz (limit at most -108) | met on the schematic |
+| ss_high_cold | enabled supply power, buffer and bias branch included | 7.1353 mW (limit at most 14) | met on the schematic |
+| ss_high_cold | supply current with enable low, bench bias excluded, on transistors | 8.0142e-05 uA (limit at most 5) | met on the schematic |
+| ss_high_cold | differential amplitude 250 ns after enable rises, over its final value | 0.99347  (limit at least 0.9) | met on the schematic |
+| ss_high_cold | frequency error 250 ns after enable rises, against the final frequency | 0.0041142 % (limit at most 0.5) | met on the schematic |
+| ss_high_cold | 1 when the sample oscillates with full output after enable rises, at every corner | 1  (limit at least 1) | met on the schematic |
+| ss_high_cold | duty cycle of the differential output, at every corner | 50.362 % (limit at least 47, at most 53) | met on the schematic |
+| ss_high_cold | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.4184 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
+| ss_high_cold | woken by its enable, the whole circuit delivers its buffered clock | 1468.8 mVpp (limit at least 400) | met on the schematic |
+| ss_high_cold | at 1 MHz offset, typical; an estimate from .noise | -112.34 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
+| ss_high_cold | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 619.66 MHz/V (limit at least 143) | met on the schematic (stretch) |
+| ss_high_cold | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 619.66 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| sf | frequency at Vtune = 0.2 V, whole circuit | 2.2672 GHz (limit at most 2.4) | met on the schematic |
+| sf | frequency at Vtune = 1.6 V, whole circuit | 2.7909 GHz (limit at least 2.6) | met on the schematic |
+| sf | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 510.76 MHz/V (limit at least 10) | met on the schematic |
+| sf | least differential buffer output over the Vtune sweep, 30 fF per side | 1255 mVpp (limit at least 400) | met on the schematic |
+| sf | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -111.91 dBc/Hz (limit at most -108) | met on the schematic |
+| sf | enabled supply power, buffer and bias branch included | 6.4556 mW (limit at most 14) | met on the schematic |
+| sf | supply current with enable low, bench bias excluded, on transistors | 0.00046077 uA (limit at most 5) | met on the schematic |
+| sf | differential amplitude 250 ns after enable rises, over its final value | 0.99214  (limit at least 0.9) | met on the schematic |
+| sf | frequency error 250 ns after enable rises, against the final frequency | 0.027817 % (limit at most 0.5) | met on the schematic |
+| sf | 1 when the sample oscillates with full output after enable rises, at every corner | 1  (limit at least 1) | met on the schematic |
+| sf | duty cycle of the differential output, at every corner | 50.328 % (limit at least 47, at most 53) | met on the schematic |
+| sf | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.5186 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
+| sf | woken by its enable, the whole circuit delivers its buffered clock | 1282.5 mVpp (limit at least 400) | met on the schematic |
+| sf | at 1 MHz offset, typical; an estimate from .noise | -111.91 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
+| sf | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 646.78 MHz/V (limit at least 143) | met on the schematic (stretch) |
+| sf | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 646.78 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| fs | frequency at Vtune = 0.2 V, whole circuit | 2.2537 GHz (limit at most 2.4) | met on the schematic |
+| fs | frequency at Vtune = 1.6 V, whole circuit | 2.7378 GHz (limit at least 2.6) | met on the schematic |
+| fs | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 535.72 MHz/V (limit at least 10) | met on the schematic |
+| fs | least differential buffer output over the Vtune sweep, 30 fF per side | 1305.9 mVpp (limit at least 400) | met on the schematic |
+| fs | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -112.12 dBc/Hz (limit at most -108) | met on the schematic |
+| fs | enabled supply power, buffer and bias branch included | 6.5385 mW (limit at most 14) | met on the schematic |
+| fs | supply current with enable low, bench bias excluded, on transistors | 0.0061848 uA (limit at most 5) | met on the schematic |
+| fs | differential amplitude 250 ns after enable rises, over its final value | 0.99342  (limit at least 0.9) | met on the schematic |
+| fs | frequency error 250 ns after enable rises, against the final frequency | 0.010564 % (limit at most 0.5) | met on the schematic |
+| fs | 1 when the sample oscillates with full output after enable rises, at every corner | 1  (limit at least 1) | met on the schematic |
+| fs | duty cycle of the differential output, at every corner | 50.38 % (limit at least 47, at most 53) | met on the schematic |
+| fs | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.4148 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
+| fs | woken by its enable, the whole circuit delivers its buffered clock | 1368.7 mVpp (limit at least 400) | met on the schematic |
+| fs | at 1 MHz offset, typical; an estimate from .noise | -112.12 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
+| fs | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 617.76 MHz/V (limit at least 143) | met on the schematic (stretch) |
+| fs | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 617.76 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| tt_low_hot | frequency at Vtune = 0.2 V, whole circuit | 2.2608 GHz (limit at most 2.4) | met on the schematic |
+| tt_low_hot | frequency at Vtune = 1.6 V, whole circuit | 2.7978 GHz (limit at least 2.6) | met on the schematic |
+| tt_low_hot | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 502.13 MHz/V (limit at least 10) | met on the schematic |
+| tt_low_hot | least differential buffer output over the Vtune sweep, 30 fF per side | 1285.2 mVpp (limit at least 400) | met on the schematic |
+| tt_low_hot | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -111.74 dBc/Hz (limit at most -108) | met on the schematic |
+| tt_low_hot | enabled supply power, buffer and bias branch included | 5.8297 mW (limit at most 14) | met on the schematic |
+| tt_low_hot | supply current with enable low, bench bias excluded, on transistors | 0.028791 uA (limit at most 5) | met on the schematic |
+| tt_low_hot | differential amplitude 250 ns after enable rises, over its final value | 0.99228  (limit at least 0.9) | met on the schematic |
+| tt_low_hot | frequency error 250 ns after enable rises, against the final frequency | 0.025472 % (limit at most 0.5) | met on the schematic |
+| tt_low_hot | 1 when the sample oscillates with full output after enable rises, at every corner | 1  (limit at least 1) | met on the schematic |
+| tt_low_hot | duty cycle of the differential output, at every corner | 50.395 % (limit at least 47, at most 53) | met on the schematic |
+| tt_low_hot | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.5088 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
+| tt_low_hot | woken by its enable, the whole circuit delivers its buffered clock | 1324.1 mVpp (limit at least 400) | met on the schematic |
+| tt_low_hot | at 1 MHz offset, typical; an estimate from .noise | -111.74 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
+| tt_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 652.59 MHz/V (limit at least 143) | met on the schematic (stretch) |
+| tt_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 652.59 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| ss_hot_rc_low | frequency at Vtune = 0.2 V, whole circuit | 2.2674 GHz (limit at most 2.4) | met on the schematic |
+| ss_hot_rc_low | frequency at Vtune = 1.6 V, whole circuit | 2.817 GHz (limit at least 2.6) | met on the schematic |
+| ss_hot_rc_low | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 547.5 MHz/V (limit at least 10) | met on the schematic |
+| ss_hot_rc_low | least differential buffer output over the Vtune sweep, 30 fF per side | 1165.3 mVpp (limit at least 400) | met on the schematic |
+| ss_hot_rc_low | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -111.7 dBc/Hz (limit at most -108) | met on the schematic |
+| ss_hot_rc_low | enabled supply power, buffer and bias branch included | 5.8417 mW (limit at most 14) | met on the schematic |
+| ss_hot_rc_low | supply current with enable low, bench bias excluded, on transistors | 0.0045468 uA (limit at most 5) | met on the schematic |
+| ss_hot_rc_low | differential amplitude 250 ns after enable rises, over its final value | 0.99126  (limit at least 0.9) | met on the schematic |
+| ss_hot_rc_low | frequency error 250 ns after enable rises, against the final frequency | 0.023999 % (limit at most 0.5) | met on the schematic |
+| ss_hot_rc_low | 1 when the sample oscillates with full output after enable rises, at every corner | 1  (limit at least 1) | met on the schematic |
+| ss_hot_rc_low | duty cycle of the differential output, at every corner | 50.381 % (limit at least 47, at most 53) | met on the schematic |
+| ss_hot_rc_low | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.5425 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
+| ss_hot_rc_low | woken by its enable, the whole circuit delivers its buffered clock | 1241.7 mVpp (limit at least 400) | met on the schematic |
+| ss_hot_rc_low | at 1 MHz offset, typical; an estimate from .noise | -111.7 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
+| ss_hot_rc_low | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 634.52 MHz/V (limit at least 143) | met on the schematic (stretch) |
+| ss_hot_rc_low | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 634.52 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| ff_cold_rc_high | frequency at Vtune = 0.2 V, whole circuit | 2.2484 GHz (limit at most 2.4) | met on the schematic |
+| ff_cold_rc_high | frequency at Vtune = 1.6 V, whole circuit | 2.6859 GHz (limit at least 2.6) | met on the schematic |
+| ff_cold_rc_high | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 504.1 MHz/V (limit at least 10) | met on the schematic |
+| ff_cold_rc_high | least differential buffer output over the Vtune sweep, 30 fF per side | 1397.4 mVpp (limit at least 400) | met on the schematic |
+| ff_cold_rc_high | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -112.3 dBc/Hz (limit at most -108) | met on the schematic |
+| ff_cold_rc_high | enabled supply power, buffer and bias branch included | 7.0964 mW (limit at most 14) | met on the schematic |
+| ff_cold_rc_high | supply current with enable low, bench bias excluded, on transistors | 0.0068 uA (limit at most 5) | met on the schematic |
+| ff_cold_rc_high | differential amplitude 250 ns after enable rises, over its final value | 0.99478  (limit at least 0.9) | met on the schematic |
+| ff_cold_rc_high | frequency error 250 ns after enable rises, against the final frequency | 0.014676 % (limit at most 0.5) | met on the schematic |
+| ff_cold_rc_high | 1 when the sample oscillates with full output after enable rises, at every corner | 1  (limit at least 1) | met on the schematic |
+| ff_cold_rc_high | duty cycle of the differential output, at every corner | 50.365 % (limit at least 47, at most 53) | met on the schematic |
+| ff_cold_rc_high | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.3665 GHz (limit at least 2.4, at most 2.6) | missed on the schematic |
+| ff_cold_rc_high | woken by its enable, the whole circuit delivers its buffered clock | 1412.6 mVpp (limit at least 400) | met on the schematic |
+| ff_cold_rc_high | at 1 MHz offset, typical; an estimate from .noise | -112.3 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
+| ff_cold_rc_high | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 603.94 MHz/V (limit at least 143) | met on the schematic (stretch) |
+| ff_cold_rc_high | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 603.94 MHz/V (limit at most 1000) | met on the schematic (stretch) |
 
 ## Bench varactor_cv
 
@@ -112,14 +140,14 @@
 
 | Figure | ff_low_hot | ss_high_cold | sf | fs | tt_low_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
-| gm_ms | 1.3111750698e+01 | 1.4544413794e+01 | 1.4267028227e+01 | 1.4262168779e+01 | 1.2882561552e+01 | 1.2595831032e+01 | 1.5530098552e+01 |
-| gm_b_ms | 1.3111750698e+01 | 1.4544413794e+01 | 1.4267028227e+01 | 1.4262168779e+01 | 1.2882561552e+01 | 1.2595831032e+01 | 1.5530098552e+01 |
-| gds_ms | 9.0807617232e-01 | 8.1256659144e-01 | 8.9308727551e-01 | 8.4922213892e-01 | 7.7343311700e-01 | 6.6274353020e-01 | 1.0939150089e+00 |
-| id_ma | 1.0000000159e+00 | 1.0000000012e+00 | 1.0000000011e+00 | 1.0000000010e+00 | 1.0000000158e+00 | 1.0000000518e+00 | 1.0000000024e+00 |
-| vgs_v | 7.9706480643e-01 | 9.3412511981e-01 | 8.3700732270e-01 | 9.0307524243e-01 | 8.3569656665e-01 | 8.7109168308e-01 | 8.4671355934e-01 |
-| cgg_ff | 6.7739699771e+01 | 7.0525526399e+01 | 6.9277236434e+01 | 6.9116174946e+01 | 6.8157006127e+01 | 6.8755482199e+01 | 6.9384318121e+01 |
-| pair_c_ff | 2.3499430267e+02 | 2.3551178639e+02 | 2.3039984925e+02 | 2.4021117136e+02 | 2.3511636922e+02 | 2.3531156228e+02 | 2.3542534811e+02 |
-| pair_g_ms | 1.2072389222e+01 | 1.3570292862e+01 | 1.3220011625e+01 | 1.3256360940e+01 | 1.1980114031e+01 | 1.1807440683e+01 | 1.4257401300e+01 |
+| gm_ms | 1.3111751285e+01 | 1.4544413805e+01 | 1.4267028261e+01 | 1.4262168790e+01 | 1.2882561725e+01 | 1.2595830982e+01 | 1.5530098571e+01 |
+| gm_b_ms | 1.3111751285e+01 | 1.4544413805e+01 | 1.4267028261e+01 | 1.4262168790e+01 | 1.2882561725e+01 | 1.2595830982e+01 | 1.5530098571e+01 |
+| gds_ms | 9.0807621332e-01 | 8.1256659209e-01 | 8.9308727776e-01 | 8.4922213965e-01 | 7.7343312752e-01 | 6.6274352753e-01 | 1.0939150103e+00 |
+| id_ma | 1.0000000755e+00 | 1.0000000023e+00 | 1.0000000044e+00 | 1.0000000021e+00 | 1.0000000342e+00 | 1.0000000463e+00 | 1.0000000041e+00 |
+| vgs_v | 7.9706481045e-01 | 9.3412511988e-01 | 8.3700732291e-01 | 9.0307524250e-01 | 8.3569656790e-01 | 8.7109168271e-01 | 8.4671355944e-01 |
+| cgg_ff | 6.7739700084e+01 | 7.0525526405e+01 | 6.9277236452e+01 | 6.9116174952e+01 | 6.8157006225e+01 | 6.8755482169e+01 | 6.9384318131e+01 |
+| pair_c_ff | 2.3499437713e+02 | 2.3551191311e+02 | 2.3039992970e+02 | 2.4021130327e+02 | 2.3511646871e+02 | 2.3531168507e+02 | 2.3542542767e+02 |
+| pair_g_ms | 1.2072389616e+01 | 1.3570292720e+01 | 1.3220011499e+01 | 1.3256360809e+01 | 1.1980114028e+01 | 1.1807440474e+01 | 1.4257401193e+01 |
 
 ## Bench inductor_ac
 
@@ -130,121 +158,177 @@
 | rp_ohm | 6.6231313906e+02 | 8.7447383654e+02 | 7.9325032680e+02 | 7.9325032680e+02 | 6.6231313906e+02 | 6.6231313906e+02 | 8.7447383654e+02 |
 | r_diff_ohm | 1.0188367519e+01 | 7.6688713791e+00 | 8.4691893773e+00 | 8.4691893773e+00 | 1.0188367519e+01 | 1.0188367519e+01 | 7.6688713791e+00 |
 | c_sub_ff | 6.0000000000e+01 | 6.0000000000e+01 | 6.0000000000e+01 | 6.0000000000e+01 | 6.0000000000e+01 | 6.0000000000e+01 | 6.0000000000e+01 |
+| l_cm_nh | 3.1473003257e-01 | 3.1502843426e-01 | 3.1494277306e-01 | 3.1494277306e-01 | 3.1473003257e-01 | 3.1473003257e-01 | 3.1502843426e-01 |
+| f_cm_srf_ghz | 2.596157e+01 | 2.597341e+01 | 2.597003e+01 | 2.597003e+01 | 2.596157e+01 | 2.596157e+01 | 2.597341e+01 |
 
 ## Bench tail_dc
 
 | Figure | ff_low_hot | ss_high_cold | sf | fs | tt_low_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
-| i_tail_ma | 1.9859116812e+00 | 1.9871874167e+00 | 1.9862705106e+00 | 1.9876394896e+00 | 1.9848829410e+00 | 1.9869122021e+00 | 1.9865158132e+00 |
-| v_nbias | 1.1071153428e+00 | 1.2274028624e+00 | 1.1388041980e+00 | 1.1950105738e+00 | 1.1714832438e+00 | 1.1358270263e+00 | 1.1964921589e+00 |
-| margin_mv | 2.1370875764e+02 | 2.0863432298e+02 | 2.2481863226e+02 | 2.2235322102e+02 | 1.7206287858e+02 | 2.1423300861e+02 | 2.0988407075e+02 |
-| v_src_mv | 2.7278897545e+02 | 3.3083281568e+02 | 2.9846503533e+02 | 2.9979378859e+02 | 3.1207615099e+02 | 2.6946295684e+02 | 3.3198813686e+02 |
-| v_sw_mv | 2.1039864997e+01 | 1.4189595508e+01 | 1.4693549290e+01 | 1.5826721335e+01 | 1.9726776286e+01 | 2.1459683552e+01 | 1.0509366111e+01 |
-| i_buffer_ma | 1.4313007507e+00 | 1.4257781915e+00 | 1.4275005131e+00 | 1.4250102402e+00 | 1.4114428696e+00 | 1.3893945692e+00 | 1.4449645242e+00 |
-| i_tail_055_ma | 1.9563477075e+00 | 1.9599967173e+00 | 1.9623194863e+00 | 1.9630174053e+00 | 1.9392829609e+00 | 1.9572982850e+00 | 1.9598194824e+00 |
-| i_off_ua | 1.9665424100e-01 | 4.0039123000e-05 | 3.2752926000e-04 | 6.1312545600e-03 | 2.7243211700e-02 | 3.6207890000e-03 | 6.7367007300e-03 |
-| i_drain_off_na | 2.1160410000e+00 | 3.8230930000e-03 | 7.7618560000e-02 | 1.5191560000e-02 | 9.8732170000e-01 | 5.5368500000e-01 | 1.8494730000e-02 |
+| i_tail_ma | 1.9859116813e+00 | 1.9871874167e+00 | 1.9862705107e+00 | 1.9876394898e+00 | 1.9848829412e+00 | 1.9869122022e+00 | 1.9865158130e+00 |
+| v_nbias | 1.1071153428e+00 | 1.2274028624e+00 | 1.1388041980e+00 | 1.1950105739e+00 | 1.1714832438e+00 | 1.1358270263e+00 | 1.1964921588e+00 |
+| margin_mv | 2.1370875762e+02 | 2.0863432297e+02 | 2.2481863224e+02 | 2.2235322098e+02 | 1.7206287854e+02 | 2.1423300860e+02 | 2.0988407080e+02 |
+| v_src_mv | 2.7278897546e+02 | 3.3083281568e+02 | 2.9846503534e+02 | 2.9979378863e+02 | 3.1207615102e+02 | 2.6946295685e+02 | 3.3198813682e+02 |
+| v_sw_mv | 2.1039864998e+01 | 1.4189595508e+01 | 1.4693549290e+01 | 1.5826721337e+01 | 1.9726776288e+01 | 2.1459683553e+01 | 1.0509366110e+01 |
+| i_buffer_ma | 1.4926731523e+00 | 1.4982890990e+00 | 1.4965394022e+00 | 1.4951782194e+00 | 1.4899448576e+00 | 1.4893186790e+00 | 1.4998525852e+00 |
+| buffer_margin_mv | 2.9616046304e+02 | 5.0886567366e+02 | 4.5929173683e+02 | 3.6197496345e+02 | 1.9914174829e+02 | 1.9628700654e+02 | 6.1480389785e+02 |
+| buffer_sw_mv | 2.1085299985e+01 | 1.4266061807e+01 | 1.4760628601e+01 | 1.5875807219e+01 | 1.9744052955e+01 | 2.1448014395e+01 | 1.0579622772e+01 |
+| i_tail_055_ma | 1.9563477076e+00 | 1.9599967174e+00 | 1.9623194864e+00 | 1.9630174056e+00 | 1.9392829611e+00 | 1.9572982850e+00 | 1.9598194822e+00 |
+| i_off_ua | 1.9665424100e-01 | 4.0038429000e-05 | 3.2753001000e-04 | 6.1312544000e-03 | 2.7243211800e-02 | 3.6207888000e-03 | 6.7367012600e-03 |
+| i_drain_off_na | 2.1160410000e+00 | 3.8226290000e-03 | 7.7619310000e-02 | 1.5191400000e-02 | 9.8732180000e-01 | 5.5368480000e-01 | 1.8495260000e-02 |
 | f_check_hz | 1.0000000000e+06 | 1.0000000000e+06 | 1.0000000000e+06 | 1.0000000000e+06 | 1.0000000000e+06 | 1.0000000000e+06 | 1.0000000000e+06 |
-| in_1mhz_pa | 1.7360904632e+01 | 1.4255595844e+01 | 1.6343334345e+01 | 1.5256606050e+01 | 1.5665434954e+01 | 1.7814974168e+01 | 1.3786903618e+01 |
+| in_1mhz_pa | 1.7378962496e+01 | 1.4253985030e+01 | 1.6346681647e+01 | 1.5265012729e+01 | 1.5690426421e+01 | 1.7857845497e+01 | 1.3781469443e+01 |
 
 ## Bench buffer_tran
 
 | Figure | ff_low_hot | ss_high_cold | sf | fs | tt_low_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
-| tail_vds_v | 0.580714 | 0.733076 | 0.700321 | 0.605692 | 0.485059 | 0.484623 | 0.832417 |
-| tail_margin_mv | 325.967 | 528.286 | 479.701 | 383.953 | 226.615 | 226.808 | 629.336 |
-| i_off_na | 1.53181 | 0.0124036 | 0.0668622 | 0.0207464 | 0.766927 | 0.42417 | 0.0248378 |
-| cin_ff | 32.1463 | 34.3734 | 33.4605 | 33.534 | 32.8305 | 31.4026 | 35.0215 |
-| vout_mvpp_lo | 1063.7 | 1385.1 | 1201.99 | 1274.18 | 1217.29 | 1119.86 | 1334.38 |
+| tail_vds_v | 0.580624 | 0.732935 | 0.700191 | 0.605582 | 0.484965 | 0.484565 | 0.832286 |
+| tail_margin_mv | 324.378 | 527.392 | 478.682 | 382.882 | 225.221 | 225.188 | 628.653 |
+| i_off_na | 1.86394 | 0.0127126 | 0.0801676 | 0.023187 | 0.921348 | 0.497438 | 0.0280159 |
+| cin_ff | 32.1918 | 34.403 | 33.4918 | 33.5688 | 32.8695 | 31.4477 | 35.0424 |
+| vout_mvpp_lo | 1072.98 | 1392.04 | 1209.5 | 1281.36 | 1226.03 | 1129.08 | 1340.16 |
 | duty_pct_lo | 49.9988 | 49.9988 | 49.9988 | 49.9988 | 49.9988 | 49.9988 | 49.9988 |
-| i_vdd_ma_lo | 1.4007 | 1.44247 | 1.43405 | 1.43027 | 1.412 | 1.39804 | 1.45708 |
-| vout_mvpp_hi | 1082.1 | 1396.32 | 1215.47 | 1290.29 | 1242.87 | 1150.2 | 1356.97 |
-| duty_pct_hi | 49.9988 | 49.9988 | 49.9988 | 49.9963 | 49.9988 | 49.9988 | 49.9988 |
-| i_vdd_ma_hi | 1.40411 | 1.4455 | 1.43674 | 1.43416 | 1.4153 | 1.40271 | 1.45917 |
+| i_vdd_ma_lo | 1.4194 | 1.45426 | 1.44697 | 1.44413 | 1.42799 | 1.41721 | 1.46585 |
+| vout_mvpp_hi | 1091.91 | 1403.76 | 1223.71 | 1297.6 | 1252.72 | 1159.48 | 1363.52 |
+| duty_pct_hi | 49.9988 | 49.9988 | 49.9988 | 49.9988 | 49.9988 | 49.9988 | 49.9988 |
+| i_vdd_ma_hi | 1.42279 | 1.45726 | 1.44963 | 1.448 | 1.43126 | 1.42189 | 1.46791 |
 
 ## Bench tune
 
 | Figure | ff_low_hot | ss_high_cold | sf | fs | tt_low_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
-| tank_noise_pa | 1.4028313306e+01 | 1.2634621958e+01 | 1.3155861857e+01 | 1.3121758146e+01 | 1.4269288399e+01 | 1.4440298924e+01 | 1.2443414660e+01 |
-| f_v0p2_ghz | 2.26274 | 2.27103 | 2.27506 | 2.26613 | 2.26993 | 2.27788 | 2.25693 |
-| vout_v0p2_mvpp | 1101.13 | 1402.31 | 1233.64 | 1291.24 | 1256.42 | 1156.4 | 1375.19 |
-| tank_v0p2_vpp | 1.5493 | 2.14153 | 1.88984 | 1.94644 | 1.57949 | 1.61586 | 2.03832 |
-| f_v0p3_ghz | 2.27005 | 2.27472 | 2.28328 | 2.27022 | 2.27896 | 2.28904 | 2.25929 |
-| vout_v0p3_mvpp | 1100.65 | 1401.46 | 1233.04 | 1290.24 | 1255.88 | 1154.94 | 1374.9 |
-| tank_v0p3_vpp | 1.56401 | 2.15133 | 1.90746 | 1.95756 | 1.59805 | 1.63895 | 2.04487 |
-| f_v0p4_ghz | 2.2816 | 2.28102 | 2.29748 | 2.27697 | 2.29344 | 2.30696 | 2.26307 |
-| vout_v0p4_mvpp | 1100 | 1400.78 | 1232.43 | 1289.1 | 1255.18 | 1152.76 | 1374.74 |
-| tank_v0p4_vpp | 1.58446 | 2.16469 | 1.93389 | 1.97186 | 1.6247 | 1.67334 | 2.05193 |
-| f_v0p5_ghz | 2.29986 | 2.29198 | 2.32106 | 2.28827 | 2.3163 | 2.33498 | 2.26925 |
-| vout_v0p5_mvpp | 1099 | 1399.8 | 1231.52 | 1287.32 | 1254.11 | 1149.36 | 1374.61 |
-| tank_v0p5_vpp | 1.61649 | 2.18787 | 1.97536 | 1.99562 | 1.66646 | 1.72618 | 2.06365 |
-| f_v0p6_ghz | 2.32804 | 2.31115 | 2.35687 | 2.30731 | 2.3508 | 2.37595 | 2.28 |
-| vout_v0p6_mvpp | 1097.47 | 1398.1 | 1230.12 | 1284.41 | 1252.49 | 1144.59 | 1374.36 |
-| tank_v0p6_vpp | 1.66443 | 2.22626 | 2.03148 | 2.03401 | 1.72672 | 1.79876 | 2.08394 |
-| f_v0p7_ghz | 2.36853 | 2.34178 | 2.40448 | 2.33743 | 2.39817 | 2.42935 | 2.29875 |
-| vout_v0p7_mvpp | 1095.35 | 1395.33 | 1228.21 | 1280.08 | 1250.26 | 1139.06 | 1373.89 |
-| tank_v0p7_vpp | 1.72837 | 2.28002 | 2.09507 | 2.08847 | 1.80165 | 1.88206 | 2.11771 |
-| f_v0p8_ghz | 2.42072 | 2.38387 | 2.46029 | 2.37946 | 2.45589 | 2.49112 | 2.32874 |
-| vout_v0p8_mvpp | 1092.82 | 1391.39 | 1226.11 | 1274.44 | 1247.7 | 1133.76 | 1373.06 |
-| tank_v0p8_vpp | 1.80147 | 2.34041 | 2.15991 | 2.15224 | 1.88069 | 1.96409 | 2.1659 |
-| f_v0p9_ghz | 2.48086 | 2.4343 | 2.51987 | 2.43084 | 2.51925 | 2.55629 | 2.37015 |
-| vout_v0p9_mvpp | 1090.31 | 1386.6 | 1224.3 | 1268.04 | 1245.38 | 1129.55 | 1371.99 |
-| tank_v0p9_vpp | 1.87547 | 2.40012 | 2.22441 | 2.2164 | 1.95644 | 2.04015 | 2.22234 |
-| f_v1p0_ghz | 2.54403 | 2.4894 | 2.57913 | 2.4877 | 2.58338 | 2.62028 | 2.41999 |
-| vout_v1p0_mvpp | 1088.4 | 1381.53 | 1223.35 | 1261.66 | 1243.97 | 1127.13 | 1370.9 |
-| tank_v1p0_vpp | 1.94669 | 2.45831 | 2.2894 | 2.27813 | 2.0275 | 2.11074 | 2.28081 |
-| f_v1p1_ghz | 2.60554 | 2.54581 | 2.63466 | 2.54623 | 2.64404 | 2.67931 | 2.47435 |
-| vout_v1p1_mvpp | 1087.63 | 1377.01 | 1223.78 | 1256.2 | 1244.04 | 1127.03 | 1370.04 |
-| tank_v1p1_vpp | 2.01482 | 2.51649 | 2.35529 | 2.3385 | 2.09455 | 2.17706 | 2.34005 |
-| f_v1p2_ghz | 2.66164 | 2.60061 | 2.68387 | 2.60305 | 2.69793 | 2.73049 | 2.52964 |
-| vout_v1p2_mvpp | 1088.38 | 1373.9 | 1225.95 | 1252.51 | 1245.9 | 1129.5 | 1369.77 |
-| tank_v1p2_vpp | 2.07966 | 2.57601 | 2.42145 | 2.39905 | 2.15774 | 2.23926 | 2.40103 |
-| f_v1p3_ghz | 2.70962 | 2.65129 | 2.72513 | 2.65528 | 2.74276 | 2.7719 | 2.58281 |
-| vout_v1p3_mvpp | 1090.78 | 1373.12 | 1229.92 | 1251.39 | 1249.53 | 1134.44 | 1370.56 |
-| tank_v1p3_vpp | 2.14034 | 2.63754 | 2.4861 | 2.46055 | 2.21623 | 2.29611 | 2.46445 |
-| f_v1p4_ghz | 2.74784 | 2.69586 | 2.75739 | 2.7007 | 2.77718 | 2.80238 | 2.63142 |
-| vout_v1p4_mvpp | 1094.59 | 1375.35 | 1235.25 | 1253.3 | 1254.52 | 1141.25 | 1372.97 |
-| tank_v1p4_vpp | 2.19506 | 2.70093 | 2.54636 | 2.52236 | 2.26769 | 2.34551 | 2.53027 |
-| f_v1p5_ghz | 2.77541 | 2.73287 | 2.78 | 2.73781 | 2.80047 | 2.82136 | 2.67372 |
-| vout_v1p5_mvpp | 1099.28 | 1380.75 | 1241.1 | 1258.21 | 1260.12 | 1149.04 | 1377.16 |
-| tank_v1p5_vpp | 2.24119 | 2.76482 | 2.59837 | 2.58268 | 2.31017 | 2.38467 | 2.59709 |
-| f_v1p6_ghz | 2.79198 | 2.76145 | 2.79238 | 2.76573 | 2.81236 | 2.82865 | 2.70859 |
-| vout_v1p6_mvpp | 1104.17 | 1388.67 | 1246.55 | 1265.4 | 1265.6 | 1156.87 | 1382.82 |
-| tank_v1p6_vpp | 2.27612 | 2.82638 | 2.63844 | 2.63858 | 2.34042 | 2.41075 | 2.66265 |
-| f_lo_ghz | 2.26274 | 2.27103 | 2.27506 | 2.26613 | 2.26993 | 2.27788 | 2.25693 |
-| f_hi_ghz | 2.79198 | 2.76145 | 2.79238 | 2.76573 | 2.81236 | 2.82865 | 2.70859 |
-| f_peak_ghz | 2.79198 | 2.76145 | 2.79238 | 2.76573 | 2.81236 | 2.82865 | 2.70859 |
+| tank_noise_pa | 1.4028312740e+01 | 1.2634621448e+01 | 1.3155861061e+01 | 1.3121757701e+01 | 1.4269287199e+01 | 1.4440299286e+01 | 1.2443413464e+01 |
+| f_v0p2_ghz | 2.25574 | 2.25922 | 2.26718 | 2.25373 | 2.26076 | 2.26742 | 2.24844 |
+| vout_v0p2_mvpp | 1135.5 | 1433.02 | 1260.91 | 1324.47 | 1295.2 | 1197.81 | 1397.39 |
+| tank_v0p2_vpp | 1.61054 | 2.21991 | 1.96123 | 2.02119 | 1.63853 | 1.67035 | 2.1122 |
+| f_v0p3_ghz | 2.26274 | 2.26273 | 2.27508 | 2.25761 | 2.26933 | 2.27785 | 2.25075 |
+| vout_v0p3_mvpp | 1136.91 | 1433.44 | 1262.37 | 1325.08 | 1297.23 | 1201.02 | 1397.53 |
+| tank_v0p3_vpp | 1.6261 | 2.23044 | 1.97911 | 2.0324 | 1.65674 | 1.69205 | 2.11934 |
+| f_v0p4_ghz | 2.27375 | 2.26871 | 2.28838 | 2.26397 | 2.28281 | 2.29409 | 2.25447 |
+| vout_v0p4_mvpp | 1139.41 | 1435.24 | 1265.36 | 1327.01 | 1300.71 | 1206.53 | 1398.15 |
+| tank_v0p4_vpp | 1.64616 | 2.244 | 2.00178 | 2.04626 | 1.68024 | 1.71879 | 2.12774 |
+| f_v0p5_ghz | 2.29066 | 2.27878 | 2.30946 | 2.27432 | 2.30329 | 2.31834 | 2.26049 |
+| vout_v0p5_mvpp | 1143.42 | 1438.93 | 1270.04 | 1330.82 | 1305.96 | 1214.71 | 1399.49 |
+| tank_v0p5_vpp | 1.67292 | 2.26402 | 2.02583 | 2.06625 | 1.70935 | 1.74848 | 2.1413 |
+| f_v0p6_ghz | 2.31579 | 2.29541 | 2.3402 | 2.29096 | 2.33288 | 2.35233 | 2.27072 |
+| vout_v0p6_mvpp | 1149.13 | 1445.25 | 1275.99 | 1337.35 | 1312.74 | 1224.99 | 1401.99 |
+| tank_v0p6_vpp | 1.70318 | 2.28631 | 2.03763 | 2.08969 | 1.73751 | 1.77173 | 2.16214 |
+| f_v0p7_ghz | 2.35078 | 2.3205 | 2.38115 | 2.31596 | 2.37274 | 2.39679 | 2.28777 |
+| vout_v0p7_mvpp | 1156.14 | 1454.03 | 1282.06 | 1346.89 | 1320.02 | 1235.56 | 1406.07 |
+| tank_v0p7_vpp | 1.72909 | 2.29505 | 2.02563 | 2.10497 | 1.75589 | 1.78146 | 2.18749 |
+| f_v0p8_ghz | 2.39612 | 2.35464 | 2.43222 | 2.35026 | 2.42295 | 2.45154 | 2.31374 |
+| vout_v0p8_mvpp | 1163.3 | 1463.82 | 1287.03 | 1358.42 | 1326.35 | 1244.03 | 1411.48 |
+| tank_v0p8_vpp | 1.74548 | 2.27175 | 1.99631 | 2.09719 | 1.76437 | 1.7846 | 2.20373 |
+| f_v0p9_ghz | 2.45108 | 2.3981 | 2.49226 | 2.39416 | 2.48243 | 2.51499 | 2.34924 |
+| vout_v0p9_mvpp | 1168.96 | 1472.71 | 1289.94 | 1369.67 | 1330.39 | 1248.23 | 1416.94 |
+| tank_v0p9_vpp | 1.75946 | 2.21334 | 1.97699 | 2.06328 | 1.77735 | 1.80121 | 2.1941 |
+| f_v1p0_ghz | 2.51304 | 2.45126 | 2.55693 | 2.44773 | 2.54769 | 2.58256 | 2.39423 |
+| vout_v1p0_mvpp | 1171.34 | 1479.1 | 1290.05 | 1377.74 | 1331.13 | 1246.64 | 1420.91 |
+| tank_v1p0_vpp | 1.78899 | 2.14187 | 2.00239 | 2.02201 | 1.81627 | 1.85365 | 2.15697 |
+| f_v1p1_ghz | 2.57659 | 2.51322 | 2.61778 | 2.50951 | 2.61216 | 2.64671 | 2.44824 |
+| vout_v1p1_mvpp | 1169.03 | 1481.63 | 1287.27 | 1379.94 | 1327.93 | 1238.23 | 1422.54 |
+| tank_v1p1_vpp | 1.85138 | 2.09914 | 2.09253 | 2.00837 | 1.89533 | 1.95135 | 2.11389 |
+| f_v1p2_ghz | 2.63462 | 2.579 | 2.66668 | 2.57412 | 2.66847 | 2.70026 | 2.50863 |
+| vout_v1p2_mvpp | 1161.55 | 1479.22 | 1282.67 | 1374.31 | 1321.05 | 1223.35 | 1422.31 |
+| tank_v1p2_vpp | 1.9499 | 2.12739 | 2.23918 | 2.05419 | 2.01119 | 2.08398 | 2.10356 |
+| f_v1p3_ghz | 2.68253 | 2.63835 | 2.70322 | 2.63233 | 2.71322 | 2.74148 | 2.56853 |
+| vout_v1p3_mvpp | 1150.83 | 1471.46 | 1277.74 | 1359.86 | 1312.22 | 1205.11 | 1421.57 |
+| tank_v1p3_vpp | 2.0701 | 2.24294 | 2.40785 | 2.16921 | 2.14269 | 2.22456 | 2.15987 |
+| f_v1p4_ghz | 2.72081 | 2.68171 | 2.73358 | 2.67684 | 2.74848 | 2.77383 | 2.61894 |
+| vout_v1p4_mvpp | 1140.86 | 1459.43 | 1272.76 | 1338.97 | 1303.25 | 1188.1 | 1421.11 |
+| tank_v1p4_vpp | 2.18548 | 2.43015 | 2.55372 | 2.33513 | 2.25944 | 2.33997 | 2.28877 |
+| f_v1p5_ghz | 2.75206 | 2.71046 | 2.76338 | 2.70946 | 2.77706 | 2.79987 | 2.65644 |
+| vout_v1p5_mvpp | 1132.74 | 1446.64 | 1265.69 | 1320.32 | 1294.38 | 1174.91 | 1420.97 |
+| tank_v1p5_vpp | 2.26908 | 2.64265 | 2.63558 | 2.51084 | 2.33456 | 2.40437 | 2.46259 |
+| f_v1p6_ghz | 2.77631 | 2.73478 | 2.79094 | 2.73784 | 2.79782 | 2.81704 | 2.6859 |
+| vout_v1p6_mvpp | 1125.69 | 1435.38 | 1255.02 | 1305.89 | 1285.2 | 1165.33 | 1420.63 |
+| tank_v1p6_vpp | 2.30479 | 2.82192 | 2.63077 | 2.64965 | 2.35666 | 2.41118 | 2.63504 |
+| f_lo_ghz | 2.25574 | 2.25922 | 2.26718 | 2.25373 | 2.26076 | 2.26742 | 2.24844 |
+| f_hi_ghz | 2.77631 | 2.73478 | 2.79094 | 2.73784 | 2.79782 | 2.81704 | 2.6859 |
+| f_peak_ghz | 2.77631 | 2.73478 | 2.79094 | 2.73784 | 2.79782 | 2.81704 | 2.6859 |
 | vtune_peak_v | 1.6 | 1.6 | 1.6 | 1.6 | 1.6 | 1.6 | 1.6 |
-| kvco_band_least_mhz_v | 521.884 | 504.355 | 476.098 | 513.798 | 577.187 | 533.92 | 486.137 |
-| kvco_mhz_v | 631.685 | 564.104 | 595.88 | 585.274 | 633.61 | 651.64 | 552.883 |
-| vout_least_mvpp | 1087.63 | 1373.12 | 1223.35 | 1251.39 | 1243.97 | 1127.03 | 1369.77 |
-| vtune_band_lo_v | 0.760304 | 0.831983 | 0.690582 | 0.839983 | 0.703175 | 0.645035 | 0.959887 |
-| vtune_band_hi_v | 1.09099 | 1.19888 | 1.03758 | 1.19462 | 1.0274 | 0.968305 | 1.33536 |
-| varactor_vgc_peak_v | 1.79048 | 2.2975 | 2.05436 | 2.06841 | 1.79696 | 1.80492 | 2.27508 |
-| varactor_vgc_v0p2_v | 1.79048 | 2.2975 | 2.05436 | 2.06841 | 1.79696 | 1.80492 | 2.27508 |
-| pair_vgs_peak_v | 1.16979 | 1.43375 | 1.3411 | 1.34284 | 1.20542 | 1.24425 | 1.3494 |
-| pair_vds_peak_v | 1.16979 | 1.43375 | 1.3411 | 1.34284 | 1.20542 | 1.24425 | 1.3494 |
-| varactor_rated_from_v | 0.2 | 0.6 | 0.4 | 0.4 | 0.2 | 0.2 | 0.6 |
+| kvco_band_least_mhz_v | 549.547 | 531.589 | 510.759 | 535.723 | 502.131 | 547.499 | 504.098 |
+| kvco_mhz_v | 619.667 | 619.664 | 646.78 | 617.756 | 652.593 | 634.517 | 603.943 |
+| vout_least_mvpp | 1125.69 | 1433.02 | 1255.02 | 1305.89 | 1285.2 | 1165.33 | 1397.39 |
+| vtune_band_lo_v | 0.807054 | 0.903577 | 0.736914 | 0.910904 | 0.754294 | 0.705864 | 1.01069 |
+| vtune_band_hi_v | 1.14035 | 1.23539 | 1.07078 | 1.24446 | 1.08114 | 1.02719 | 1.36242 |
+| vtune_2f0_v | 1 | 1.1 | 0.9 | 1.1 | 0.9 | 0.9 | 1.2 |
+| tail_2f0_mv | 138.716 | 181.155 | 171.684 | 161.054 | 134.018 | 132.852 | 180.855 |
+| cm_2f0_mv | 108.544 | 166.226 | 138.631 | 146.052 | 105.271 | 112.463 | 158.289 |
+| varactor_vgc_peak_v | 1.82868 | 2.35317 | 2.1077 | 2.11777 | 1.83511 | 1.84322 | 2.32519 |
+| varactor_vgc_v0p2_v | 1.82868 | 2.35317 | 2.1077 | 2.11777 | 1.83511 | 1.84322 | 2.32519 |
+| pair_vgs_peak_v | 1.19018 | 1.44798 | 1.34604 | 1.36413 | 1.2192 | 1.25301 | 1.35074 |
+| pair_vds_peak_v | 1.19018 | 1.44798 | 1.34604 | 1.36413 | 1.2192 | 1.25301 | 1.35074 |
+| varactor_rated_from_v | 0.2 | 0.7 | 0.4 | 0.4 | 0.2 | 0.2 | 0.7 |
 
 ## Bench wake
 
 | Figure | ff_low_hot | ss_high_cold | sf | fs | tt_low_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
-| tank_noise_pa | 1.4024382575e+01 | 1.2631336187e+01 | 1.3151524983e+01 | 1.3118303744e+01 | 1.4265113028e+01 | 1.4435843255e+01 | 1.2440580132e+01 |
-| amp_ratio | 0.993715 | 0.994786 | 0.993871 | 0.994498 | 0.99327 | 0.992701 | 0.995198 |
-| f_err_pct | 0.0202159 | 0.0181532 | 0.0464748 | 0.014606 | 0.0283943 | 0.0365571 | 0.0116239 |
-| f_ghz | 2.50652 | 2.45638 | 2.5447 | 2.45352 | 2.54568 | 2.58303 | 2.38958 |
-| vout_mvpp | 1083.02 | 1375.85 | 1214.04 | 1258.71 | 1236.01 | 1120.66 | 1363.8 |
-| f_ref_ghz | 2.50612 | 2.45606 | 2.5439 | 2.45323 | 2.54515 | 2.58234 | 2.38937 |
-| tank_vpp | 1.90445 | 2.4236 | 2.2504 | 2.24144 | 1.9855 | 2.069 | 2.24575 |
-| tail_step_mv | -3.73693 | -4.33444 | -4.78075 | -3.85179 | -4.67738 | -5.08787 | -3.3217 |
-| tail_tau_ns | 38.7 | 35.816 | 36.996 | 37.512 | 42.584 | 50.908 | 29.004 |
-| i_supply_ma | 3.48395 | 3.50003 | 3.49666 | 3.50166 | 3.48558 | 3.48698 | 3.50723 |
-| p_mw | 5.80608 | 7.12821 | 6.47411 | 6.4831 | 5.8087 | 5.81098 | 7.14246 |
+| tank_noise_pa | 1.4024382034e+01 | 1.2631335704e+01 | 1.3151524229e+01 | 1.3118303318e+01 | 1.4265111829e+01 | 1.4435843621e+01 | 1.2440578901e+01 |
+| amp_ratio | 0.992971 | 0.993466 | 0.992142 | 0.993424 | 0.992285 | 0.99126 | 0.994783 |
+| f_err_pct | 0.0225234 | 0.00411421 | 0.0278166 | 0.0105636 | 0.0254725 | 0.0239986 | 0.0146757 |
+| f_ghz | 2.47588 | 2.41842 | 2.51859 | 2.41482 | 2.50881 | 2.5425 | 2.36652 |
+| vout_mvpp | 1165.29 | 1468.79 | 1282.47 | 1368.71 | 1324.07 | 1241.67 | 1412.64 |
+| f_ref_ghz | 2.47535 | 2.41827 | 2.51805 | 2.41452 | 2.50822 | 2.54198 | 2.36616 |
+| tank_vpp | 1.76823 | 2.18385 | 1.98004 | 2.04565 | 1.78868 | 1.81697 | 2.18166 |
+| tail_step_mv | -3.58209 | -4.49442 | -4.84501 | -3.93231 | -4.49432 | -4.821 | -3.31645 |
+| tail_tau_ns | 37.476 | 33.596 | 34.524 | 36.212 | 41.468 | 49.86 | 27.544 |
+| i_supply_ma | 3.50496 | 3.50359 | 3.4864 | 3.53241 | 3.49857 | 3.50595 | 3.48395 |
+| p_mw | 5.84011 | 7.13526 | 6.45564 | 6.53845 | 5.82975 | 5.84172 | 7.09637 |
 
 ## Bench off
 
 | Figure | ff_low_hot | ss_high_cold | sf | fs | tt_low_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
-| i_ua | 1.9895330000e-01 | 7.8137700000e-05 | 4.3818410000e-04 | 6.1798050000e-03 | 2.8568350000e-02 | 4.4507450000e-03 | 6.7933560000e-03 |
+| i_ua | 1.9949310000e-01 | 8.0142490000e-05 | 4.6076800000e-04 | 6.1847580000e-03 | 2.8791210000e-02 | 4.5467670000e-03 | 6.8000320000e-03 |
+
+## Model
+
+Phase noise at 1 MHz offset is the worst of the model's vtune points (an estimate from .noise).
+The loop gain is the model's small-signal loop gain at each vtune point and the least of them.
+
+| Figure | ff_low_hot | ss_high_cold | sf | fs | tt_low_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|---|---|
+| pn_dbc | -111.678 | -112.344 | -111.907 | -112.121 | -111.737 | -111.7 | -112.296 |
+| pn_worst_vtune_v | 1.057 | 1.6 | 1.25 | 1.6 | 1.01 | 0.962 | 1.6 |
+| pn_balanced_dbc | -110.74 | -109.539 | -109.762 | -109.359 | -110.556 | -109.879 | -110.118 |
+| pn_low_dbc | -113.777 | -116.592 | -115.438 | -115.469 | -114.019 | -114.033 | -116.547 |
+| pn_centre_dbc | -112.479 | -114.901 | -113.949 | -114.288 | -112.613 | -112.762 | -114.941 |
+| pn_high_dbc | -111.678 | -114.508 | -113.362 | -113.777 | -111.737 | -111.7 | -114.57 |
+| vtune_centre_v | 0.938 | 0.999 | 0.846 | 1.007 | 0.887 | 0.821 | 1.087 |
+| loop_gain_v0p2 | 2.70799 | 3.87217 | 3.48027 | 3.48092 | 2.68539 | 2.65199 | 4.06429 |
+| loop_gain_v0p55 | 2.73293 | 3.85213 | 3.47053 | 3.47298 | 2.71034 | 2.67256 | 4.05563 |
+| loop_gain_v0p9 | 2.64278 | 3.55541 | 3.16899 | 3.27631 | 2.56488 | 2.47734 | 3.90563 |
+| loop_gain_v1p25 | 2.79912 | 3.6128 | 3.73907 | 3.28781 | 2.88531 | 2.95909 | 3.69702 |
+| loop_gain_v1p6 | 3.73865 | 4.72516 | 4.88045 | 4.33967 | 3.83133 | 3.8861 | 4.68035 |
+| loop_gain_low | 2.72725 | 3.61766 | 3.40241 | 3.31157 | 2.69832 | 2.65615 | 3.83366 |
+| loop_gain_centre | 2.61133 | 3.42833 | 3.20868 | 3.15121 | 2.57613 | 2.54558 | 3.6597 |
+| loop_gain_high | 2.54366 | 3.40991 | 3.17146 | 3.12041 | 2.50301 | 2.44972 | 3.66685 |
+| loop_gain_least | 2.544 | 3.41 | 3.169 | 3.12 | 2.503 | 2.45 | 3.66 |
+
+## Mismatch
+
+30 samples at each crossing, with the sign-off's seeds (sample n has seed n).
+
+| Crossing | Samples with figures | Started | Output (mVpp) | Frequency (GHz) | Duty cycle (%) |
+|---|---|---|---|---|---|
+| ff_low_hot | 30 of 30 | 30 | 1097.3 to 1118.8 | 2.4682 to 2.4838 | 49.688 to 50.399 |
+| ss_high_cold | 30 of 30 | 30 | 1382.9 to 1410.2 | 2.4109 to 2.424 | 49.697 to 50.362 |
+| sf | 30 of 30 | 30 | 1193.8 to 1220.8 | 2.5122 to 2.5288 | 49.731 to 50.328 |
+| fs | 30 of 30 | 30 | 1302.8 to 1326 | 2.4073 to 2.4206 | 49.685 to 50.38 |
+| tt_low_hot | 30 of 30 | 30 | 1229.3 to 1254.1 | 2.5011 to 2.5177 | 49.684 to 50.395 |
+| ss_hot_rc_low | 30 of 30 | 30 | 1153.2 to 1178.3 | 2.5349 to 2.5524 | 49.687 to 50.381 |
+| ff_cold_rc_high | 30 of 30 | 30 | 1322.5 to 1352.9 | 2.3609 to 2.3717 | 49.689 to 50.365 |
+
+## Misses
+
+- ff_low_hot: at 1 MHz offset, typical; an estimate from .noise: -111.68 dBc/Hz (limit at most -115), missed on the schematic (stretch)
+- ss_high_cold: at 1 MHz offset, typical; an estimate from .noise: -112.34 dBc/Hz (limit at most -115), missed on the schematic (stretch)
+- sf: at 1 MHz offset, typical; an estimate from .noise: -111.91 dBc/Hz (limit at most -115), missed on the schematic (stretch)
+- fs: at 1 MHz offset, typical; an estimate from .noise: -112.12 dBc/Hz (limit at most -115), missed on the schematic (stretch)
+- tt_low_hot: at 1 MHz offset, typical; an estimate from .noise: -111.74 dBc/Hz (limit at most -115), missed on the schematic (stretch)
+- ss_hot_rc_low: at 1 MHz offset, typical; an estimate from .noise: -111.7 dBc/Hz (limit at most -115), missed on the schematic (stretch)
+- ff_cold_rc_high: woken by its enable at the nominal Vtune, the whole circuit runs inside the band: 2.3665 GHz (limit at least 2.4, at most 2.6), missed on the schematic
+- ff_cold_rc_high: at 1 MHz offset, typical; an estimate from .noise: -112.3 dBc/Hz (limit at most -115), missed on the schematic (stretch)
