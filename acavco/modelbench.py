@@ -467,8 +467,8 @@ def held_runs(env, folder, vtune, frequency, samples):
     """
     controls = []
     for index, (tp, tn, tail) in enumerate(zip(*samples)):
-        controls += [f"alterparam tp_held = {tp:.6f}", f"alterparam tn_held = {tn:.6f}", f"alterparam tail_held = {tail:.6f}",
-                     "reset", f"noise v(current) isteer lin 2 {frequency:.6f} {2 * frequency:.6f} 1",
+        controls += [f"alter vtp dc = {tp:.6f}", f"alter vtn dc = {tn:.6f}", f"alter vtail dc = {tail:.6f}",
+                     f"noise v(current) isteer lin 2 {frequency:.6f} {2 * frequency:.6f} 1",
                      f"setplot noise{2 * index + 1}", f"write held_{index}.raw",
                      f"ac lin 1 {2 * frequency:.6f} {2 * frequency:.6f}", f"write steer_{index}.raw v(current)"]
     body = f"""
@@ -478,10 +478,10 @@ ven en_source 0 {{vdd}}
 vtune tune_source 0 {vtune}
 
 * HELD TANK
-.param tp_held=0 tn_held=0 tail_held=0
-vtp tp 0 {{tp_held}}
-vtn tn 0 {{tn_held}}
-vtail tail_hold 0 {{tail_held}}
+* The sources are altered at each phase, which needs no reset of the circuit.
+vtp tp 0 dc {samples[0][0]:.6f}
+vtn tn 0 dc {samples[1][0]:.6f}
+vtail tail_hold 0 dc {samples[2][0]:.6f}
 ltail tail_hold xdut.xcore.tail 1
 
 * OUTPUTS
