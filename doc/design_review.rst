@@ -4,7 +4,7 @@ Design review
 The plan was reviewed against the specification before design started (R1 to R6), again by
 reading alone (N1 to N3), and the first cut was reviewed from its netlists, decks and waveforms
 with short operating-point and .noise runs of the whole macro (R7 to R12). The Python model
-added its own failing cases (M1 to M4), and R3, R4, R7, R9 and R10 were rerun with it. Each finding below is
+added its own failing cases (M1 to M4), and R3, R4, R7, R9 and R10 were rerun with it. The signed-off design was then reviewed from its netlists, layout script, model and run files (R13 to R19), and so was the plan of its third revision (R23 of R20 to R24 concerns this design; the rest concern the coarse-tuning bank). Each finding below is
 a failing case. The fix is carried by the circuit, the layout or the benches, and the last column
 names what shows it. Figures of R1 to N3 were first worked on the schematic with estimated wire
 loads; the benches named now run on the extracted core.
@@ -210,3 +210,100 @@ loads; the benches named now run on the extracted core.
        -109.2 dBc/Hz. The row stays open with its best figure.
      - Model bench at tt (stretch row phase_noise_stretch, in signoff/pending), attempts in
        doc/design_notes.md.
+   * - R13
+     - The phase-noise margin rested on two errors of opposite sign. The tank term took the
+       pair's noise at the balanced point, both halves at full gm all cycle (12.0 to
+       13.4 pA/rtHz at 2.50 GHz). The tail's noise near 2 f0, which the switching pair turns
+       into phase noise, reached no term, and the loss behind the wells' capacitance to the
+       substrate was in no simulation.
+     - serious
+     - The model bench drives the whole circuit's tank differentially at the model's
+       amplitude and frequency with the coil in place and the common mode free, and takes
+       .noise held at 32 phases. The pair's noise is weighted by sin^2 for the tank term and
+       cos^2 for AM-to-PM, the tail's noise at 2 f0 is carried through the 2 f0 component of
+       its steering, and the substrate's loss is estimated from the drawn wells and the kit's
+       sheet figures (0.15 mS differential). Each term is printed at every point, with the
+       balanced-point figure beside it.
+     - Model bench at every corner (row phase_noise): -112.4, -112.5, -111.8 and
+       -111.6 dBc/Hz at tt, ss_cold, ss_hot and ff_hot, against -109.6 to -110.7 at the
+       balanced point. On phase the pair gives 4.2 to 6.2 pA/rtHz, and the tail near 2 f0 is
+       the largest tank term (-116.5 to -120.7 dBc/Hz at 2.50 GHz). Held at the balanced
+       point the same runs give the .noise figure within 0.1% at 2.50 GHz. Known-answer
+       tests in tests/test_cycle.py (stationary, crossings only, peaks only, a hard-switched
+       tail, a doubled weight planted as tests/cases/cycle_weight_doubled.patch, a missing,
+       garbled, short or unsettled weighting run). Transient check outside CI
+       (`make pncheck`, datasheet).
+   * - R14
+     - Both edge units of the pair belonged to half A, and the dummy poly stood off the
+       diffusion, so half A owned both edge fingers. Magic writes no stress parameters, so
+       no simulation sees the offset.
+     - minor
+     - Units in ABBA groups on the west and BAAB groups on the east, so that each half owns
+       one edge unit, with one dummy gate on the diffusion at each end (XMDA, XMDB in
+       acavco_pair, gate and outer strip on vss). The 18 units of each half keep one
+       centroid.
+     - LVS of the redrawn core and its planted fault pair_drain_on_own_gates, still caught
+       (signoff/acavco_core.toml), core_oscillates at every corner, the mismatch bench at
+       every corner, and the layout plot (doc/layout.png), which marks each unit's half and
+       the dummies from the GDS.
+   * - R15
+     - The inductor's two halves were uncoupled, so the tank's common-mode resonance sat at
+       f0 and no bench saw the tail node or the tank's common mode at 2 f0.
+     - serious
+     - acavco_inductor couples its halves with k = 0.6, 1.5625 nH each, so the coil keeps
+       5 nH differential and Q 10 at 2.5 GHz with its temperature coefficient, and its
+       common-mode inductance is 0.31 nH.
+     - Every bench. Block bench inductor_ac prints l_diff_nh (5.19 at 2.5 GHz with its own
+       capacitance), q, l_cm_nh and f_cm_srf_ghz. The tune bench prints the tail node's and
+       the tank's common-mode swing at 2 f0 (104 to 169 mV peak over the corners) and the
+       model bench the same at each point. The coupling lowers the transistors' frequency by
+       1.4% and the tank swing by 11% at tt (wake bench on a copy with k = 0).
+   * - R16
+     - The buffer's enable switch had 12 fingers for the 15 units its comment named and
+       dropped 26.6 mV at ss_hot, the block benches tail_dc and tail_enable held an old
+       buffer tail, and the buffer's comments gave an old input pair, load and filter.
+     - minor
+     - The switch is 15 fingers of the mirror's 5/0.15 unit (21.4 mV at ss_hot, as the core
+       tail's switch), both block benches instance acavco_buffer itself, and the comments
+       give 33 fF a tank node, a 4 pF tail gate and 11 kohm for the filter.
+     - Block benches tail_dc (buffer_sw_mv, buffer_margin_mv) and tail_enable, buffer_tran
+       (cin_ff 32 to 35 fF), and the whole-circuit benches at every corner.
+   * - R17
+     - Phase noise and start-up with mismatch were never run at the crossings.
+     - serious
+     - `make crossings` runs the model bench and the mismatch bench (30 samples, the
+       sign-off's seeds) at the seven crossings, and doc/crossings.md records their figures
+       and every miss.
+     - `make crossings` outside CI (doc/crossings.md): the model's worst point is -111.7 to
+       -112.3 dBc/Hz, every mismatch sample starts, and the duty cycle stays within 49.68 to
+       50.40%. The least model loop gain is 2.45 (ss_hot_rc_low).
+   * - R18
+     - Supply pushing equals the tuning gain, because the varactor is referred to vdd, so the
+       datasheet must ask for about 1 nV/rtHz on vdd at 1 MHz.
+     - serious
+     - None in this design. The coarse-tuning bank of the architecture's third revision cuts
+       the varactor, and with it the tuning gain and the supply pushing.
+     - Model bench: ksupply_centre_mhz_v (-755 to -805 MHz/V) and supply_max_centre_nv (1.1 to
+       1.9 nV/rtHz), quoted in the datasheet's integration notes.
+   * - R19
+     - The worst phase-noise points lay above the band, so the datasheet gave no figure
+       inside 2.40 to 2.60 GHz.
+     - note
+     - The row keeps its definition (the worst of the model's points). The model bench adds
+       the points at 2.40, 2.50 and 2.60 GHz on its own curve, and the datasheet gives them
+       at every corner beside the row's figure, with the terms at 2.50 GHz and the figure of
+       merit with the core's power (174.3 to 178.0 dBc/Hz).
+     - Model bench figures pn_low_dbc, pn_centre_dbc, pn_high_dbc and fom_centre_db at every
+       corner, and the crossings page.
+   * - R23
+     - The drive runs force each tank node through 1 ohm, which pins the common mode that the
+       coupled coil rings at 2 f0, so a weighting taken on them would use the wrong tail
+       waveforms.
+     - serious
+     - The weighting run forces only the differential voltage, by an ideal source across the
+       tank of the whole circuit with its coil, so the common mode and the tail node move as
+       they do running. The drive runs, which give the model's admittance, still pin the
+       common mode, and the model's frequency error against the transistors rose from 0.35%
+       to 1.35% with the coupled coil.
+     - Model bench at every corner (tail_2f0 and cm_2f0 at each point) and the agree bench
+       (row model_agreement, 1.01 to 1.35%, limit 2%).

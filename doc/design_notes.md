@@ -127,6 +127,16 @@ The model (acavco/model.py) and its benches (acavco/modelbench.py) are described
 - Cause: the mirror's output device is not degenerated at 5 GHz (its source capacitance bypasses the resistors), so its noise near 2 f0 is about 30 pA/rtHz (held runs at tt), twice its 1 MHz figure.
 - Fix: the held runs take the tail's steering into the tank at 2 f0 by AC and its noise at 2 f0 by .noise, and the model carries the term as c2^2 S, with c2 the 2 f0 component of the steering times the phase sensitivity. At tt and 2.50 GHz it is the largest of the tank's terms. A tail filter resonant at 2 f0 (a large capacitor on the mirror's drain and an inductor to the pair's sources) is the usual cure, and it is not in the architecture.
 
+### The coupled coil moved the transistors and not the model
+- Failed: with the coil's halves coupled (k = 0.6), the model's worst frequency error against the transistors rose from 0.35% to 1.01 to 1.35% (agree bench, sign-off run).
+- Cause: the coil's common-mode inductance is 0.31 nH, so the tank's common mode rings near 2 f0 with the pair's second harmonic (104 to 169 mV peak at 2 f0, tune bench). At tt the transistors' frequency falls by 1.4% and the tank swing by 11% (wake bench, 2.464 GHz and 2.00 Vpp, against 2.498 GHz and 2.24 Vpp on a copy with the coupling removed). The model's drive runs force each tank node through 1 ohm and pin the common mode, so the model does not see the shift.
+- Fix: none yet. The row (2% at most) is met. Drive runs that force only the differential voltage, as the weighting runs do, are the next step.
+
+### The loop gain falls under 3 at the hot, low-supply crossings
+- Failed: with the substrate's loss added to the varactor's, the model's least small-signal loop gain is 2.44 at ss_hot (2.60 GHz point) and 2.45 at the crossing ss_hot_rc_low, against the 3 that the pair was sized for.
+- Cause: the substrate adds 0.15 mS to a tank of about 1.7 to 2.4 mS.
+- Fix: none in this design. Every transistor bench starts at every corner and crossing, all 30 mismatch samples included. The pair is widened for a loop gain of 3 at ss_hot when the coarse-tuning bank is added.
+
 ### The phase-noise stretch row is out of reach
 The stretch row asks -115 dBc/Hz at tt, at the worst of the model's points. At tt the model gives -113.8 dBc/Hz at 2.50 GHz and -110.2 at vtune 1.6 V, where the varactor's AM-to-PM term (-111.9) is largest. Three attempts were made, each on a copy of the project at tt with the model bench.
 1. Tail current raised from 2.0 to 2.5 mA (125 uA into ibias, extracted core). The point at 2.50 GHz improved to -115.2, but the worst point fell to -109.2 at 1.6 V, because the larger swing raises df/d(ln A) there. It would also raise the varactor's oxide stress (design review R5), which the architecture does not allow.
@@ -134,6 +144,8 @@ The stretch row asks -115 dBc/Hz at tt, at the worst of the model's points. At t
 3. Attempt 2 with the 2.5 mA tail and a 50 ohm loop-filter resistor (schematic core). At 2.50 GHz -117.5, but the worst point is still -107.7, at 1.6 V, set by AM-to-PM.
 
 Analysis: at the top of vtune the tank's troughs carry the varactor from depletion into inversion, so its capacitance depends steeply on the swing (df/d(ln A) of -400 MHz at tt and 1.6 V). Amplitude noise becomes phase noise at (K / f_sigma)^2 = (400/230)^2, 3 times the tank's own term. The inversion-mode varactor referred to vdd, its gate on vtune and the vtune range are fixed by the specification, and a larger swing makes it worse. The row stays open with its best figure, -110.2 dBc/Hz at tt, in signoff/pending.
+
+With the pair's and tail's noise weighted over the cycle, the coupled coil and the substrate's loss (model bench in the sign-off run named in the README), the row reads -112.4 dBc/Hz at tt, still at vtune 1.6 V, where AM-to-PM gives -114.8 with df/d(ln A) of -355 MHz and f_sigma of 216 MHz. At 2.50 GHz the model gives -114.1. The analysis above stands, and the row stays open with -112.4 dBc/Hz. The coarse-tuning bank, which cuts the varactor and its swing dependence, is the next attempt.
 
 
 ## Benches
