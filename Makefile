@@ -53,7 +53,27 @@ crossings: setup extract
 	printf '%s\n' $(CROSSINGS) | xargs -P 4 -I{} sh -c '$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner {} --out build/crossings/{} > build/crossings.{}.log 2>&1 || echo "crossing {}: a row missed or a run failed, see build/crossings.{}.log"'
 	$(PYTHON) -m acavco.crossings build/crossings > doc/crossings_figures.md
 
-# phase noise from a long transient at tt, outside CI, against the model's tank term
+# phase noise from long transients at tt, outside CI, against the model's terms: the tank's noise
+# stationary (pn_tran), the pair's noise following the cycle (pn_tran_pair) and that with the
+# mirror's tail noise (pn_tran_tail), each at 2.50 GHz and at the model's worst vtune (its
+# pn_worst_vtune_v and f_v1p6_ghz); three runs at a time, longest first, one folder a run
+PN_WORST_VTUNE ?= 1.6
+PN_WORST_CARRIER ?= 2.86g
+PN_RUNS := pn_tran_tail.centre pn_tran_tail.worst pn_tran_pair.centre pn_tran_pair.worst pn_tran.centre pn_tran.worst
 pncheck: setup extract
-	$(SIGNOFF) sim $(CONFIG) pn_tran --corner tt --out build/pncheck
-	@cat build/pncheck/spec/pn_tran/tt/post.log
+	rm -rf build/pncheck
+	mkdir -p build/pncheck
+	printf '%s\n' $(PN_RUNS) | xargs -P 3 -I{} sh -c 'run=$$1; bench=$${run%.*}; at=; \
+		if [ $${run#*.} = worst ]; then at="--at vtune_nominal=$(PN_WORST_VTUNE) --at carrier=$(PN_WORST_CARRIER)"; fi; \
+		start=$$(date +%s); \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt $$at --out build/pncheck/$$run > build/pncheck/$$run.log 2>&1; status=$$?; \
+		echo "$$run: $$(($$(date +%s) - start)) s, exit $$status" >> build/pncheck/times.txt; exit $$status' sh {}; \
+	status=$$?; \
+	for run in $(PN_RUNS); do \
+		echo "== $$run"; \
+		folder=$$(dirname "$$(find build/pncheck/$$run/spec -name run.log | head -1)"); \
+		grep -E '^[a-z0-9_]+ = ' $$folder/run.log; \
+		cat $$folder/post.log; \
+	done; \
+	cat build/pncheck/times.txt; \
+	exit $$status

@@ -6,6 +6,8 @@ acavco phase noise from a long transient, nominal vtune, tank noise only
 
 .param vdd=1.8
 .param vtune_nominal=0.94
+.param carrier=2.5g
+.csparam carrier_hz={carrier}
 
 * CONTROLS
 ven en_source 0 {vdd}
@@ -16,7 +18,7 @@ set num_threads=1
 * Devices are silent in transient, so the seeded source of noise.inc is the only noise in the
 * run. It is sized from the tank's own .noise and stands for the tank's white noise throughout.
 * The result checks the model's tank and AM-to-PM terms, not flicker, pushing or the tuning line.
-noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
+noise v(xdut.tp, xdut.tn) inoise lin 1 $&carrier_hz $&carrier_hz
 setplot const
 let tank_noise_pa = noise1.inoise_spectrum * 1e12
 print tank_noise_pa

@@ -1,0 +1,22 @@
+acavco phase noise from a long transient, pair noise following the cycle
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/acavco.spice
+.include fixture.inc
+.include noise.inc
+.include noise_pair.inc
+
+.param vdd=1.8
+.param vtune_nominal=0.94
+.param carrier=2.5g
+.csparam carrier_hz={carrier}
+.csparam with_tail=0
+
+* CONTROLS
+ven en_source 0 {vdd}
+vtune tune_source 0 {vtune_nominal}
+
+* Devices are silent in transient. The pair's halves carry the seeded sources of noise_pair.inc,
+* and the rest of the tank's .noise density stays the stationary source of noise.inc. Flicker,
+* the tail, pushing and the tuning line are not in the run.
+.include pn_tran_cycle.inc
+.end
