@@ -144,12 +144,14 @@ if with_tail > 0
 end
 
 * RECORD
-* As pn_tran: 60 ns of start-up, then 10.14 us, 4 ps steps and trapezoidal integration.
+* As pn_tran: 60 ns of start-up, then 10.14 us, 4 ps steps and trapezoidal integration. The
+* end sits 10 ps off the seeds' grid, because the seeds' breakpoints at the last point repeat it
+* in the record.
 let sigma = rest_noise_pa * 1e-12 / sqrt(2 * noise_dt)
 alterparam noise_sigma = $&sigma
 reset
 save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail) v(density_a) v(density_b)
-tran 4p 10.2u 0 4p
+tran 4p 10.20001u 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata pn.dat v(outp) v(outn)
