@@ -19,8 +19,9 @@ let sigma = noise1.inoise_spectrum / sqrt(2 * noise_dt)
 alterparam noise_sigma = $&sigma
 reset
 
+* Start-up takes under 10 ns at every corner, and the post measures the last 20 ns.
 save v(xdut.tp) v(xdut.tn) v(outp) v(outn)
-tran 4p 150n 0 4p
+tran 4p 80n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata core.dat v(xdut.tp) v(xdut.tn) v(outp) v(outn)
