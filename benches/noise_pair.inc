@@ -17,6 +17,15 @@ atable_b %vd(xdut.tp xdut.xcore.tail) %vd(xdut.tn xdut.xcore.tail) %v(xdut.xcore
 bnoise_a xdut.tp xdut.xcore.tail i = {1e-12 * noise_unit} * v(seed_a) * max(v(density_a), 0)
 bnoise_b xdut.tn xdut.xcore.tail i = {1e-12 * noise_unit} * v(seed_b) * max(v(density_b), 0)
 
+* REST OF THE TANK'S NOISE
+* What is not the pair stays stationary across the tank, here driven from a seed like the pair's
+* because ngspice freezes a trrandom current source after its first step when trrandom voltage
+* sources share the circuit. The deck sets rest_gain, and noise_sigma to 0 so that noise.inc's
+* source serves only as the .noise input.
+.param rest_gain=0
+vseed_rest seed_rest 0 dc 0 trrandom(2 {noise_step} 0 1)
+grest xdut.tp xdut.tn seed_rest 0 {rest_gain}
+
 * HALF COPY
 * Only the .noise runs bias it. The sense output is its drain current through a noiseless 1 ohm.
 xhalfcopy halfcopy_d halfcopy_g halfcopy_s 0 sky130_fd_pr__nfet_01v8 w=100.8 l=0.15 nf=36 ad=14.616 as=15.022 pd=111.24 ps=114.33

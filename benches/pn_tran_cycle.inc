@@ -49,7 +49,7 @@ end
 
 * TANK NOISE AND THE PAIR'S SHARE
 * Referred to the tank as a differential current, as in pn_tran. What is not the pair (inductor,
-* varactor, buffer) stays a stationary source across the tank.
+* varactor, buffer) stays a stationary source across the tank (grest of noise_pair.inc).
 noise v(xdut.tp, xdut.tn) inoise lin 1 $&carrier_hz $&carrier_hz 1
 set tank_plot = $curplot
 let pair_squared = onoise.m.xdut.xcore.x10.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xcore.x27.msky130_fd_pr__nfet_01v8^2
@@ -144,17 +144,35 @@ if with_tail > 0
 end
 
 * RECORD
-* As pn_tran: 60 ns of start-up, then 10.14 us, 4 ps steps and trapezoidal integration. The
-* end sits 10 ps off the seeds' grid, because the seeds' breakpoints at the last point repeat it
-* in the record.
-let sigma = rest_noise_pa * 1e-12 / sqrt(2 * noise_dt)
-alterparam noise_sigma = $&sigma
+* As pn_tran: 60 ns of start-up, then 10.14 us, 4 ps steps and trapezoidal integration.
+let gain = rest_noise_pa * 1e-12 / sqrt(2 * noise_dt)
+alterparam rest_gain = $&gain
+alterparam noise_sigma = 0
 reset
 save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail) v(density_a) v(density_b)
-tran 4p 10.20001u 0 4p
+tran 4p 10.2u 0 4p
+
+* These records end in a cluster of points less than 10 fs apart, which wrdata's ten digits
+* print as one time and the post refuses, so pn.dat is written from a copy without them.
+set tran_plot = $curplot
+let last = length(time) - 1
+while time[last] - time[last - 1] < 1e-14
+  let last = last - 1
+end
+let record_time = time[0, last]
+let record_outp = v(outp)[0, last]
+let record_outn = v(outn)[0, last]
+setplot new
+let time = {$tran_plot}.record_time
+let outp = {$tran_plot}.record_outp
+let outn = {$tran_plot}.record_outn
+settype time time
+settype voltage outp outn
+setscale time
 set wr_singlescale
 set wr_vecnames
 wrdata pn.dat v(outp) v(outn)
+setplot $tran_plot
 
 * INJECTED DENSITY
 * pair_mean_pa is the pair's share of the tank density scaled by the cycle average of the

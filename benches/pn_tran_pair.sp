@@ -16,7 +16,7 @@ ven en_source 0 {vdd}
 vtune tune_source 0 {vtune_nominal}
 
 * Devices are silent in transient. The pair's halves carry the seeded sources of noise_pair.inc,
-* and the rest of the tank's .noise density stays the stationary source of noise.inc. Flicker,
+* and the rest of the tank's .noise density stays a stationary source across the tank. Flicker,
 * the tail, pushing and the tuning line are not in the run.
 .include pn_tran_cycle.inc
 .end
