@@ -168,3 +168,13 @@ With the pair's and tail's noise weighted over the cycle, the coupled coil and t
 ### Meas results counted as figures
 - Failed: every intermediate `meas` of the buffer bench was printed as `name = value` and read by signoff as a figure.
 - Fix: the block bench takes swing, mean current and duty from vectors in the control section, and the whole-circuit benches write waveforms that acavco.post measures.
+
+### The sign-off passed 30 minutes
+- Failed: with the weighting runs in the model bench, .ci/run took 2063 s on a clean clone of 23b00aa (sign-off 2044 s), over the 30 minutes allowed on 8 cores.
+- Cause: .ci/run ran the two configurations one after the other, so the core's four finger-by-finger runs (about 700 s, 150 ns each) followed the macro's 1337 s on four idle cores.
+- Fix: the two configurations run at once, and the core bench stops at 80 ns, since start-up takes under 10 ns and the post measures the last 20 ns. The CI run of 8813628 took 1737 s.
+
+### A seeded current source froze beside seeded voltage sources
+- Failed: the first cycle-weighted transients of `make pncheck` showed the stationary part of the tank noise missing, and their records ended with a repeated time point that acavco.jitter refuses.
+- Cause: ngspice holds a trrandom current source at one value when trrandom voltage sources are in the same deck, and its breakpoints at the last point repeat that point.
+- Fix: the stationary part comes from a seeded voltage source through a behavioural current, and the record is written without its closing cluster of points.
