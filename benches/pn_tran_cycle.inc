@@ -152,8 +152,9 @@ reset
 save v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail) v(density_a) v(density_b)
 tran 4p 10.2u 0 4p
 
-* These records end in a cluster of points less than 10 fs apart, which wrdata's ten digits
-* print as one time and the post refuses, so pn.dat is written from a copy without them.
+* Steps of less than 1 fs occur in these records, which wrdata's usual ten digits print as one
+* time and the post refuses, so pn.dat is written with sixteen digits. The cluster of such
+* points that closes every record is left out.
 set tran_plot = $curplot
 let last = length(time) - 1
 while time[last] - time[last - 1] < 1e-14
@@ -171,7 +172,9 @@ settype voltage outp outn
 setscale time
 set wr_singlescale
 set wr_vecnames
+set numdgt=16
 wrdata pn.dat v(outp) v(outn)
+set numdgt=10
 setplot $tran_plot
 
 * INJECTED DENSITY
