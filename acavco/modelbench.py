@@ -41,6 +41,8 @@ WEIGHT_CYCLES = 16  # periods of the weighting transient, of which the last two 
 WEIGHT_STEPS = 200  # transient steps a period
 WEIGHT_SETTLED = 0.01  # V, largest change of a sampled node between the last two periods
 STEERING_FLOOR = 0.5  # of the largest steering, below which a phase gives no tail density
+ON_TANK = ("pair", "varactor", "buffer")  # blocks whose noise reaches the tank directly
+THROUGH_TAIL = ("mirror", "enable")  # blocks whose noise reaches it only through the tail node
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
 
@@ -508,8 +510,8 @@ def cycle_noise(phases, held, core):
     direct, through, steering = [], [], []
     for noise, steer in held:
         blocks = split(noise, core)
-        direct.append(sum(blocks.get(name, np.zeros(2))[0] for name in ("pair", "varactor", "buffer")))
-        through.append(sum(blocks.get(name, np.zeros(2))[1] for name in ("mirror", "enable")))
+        direct.append(sum(blocks.get(name, np.zeros(2))[0] for name in ON_TANK))
+        through.append(sum(blocks.get(name, np.zeros(2))[1] for name in THROUGH_TAIL))
         steering.append(steer["v(current)"][0])
     direct, through, steering = np.array(direct), np.array(through), np.array(steering)
     size = np.abs(steering)
@@ -532,7 +534,7 @@ def weigh(env, folder, model, state, core, tail_v):
     balanced = ([model.v0], [model.v0], [tail_v])
     held = held_runs(env, folder, model.vtune, state["f"], [np.append(node, point) for node, point in zip(nodes, balanced)])
     parts = cycle_noise(phases, held[:-1], core)
-    parts["pair_balanced"] = sum(split(held[-1][0], core).get(name, np.zeros(2))[0] for name in ("pair", "varactor", "buffer"))
+    parts["pair_balanced"] = sum(split(held[-1][0], core).get(name, np.zeros(2))[0] for name in ON_TANK)
     common = 0.5 * (nodes[0] + nodes[1])
     parts["cm_2f0"] = second_harmonic(phases, common)
     parts["tail_2f0"] = second_harmonic(phases, nodes[2])
@@ -593,7 +595,7 @@ def report(name, model, result, balanced, extras, parts, kelvin):
     for block in ("pair", "inductor", "buffer", "mirror"):
         post.say(f"tank_share_{block}_{name}_pct", 100 * extras["split"].get(block, 0.0) / balanced["tank_noise"])
     post.say(f"tank_share_varactor_{name}_pct", 100 * balanced["varactor_noise"] / balanced["tank_noise"])
-    on_tank = sum(extras["split"].get(block, 0.0) for block in ("pair", "varactor", "buffer"))
+    on_tank = sum(extras["split"].get(block, 0.0) for block in ON_TANK)
     post.say(f"in_pair_balanced_{name}_pa", np.sqrt(on_tank) * 1e12)
     post.say(f"in_pair_held_balanced_{name}_pa", np.sqrt(parts["pair_balanced"]) * 1e12)
 
