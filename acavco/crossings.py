@@ -131,8 +131,7 @@ def model(root, report):
             report.miss(f"{corner}: the model bench printed no figures, so its run failed or did not run", failed_run=True)
             continue
         absent = [name for name in MODEL_FIGURES if name not in found[corner]]
-        # The 2.50 GHz point is named centre only where it falls between the fixed points.
-        absent += [f"loop_gain_{point}" for point in points if point != "centre" and f"loop_gain_{point}" not in found[corner]]
+        absent += [f"loop_gain_{point}" for point in points if f"loop_gain_{point}" not in found[corner]]
         absent += [] if gains else ["loop_gain"]
         if absent:
             report.miss(f"{corner}: the model bench printed no {', '.join(absent)}", failed_run=True)
