@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import band, measure
 
 TUNE_STEP = 0.1  # V between sweep points
 TUNE_SETTLE = 12e-9  # s taken at the end of each plateau
@@ -49,11 +49,16 @@ def tuning_gains(volts, hertz):
     return np.diff(hertz) / np.diff(volts)
 
 
-def band_least_gain(volts, hertz, band=BAND):
-    """Least gain over the segments that reach into the band. Infinite if none does."""
-    gains = tuning_gains(volts, hertz)
-    low, high = np.minimum(hertz[:-1], hertz[1:]), np.maximum(hertz[:-1], hertz[1:])
-    inside = (high >= band[0]) & (low <= band[1])
+def band_least_gain(volts, hertz, edges=BAND):
+    """Least gain over the segments of the rising side that reach into the band. Infinite if none does.
+
+    The rising side ends at the curve's peak: a loop that passes the peak locks nowhere, so the
+    falling side beyond it is not part of the band's cover.
+    """
+    rising = int(np.argmax(hertz))
+    gains = tuning_gains(volts, hertz)[:rising]
+    low, high = hertz[:rising], hertz[1:rising + 1]
+    inside = (high >= edges[0]) & (low <= edges[1])
     return float(gains[inside].min()) if inside.any() else float("inf")
 
 
@@ -81,6 +86,7 @@ def vtune_at(volts, hertz, target):
 
 
 def tune(folder):
+    band.report(folder, say)
     data = measure.read_wrdata(folder / "tune.dat", ["v(tune_source)", "v(vtune)", "v(xdut.tp)", "v(xdut.tn)", "v(outp)", "v(outn)", "v(xdut.xcore.tail)"])
     points = tune_points(data)
     volts = np.array([point[0] for point in points])
@@ -191,6 +197,7 @@ def final_state(data):
 
 
 def wake(folder):
+    band.report(folder, say)
     names = ["v(en)", "v(xdut.tp)", "v(xdut.tn)", "v(outp)", "v(outn)", "v(xdut.nbias)", "i(vsupply)", "i(vbiassupply)"]
     woken, reference = (measure.read_wrdata(folder / file, names) for file in ("wake.dat", "ref.dat"))
     settled, late = final_state(reference), final_state(woken)
@@ -242,6 +249,7 @@ def core(folder):
 # MISMATCH
 
 def mc(folder):
+    band.report(folder, say)
     data = measure.read_wrdata(folder / "mc.dat", ["v(en)", "v(outp)", "v(outn)"])
     time = data["time"]
     span = (time[-1] - FINAL_SPAN, time[-1])
@@ -261,7 +269,11 @@ def mc(folder):
         say("duty_pct", 100 * duty)
 
 
-BENCHES = {"tune": tune, "wake": wake, "mc": mc, "core": core}
+def selection(folder):
+    band.report(folder, say)
+
+
+BENCHES = {"tune": tune, "wake": wake, "mc": mc, "core": core, "band": selection}
 
 
 def main(argv):

@@ -12,6 +12,8 @@ vtune tune_source 0 1.6
 * Taken from a transient, since a failed operating point would pass silently to a transient one.
 .control
 set num_threads=1
+source benches/band_select.ctl
+
 save i(vsupply)
 tran 1n 2u 0 10n
 meas tran i_supply avg i(vsupply) from=1u to=2u

@@ -16,6 +16,8 @@ vtune tune_source 0 pwl(0 0.2 60.01n 0.2 61.01n 0.3 85.01n 0.3 86.01n 0.4 110.01
 
 .control
 set num_threads=1
+source benches/band_select.ctl
+
 * The noise current at the tank comes from the tank's own .noise at its operating point, as a
 * flat density over the random source's bandwidth.
 noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g

@@ -16,6 +16,8 @@ vtune tune_source 0 {vtune_nominal}
 
 .control
 set num_threads=1
+source benches/band_select.ctl
+
 noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
 setplot const
 let tank_noise_pa = noise1.inoise_spectrum * 1e12
