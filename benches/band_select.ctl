@@ -10,11 +10,9 @@ setcirc 2
 * probes' step make better is counted too, and the better of the two is kept. The record goes
 * to select.dat: the code, vtune, frequency and the bank switches' peak drain-to-gate voltage
 * of each count over its counted span (0 Hz for a count that failed, 0 V with no switch off), and the chosen code on every row.
-* The counts use a coarser noise source than the decks, because its breakpoints set most of a
-* short transient's steps. Its density is sized as the decks size theirs.
+* The noise source is sized as the decks size theirs.
 alterparam band_counting = 1
 alterparam band = 3
-alterparam noise_step = 100p
 reset
 noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
 setplot const
@@ -149,7 +147,6 @@ print count_code count_vtune count_hz count_vdg count_chosen > select.dat
 delete all
 alterparam band = $&chosen
 alterparam band_counting = 0
-alterparam noise_step = 20p
 alterparam noise_sigma = 1u
 reset
 .endc

@@ -2,6 +2,7 @@ acavco supply current with enable low
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/acavco.spice
 .include fixture.inc
+.include noise.inc
 
 .param vdd=1.8
 

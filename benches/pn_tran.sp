@@ -5,6 +5,7 @@ acavco phase noise from a long transient, nominal vtune, tank noise only
 .include noise.inc
 
 .param vdd=1.8
+.param noise_step=20p  $ white well past the carrier, as the phase noise needs
 .param vtune_nominal=0.94
 .param carrier=2.5g
 .csparam carrier_hz={carrier}
@@ -15,6 +16,8 @@ vtune tune_source 0 {vtune_nominal}
 
 .control
 set num_threads=1
+source benches/band_select.ctl
+
 * Devices are silent in transient, so the seeded source of noise.inc is the only noise in the
 * run. It is sized from the tank's own .noise and stands for the tank's white noise throughout.
 * The result checks the model's tank and AM-to-PM terms, not flicker, pushing or the tuning line.

@@ -4,6 +4,8 @@
 * schematic is simulated.
 .control
 set num_threads=1
+source benches/band_select.ctl
+
 * XSPICE devices otherwise cut trtol to 1 and shorten the transient's steps.
 option xtrtol=7
 

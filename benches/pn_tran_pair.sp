@@ -6,6 +6,7 @@ acavco phase noise from a long transient, pair noise following the cycle
 .include noise_pair.inc
 
 .param vdd=1.8
+.param noise_step=20p  $ white well past the carrier, as the phase noise needs
 .param vtune_nominal=0.94
 .param carrier=2.5g
 .csparam carrier_hz={carrier}
