@@ -1,3 +1,4 @@
+import functools
 import math
 import sys
 
@@ -324,23 +325,56 @@ def draw_varactor_side(layout):
     return cell, (edge_left, inner, edge_right, outer), (rail_top, rail_bottom)
 
 
+# SHARED DRAWING STYLES
+
+def cut_array(rect, name, x1, y1, x2, y2, size, space):
+    """Squares of one cut layer centred in a box; at least one in each direction."""
+    counts = [max(1, int((span - size) / (size + space) + 1e-6) + 1) for span in (x2 - x1, y2 - y1)]
+    start_x = snap(x1 + (x2 - x1 - counts[0] * size - (counts[0] - 1) * space) / 2)
+    start_y = snap(y1 + (y2 - y1 - counts[1] * size - (counts[1] - 1) * space) / 2)
+    boxes = []
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            x, y = start_x + i * (size + space), start_y + j * (size + space)
+            boxes.append(rect(name, x, y, x + size, y + size))
+    return boxes
+
+
+def poly_resistor(rect, xc, yc, width, length, horizontal, heads):
+    """A res_high_po strip as the kit draws it; heads names the ends ('+', '-') that get met1."""
+
+    def put(name, v1, u1, v2, u2):
+        if horizontal:
+            return rect(name, xc + u1, yc + v1, xc + u2, yc + v2)
+        return rect(name, xc + v1, yc + u1, xc + v2, yc + u2)
+
+    half, end = width / 2, length / 2 + 2.08
+    put("poly", -half, -end, half, end)
+    put("polyres", -half, -length / 2, half, length / 2)
+    put("npc", -half - 0.095, -end - 0.095, half + 0.095, end + 0.095)
+    slots = [(-0.095, 0.095)] if width < 1 else [(-0.45, -0.26), (0.26, 0.45)]
+    columns = [-0.085] if width < 1 else [-0.625, -0.265, 0.095, 0.455]
+    for sign in (1, -1):
+        inner = sign * length / 2
+        for v1, v2 in slots:
+            put("licon", v1, inner, v2, inner + sign * 2.0)
+        put("li1", -half, inner - sign * 0.08, half, sign * end)
+        if ("+" if sign > 0 else "-") in heads:
+            for column in columns:
+                for row in range(6):
+                    top = sign * (end - 0.1 - 0.36 * row)
+                    put("mcon", column, top, column + 0.17, top - sign * 0.17)
+            put("met1", -half + 0.05, inner - sign * 0.055, half - 0.05, sign * (end - 0.03))
+
+
 # MIRROR
 
 def draw_mirror(layout):
     cell = layout.create_cell("acavco_mirror")
     rect, _ = painter(layout, cell)
 
-    def array(name, x1, y1, x2, y2, size, space):
-        """Squares of one cut layer centred in a box; at least one in each direction."""
-        counts = [max(1, int((span - size) / (size + space) + 1e-6) + 1) for span in (x2 - x1, y2 - y1)]
-        start_x = snap(x1 + (x2 - x1 - counts[0] * size - (counts[0] - 1) * space) / 2)
-        start_y = snap(y1 + (y2 - y1 - counts[1] * size - (counts[1] - 1) * space) / 2)
-        boxes = []
-        for i in range(counts[0]):
-            for j in range(counts[1]):
-                x, y = start_x + i * (size + space), start_y + j * (size + space)
-                boxes.append(rect(name, x, y, x + size, y + size))
-        return boxes
+    array = functools.partial(cut_array, rect)
+    resistor = functools.partial(poly_resistor, rect)
 
     def via1(x1, y1, x2, y2):
         array("via1", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, 0.15, 0.17)
@@ -387,33 +421,6 @@ def draw_mirror(layout):
         rect("li1", side[0], pad_y, side[1], y0 + width + 0.5)
         rect("mcon", side[0] + 0.065, pad_y + 0.09, side[1] - 0.065, pad_y + 0.26)
         return rect("met1", side[0], pad_y + 0.03, side[1], pad_y + 0.32), right
-
-    # POLY RESISTOR STRIPS
-    def resistor(xc, yc, width, length, horizontal, heads):
-        """A res_high_po strip as the kit draws it; heads names the ends ('+', '-') that get met1."""
-
-        def put(name, v1, u1, v2, u2):
-            if horizontal:
-                return rect(name, xc + u1, yc + v1, xc + u2, yc + v2)
-            return rect(name, xc + v1, yc + u1, xc + v2, yc + u2)
-
-        half, end = width / 2, length / 2 + 2.08
-        put("poly", -half, -end, half, end)
-        put("polyres", -half, -length / 2, half, length / 2)
-        put("npc", -half - 0.095, -end - 0.095, half + 0.095, end + 0.095)
-        slots = [(-0.095, 0.095)] if width < 1 else [(-0.45, -0.26), (0.26, 0.45)]
-        columns = [-0.085] if width < 1 else [-0.625, -0.265, 0.095, 0.455]
-        for sign in (1, -1):
-            inner = sign * length / 2
-            for v1, v2 in slots:
-                put("licon", v1, inner, v2, inner + sign * 2.0)
-            put("li1", -half, inner - sign * 0.08, half, sign * end)
-            if ("+" if sign > 0 else "-") in heads:
-                for column in columns:
-                    for row in range(6):
-                        top = sign * (end - 0.1 - 0.36 * row)
-                        put("mcon", column, top, column + 0.17, top - sign * 0.17)
-                put("met1", -half + 0.05, inner - sign * 0.055, half - 0.05, sign * (end - 0.03))
 
     # MIRROR ARRAY
     # Three diffusion islands: 10 tail units, the reference unit, 10 tail units. Each
