@@ -27,11 +27,13 @@ LAYERS = {
     "capm": (89, 44),
     "met1_label": (68, 5),
     "met2_label": (69, 5),
+    "met3_label": (70, 5),
 }
 
 GAP = 7.0  # between the tp and tn tank rails of the varactor arrays, where the pair sits
 MIRROR_X = 26.0  # west edge of the mirror block
 MIRROR_TAIL_Y = 44.9  # the mirror's tail port, above its origin
+BANK_X = -51.55  # origin of the coarse-tuning bank, west of the pair
 
 
 def snap(value):
@@ -204,7 +206,7 @@ def cuts(start, stop, size, space, margin):
 
 
 def draw_varactor_side(layout):
-    COLUMNS = 8  # diffusion columns per side
+    COLUMNS = 5  # diffusion columns per side
     FINGERS = 29  # gate fingers per column, horizontal
     WIDTH = 4.0  # finger width, also the column width
     GATE = 0.18
@@ -644,6 +646,191 @@ def draw_mirror(layout):
     return cell
 
 
+# BANK
+
+def draw_bank(layout, tank):
+    """The bank on the axis. tank is the y range of the tp rail that the top plates land on."""
+    UNIT = 4.5  # MIM side
+    JOIN = 0.84  # capm spacing on one bottom plate
+    APART = 1.48  # capm spacing between bits, for the 1.2 um spacing of bottom plates
+    ROW = UNIT + JOIN
+    FLOOR = 3.4  # bottom of the first MIM row
+    FINGERS = [4, 8, 16, 32]  # switch fingers of bits 0 to 3
+    COLUMNS = [1, 1, 1, 2]  # MIM columns of each bit
+    ROWS = [1, 2, 4, 4]
+    WIDTH = 4.0  # switch finger width
+    GATE = 0.15
+    STRIP = 0.29
+    PITCH = GATE + STRIP
+    CUT = 0.17
+    LINK = 1.23  # diffusion to diffusion: tap stripe, then the next gate link
+    BUS = (2.7, 3.5)  # switch node bus in met1 and met2
+    SWITCH_Y = [-1.2, -0.6, 0.6, 0.0]  # gate lines of bits 0 to 3
+    HOLD_X = [-2.9, -3.7, -4.5, -5.3]  # hold lines of bits 0 to 3
+    EDGE = -5.5
+    STRIP_Y = 26.4  # first hold resistor strip
+    STEP = 0.83
+    JOG = (25.3, 25.8)  # clear of the top MIM row by the 1.34 um capm to met3 spacing
+    LANES = [(0.4, 0.9), (1.3, 1.8), (27.36, 27.86), (28.26, 28.76)]  # node risers at the strip heads
+    SPINE = (31.6, 34.6)
+    LANDING = (33.3, 34.6)
+
+    lengths = [n * PITCH + STRIP for n in FINGERS]
+    widths = [c * UNIT + (c - 1) * JOIN for c in COLUMNS]
+    start, plate = [0.0], []
+    for k in range(4):
+        if k:
+            start.append(max(start[-1] + lengths[k - 1] + LINK,
+                             plate[-1] + widths[k - 1] + APART + (widths[k] - lengths[k]) / 2))
+        plate.append(start[k] + (lengths[k] - widths[k]) / 2)
+
+    side = layout.create_cell("acavco_bank_side")
+    box, _ = painter(layout, side)
+    array = functools.partial(cut_array, box)
+
+    def via(name, x1, y1, x2, y2):
+        size, space = (0.15, 0.17) if name == "via1" else (0.2, 0.2)
+        array(name, x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, size, space)
+
+    # SWITCH NODE BUSES
+    for k in range(4):
+        left, right = start[k], start[k] + lengths[k]
+        box("met1", left, BUS[0], right, BUS[1])
+        box("met2", left, BUS[0], right, BUS[1])
+        via("via1", left, BUS[0], right, BUS[1])
+        # via2 kept 0.2 um below the first MIM row (capm.8)
+        via("via2", max(left, plate[k] - 0.14), 2.815, min(right, plate[k] + widths[k] + 0.14), 3.385)
+
+    # MIM UNITS
+    # Every unit is the same capm, via3 array and met4. A bit's bottom plate is one met3
+    # sheet that reaches down over its switch's bus.
+    tops = []
+    for k in range(4):
+        top = FLOOR + ROWS[k] * ROW - JOIN
+        box("met3", plate[k] - 0.14, 2.8, plate[k] + widths[k] + 0.14, top + 0.14)
+        tops.append(top + 0.14)
+        for column in range(COLUMNS[k]):
+            for row in range(ROWS[k]):
+                x, y = plate[k] + column * ROW, FLOOR + row * ROW
+                box("capm", x, y, x + UNIT, y + UNIT)
+                box("met4", x + 0.2, y + 0.2, x + UNIT - 0.2, y + UNIT - 0.2)
+                array("via3", x + 0.4, y + 0.4, x + UNIT - 0.4, y + UNIT - 0.4, 0.2, 0.2)
+
+    # TOP PLATES TO THE TANK
+    for row in range(4):
+        first = min(k for k in range(4) if ROWS[k] > row)
+        middle = FLOOR + row * ROW + UNIT / 2
+        box("met4", plate[first] + 0.2, middle - 0.5, SPINE[1], middle + 0.5)
+    box("met4", SPINE[0], tank[0], SPINE[1], FLOOR + 3 * ROW + UNIT / 2 + 0.5)
+    box("met3", LANDING[0], tank[0], LANDING[1], tank[1])
+    box("met2", LANDING[0], tank[0], LANDING[1], tank[1])
+    via("via2", LANDING[0], tank[0], LANDING[1], tank[1])
+    array("via3", LANDING[0] + 0.1, tank[0] + 0.1, LANDING[1] - 0.1, tank[1] - 0.1, 0.2, 0.2)
+
+    # HOLD RESISTORS
+    # Four strips in series per node, with both ends of each chain at the head nearest
+    # its MIMs.
+    middle = 12.5 + 2.08
+    strip_y = [STRIP_Y + STEP * i for i in range(16)]
+    for i, y in enumerate(strip_y):
+        k, place = divmod(i, 4)
+        end = "-" if k < 2 else "+"
+        poly_resistor(box, middle, y, 0.35, 25.0, True, end if place in (0, 3) else "")
+        if place < 3:
+            west = (place == 1) == (end == "-")
+            x1, x2 = (middle - 14.58, middle - 12.42) if west else (middle + 12.42, middle + 14.58)
+            box("li1", x1, y - 0.175, x2, y + STEP + 0.175)
+    box("rpm", -0.2, strip_y[0] - 0.375, 2 * middle + 0.2, strip_y[-1] + 0.375)
+    box("psdm", -0.11, strip_y[0] - 0.285, 2 * middle + 0.11, strip_y[-1] + 0.285)
+
+    # NODE RISERS
+    # met3 runs from each bottom plate up to its chain's first strip. Bits 1 and 2 jog
+    # over to a lane at the strip heads.
+    for k in range(4):
+        y = strip_y[4 * k]
+        lane = LANES[k]
+        pad = (0.3, 1.9) if k < 2 else (2 * middle - 1.9, 2 * middle - 0.3)
+        box("met1", pad[0], y - 0.2, pad[1], y + 0.2)
+        box("met2", lane[0], y - 0.2, lane[1], y + 0.2)
+        via("via1", lane[0], y - 0.2, lane[1], y + 0.2)
+        via("via2", lane[0], y - 0.2, lane[1], y + 0.2)
+        if k in (0, 3):
+            box("met3", lane[0], tops[k], lane[1], y + 0.2)
+            continue
+        riser = (plate[k] + 0.1, plate[k] + 0.6) if k == 1 else (plate[k] + widths[k] - 0.6, plate[k] + widths[k] - 0.1)
+        box("met3", riser[0], tops[k], riser[1], JOG[1])
+        box("met3", min(riser[0], lane[0]), JOG[0], max(riser[1], lane[1]), JOG[1])
+        box("met3", lane[0], JOG[0], lane[1], y + 0.2)
+
+    # HOLD LINES
+    # met1 from each chain's last strip out to the west, where a met3 line crosses the axis.
+    for k in range(4):
+        y = strip_y[4 * k + 3]
+        x = HOLD_X[k]
+        pad = 1.9 if k < 2 else 2 * middle - 0.3
+        box("met1", x - 0.2, y - 0.2, pad, y + 0.2)
+        box("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        via("via1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        via("via2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        box("met3", x - 0.2, 0, x + 0.2, y + 0.2)
+
+    # SWITCHES
+    # One diffusion a bit across the axis, with its even strips (bank_a) rising to the
+    # tp side's bus and its odd strips (bank_b) falling to the tn side's.
+    cell = layout.create_cell("acavco_bank")
+    box, _ = painter(layout, cell)
+    array = functools.partial(cut_array, box)
+    cell.insert(db.DCellInstArray(side.cell_index(), db.DTrans()))
+    cell.insert(db.DCellInstArray(side.cell_index(), db.DTrans(0, True, 0, 0)))
+    top = WIDTH / 2
+    for k in range(4):
+        left, right = start[k], start[k] + lengths[k]
+        box("diff", left, -top, right, top)
+        box("nsdm", left - 0.125, -top - 0.125, right + 0.125, top + 0.125)
+        for g in range(FINGERS[k]):
+            x = left + STRIP + g * PITCH
+            box("poly", x, -top - 0.13, x + GATE, top + 0.13)
+        for j in range(FINGERS[k] + 1):
+            x = left + STRIP / 2 + j * PITCH
+            array("licon", x - 0.085, -top + 0.12, x + 0.085, top - 0.12, CUT, CUT)
+            box("li1", x - 0.085, -top + 0.04, x + 0.085, top - 0.04)
+            cuts = array("mcon", x - 0.085, -top + 0.13, x + 0.085, top - 0.13, CUT, 0.19)
+            if j % 2 == 0:
+                box("met1", x - 0.115, min(c.bottom for c in cuts) - 0.06, x + 0.115, BUS[1])
+            else:
+                box("met1", x - 0.115, -BUS[1], x + 0.115, max(c.top for c in cuts) + 0.06)
+
+        # gate bars at both ends, joined in li1 west of the diffusion
+        for sign in (1, -1):
+            box("poly", left + STRIP, sign * (top + 0.13), right - STRIP, sign * (top + 0.52))
+            box("npc", left + STRIP, sign * (top + 0.13), right - STRIP, sign * (top + 0.52))
+            low, high = sorted((sign * (top + 0.25), sign * (top + 0.42)))
+            array("licon", left + STRIP + 0.1, low, right - STRIP - 0.1, high, CUT, CUT)
+            box("li1", left - 0.53, sign * (top + 0.17), right - STRIP, sign * (top + 0.5))
+        box("li1", left - 0.53, -top - 0.5, left - 0.2, top + 0.5)
+        y = SWITCH_Y[k]
+        box("mcon", left - 0.45, y - 0.085, left - 0.28, y + 0.085)
+        box("met1", left - 0.55, y - 0.2, left - 0.18, y + 0.2)
+        box("via1", left - 0.44, y - 0.075, left - 0.29, y + 0.075)
+        box("met2", EDGE, y - 0.15, left - 0.18, y + 0.15)
+
+    # SUBSTRATE TAPS
+    # A stripe before every switch and one after the last. Only the last is strapped to
+    # vss in metal, through the pair's ring.
+    stripes = [s - LINK + 0.3 for s in start] + [start[-1] + lengths[-1] + 0.3]
+    for x in stripes:
+        box("tap", x, -top, x + 0.29, top)
+        box("psdm", x - 0.125, -top - 0.125, x + 0.415, top + 0.125)
+        array("licon", x + 0.06, -top + 0.12, x + 0.23, top - 0.12, CUT, CUT)
+        box("li1", x + 0.06, -top, x + 0.23, top)
+    east = stripes[-1]
+    array("mcon", east + 0.06, -top + 0.13, east + 0.23, top - 0.13, CUT, 0.19)
+    box("met1", east + 0.03, -top + 0.07, east + 0.26, top - 0.07)
+
+    buses = [(start[k] + lengths[k] / 2, sum(BUS) / 2) for k in range(4)]
+    return cell, buses, list(zip(HOLD_X, SWITCH_Y)), EDGE, LANDING[0], east + 0.26
+
+
 # CORE
 
 def draw(layout):
@@ -665,12 +852,17 @@ def draw(layout):
 
     # PLACEMENT
     # The varactor arrays are mirror images about the pair's horizontal axis, tp above
-    # and tn below, and the mirror sits east with its tail port on that axis.
+    # and tn below, and the mirror sits east with its tail port on that axis. The bank
+    # sits west with its switches on the axis, since the pair already fills the axis
+    # between the arrays.
     shift = GAP / 2 - inner
+    tank = (GAP / 2, rail_top + shift)
+    bank, buses, lines, edge, landing, bank_tap = draw_bank(layout, tank)
     cell.insert(db.DCellInstArray(pair.cell_index(), db.DTrans()))
     cell.insert(db.DCellInstArray(side.cell_index(), db.DTrans(0, False, 0, shift)))
     cell.insert(db.DCellInstArray(side.cell_index(), db.DTrans(0, True, 0, -shift)))
     cell.insert(db.DCellInstArray(mirror.cell_index(), db.DTrans(MIRROR_X, -MIRROR_TAIL_Y)))
+    cell.insert(db.DCellInstArray(bank.cell_index(), db.DTrans(BANK_X, 0)))
 
     # TANK
     # Straps join each pair rail to its varactor rail. They stay under 3 um wide so
@@ -679,6 +871,10 @@ def draw(layout):
         for k in range(11):
             x = -15.5 + 2.9 * k + 0.1
             box("met2", x, sign * 2.3, x + 2.4, sign * (GAP / 2 + 0.1))
+
+    # bank top plates, from their landings along the varactor rails' height
+    for sign in (1, -1):
+        box("met2", BANK_X + landing, sign * tank[0], side_left, sign * tank[1])
 
     # VTUNE
     # The two arrays' vtune rails are joined in met3 at both ends, because their
@@ -693,15 +889,16 @@ def draw(layout):
     box("met2", 17.0, -0.75, MIRROR_X + 0.5, 0.75)
 
     # VSS
-    # Rings of the pair and both varactor arrays, joined at both ends of the gap, then
-    # down the east edge to the mirror's vss line.
+    # Rings of the pair and both varactor arrays, joined at the corners of the gap, the
+    # bank's last tap joined to the pair's ring, then down the east edge to the mirror's
+    # vss line.
     ring_outer = side_right - 0.125
     ring_inner = ring_outer - 0.41
     vss_line = -(MIRROR_TAIL_Y - 0.4), -(MIRROR_TAIL_Y - 1.1)
     for sign in (1, -1):
-        box("met1", sign * ring_inner, -GAP / 2 - 2.0, sign * ring_outer, GAP / 2 + 2.0)
         for level in (1, -1):
-            box("met1", sign * 16.95, level * 1.0, sign * ring_inner, level * 2.0)
+            box("met1", sign * ring_inner, level * 2.6, sign * ring_outer, level * (GAP / 2 + 0.3))
+    box("met1", BANK_X + bank_tap - 0.23, -0.3, -16.95, 0.3)
     box("met1", ring_inner, vss_line[0], ring_outer, -GAP / 2 - 1.0)
     box("met2", ring_inner - 0.3, vss_line[0], MIRROR_X + 2.5, vss_line[1])
     vias("via1", ring_inner, vss_line[0], ring_outer, vss_line[1], 0.15, 0.17)
@@ -714,6 +911,12 @@ def draw(layout):
     east = MIRROR_X + 123.5
     for name, y in (("nbias", 46.4), ("ibias", 47.4), ("byp", 49.6), ("bypb", 50.3), ("win", 51.0), ("vdd", 51.7), ("on", 4.0)):
         label("met2_label", name, east, y - MIRROR_TAIL_Y)
+    for k, (x, y) in enumerate(buses):
+        label("met2_label", f"bank_a{k}", BANK_X + x, y)
+        label("met2_label", f"bank_b{k}", BANK_X + x, -y)
+    for k, (hold_x, switch_y) in enumerate(lines):
+        label("met2_label", f"sw{k}", BANK_X + edge + 0.1, switch_y)
+        label("met3_label", f"hold{k}", BANK_X + hold_x, 0)
     return cell
 
 
