@@ -13,10 +13,10 @@
 * source strip with the edge unit and has an outer strip of its own on vss,
 * so it forms an off device from tail to vss.
 *
-* Strips are 0.29 um long (contacted diffusion) and 2.8 um wide, perimeter
+* Strips are 0.29 um long (contacted diffusion) and 4.4 um wide, perimeter
 * counted on all four sides. A strip shared by two fingers is split evenly
 * between their devices. Per half this gives 18 drain strips
-* (ad 14.616, pd 111.24) and 18 source strips (as 14.616, ps 111.24), the
+* (ad 22.968, pd 168.84) and 18 source strips (as 22.968, ps 168.84), the
 * two end source strips being shared with the dummies.
 *
 * The cross-connection stays inside the cell. Half B's gates rise to a
@@ -31,13 +31,13 @@
 .subckt acavco_pair tp tn tail vss
 
 * HALF A, drain tp
-XMA tp tn tail vss sky130_fd_pr__nfet_01v8 w=100.8 l=0.15 nf=36 ad=14.616 as=14.616 pd=111.24 ps=111.24 ; 12.6 mS at 1 mA and ss_hot, loop gain 3 at the band bottom
+XMA tp tn tail vss sky130_fd_pr__nfet_01v8 w=158.4 l=0.15 nf=36 ad=22.968 as=22.968 pd=168.84 ps=168.84 ; start-up loop gain of 3 at ss_hot with every bank unit on; gm grows only as about W^0.3 here
 
 * HALF B, drain tn
-XMB tn tp tail vss sky130_fd_pr__nfet_01v8 w=100.8 l=0.15 nf=36 ad=14.616 as=14.616 pd=111.24 ps=111.24 ; mirror of half A
+XMB tn tp tail vss sky130_fd_pr__nfet_01v8 w=158.4 l=0.15 nf=36 ad=22.968 as=22.968 pd=168.84 ps=168.84 ; mirror of half A
 
 * DUMMIES
-XMDA tail vss vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.406 as=0.812 pd=3.09 ps=6.18 ; west end, beside half A's edge unit, evens out the edge stress
-XMDB tail vss vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.406 as=0.812 pd=3.09 ps=6.18 ; east end, beside half B's edge unit, mirror of XMDA
+XMDA tail vss vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 nf=1 ad=0.638 as=1.276 pd=4.69 ps=9.38 ; west end, beside half A's edge unit, evens out the edge stress
+XMDB tail vss vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 nf=1 ad=0.638 as=1.276 pd=4.69 ps=9.38 ; east end, beside half B's edge unit, mirror of XMDA
 
 .ends acavco_pair
