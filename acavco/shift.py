@@ -8,29 +8,35 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, post
+from . import band, measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
 POINTS = (0.2, 0.5, 0.9, 1.2, 1.6)
 CORE = "acavco_core"
 
 
-def deck(cells):
-    """benches/tune.sp with the corner's header and the given cell files in place of its .lib."""
+def deck(cells, code=None):
+    """benches/tune.sp with the corner's header and the given cell files in place of its .lib.
+
+    With a code the band selection is left out and the run holds that code.
+    """
     lines = (ROOT / "benches" / "tune.sp").read_text().splitlines()
     body = []
     for line in lines[1:]:
         if re.match(r"(?i)\.lib\b", line) or re.match(r"(?i)\.include\s+\.\./cells/acavco\.spice", line):
             continue
+        if re.match(r"(?i)source\s+benches/band_select\.ctl$", line.strip()):
+            line = "" if code is not None else f"source {ROOT / 'benches' / 'band_select.ctl'}"
         body.append(re.sub(r"(?i)^\.include\s+(\S+\.inc)$", lambda match: f".include {ROOT / 'benches' / match[1]}", line))
     body = [line for line in body if not re.match(r"(?i)\.param\s+vdd\s*=", line) and line.strip().lower() != ".end"]
     head = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", *(f".include {path}" for path in cells)]
-    return "\n".join(head + body + [f".param vdd={os.environ['SIGNOFF_VDD']}", ".end", ""])
+    fixed = [] if code is None else [f".param band={code}"]
+    return "\n".join(head + body + fixed + [f".param vdd={os.environ['SIGNOFF_VDD']}", ".end", ""])
 
 
-def run(folder, cells, extra=()):
+def run(folder, cells, extra=(), code=None):
     folder.mkdir(parents=True, exist_ok=True)
-    text = deck(cells)
+    text = deck(cells, code)
     if extra:
         text = text.replace("\n.param vdd=", "\n" + "\n".join(extra) + "\n.param vdd=", 1)
     (folder / "run.sp").write_text(text)
@@ -68,12 +74,13 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     top, well = ROOT / "cells" / "acavco.spice", ROOT / "cells" / "acavco_well.spice"
 
-    # The schematic core comes first, since ngspice keeps a subcircuit's first definition.
-    jobs = {"schematic": run(folder / "schematic", [top, well, netlist], ["xwell xdut.tp xdut.tn 0 acavco_well"]),
-            "extracted": run(folder / "extracted", [netlist, top])}
-    for name, job in jobs.items():
-        if job.wait() != 0:
-            raise measure.WaveformError(f"the {name} run failed; see {folder / name / 'run.log'}")
+    # The extracted core selects its band, and the schematic core then runs at the same code.
+    # The schematic core comes first in its deck, since ngspice keeps a subcircuit's first definition.
+    if run(folder / "extracted", [netlist, top]).wait() != 0:
+        raise measure.WaveformError(f"the extracted run failed; see {folder / 'extracted' / 'run.log'}")
+    code = band.report(folder / "extracted", post.say)
+    if run(folder / "schematic", [top, well, netlist], ["xwell xdut.tp xdut.tn 0 acavco_well"], code).wait() != 0:
+        raise measure.WaveformError(f"the schematic run failed; see {folder / 'schematic' / 'run.log'}")
     schematic, extracted = frequencies(folder / "schematic"), frequencies(folder / "extracted")
 
     shifts = []

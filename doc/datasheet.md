@@ -27,6 +27,7 @@ The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (s
 | vtune | input | 0.2 to 1.6 V | frequency control, gate load only |
 | ibias | input | 100 uA into the pin | reference current from the PLL bias generator |
 | outp, outn | output | CML | to the divider |
+| band0 to band3 | input | 1.8 V CMOS, static | coarse band code, band3 the most significant bit, 15 with every bank unit on |
 
 ## Performance
 

@@ -73,6 +73,41 @@ The tail gate drops by about 0.5 V when en rises and recovers through the refere
 - Fix: acavco.extracted joins varactor fingers with m, so that ngspice evaluates one finger and multiplies it, and every other device with nf. Against the finger-by-finger netlist the tune bench at tt agreed within 0.15% at every point. The varactor schematic is written with m as well. With m, the fingers of one array share one mismatch draw, which overstates the varactor's mismatch in the mc bench.
 
 
+## acavco_bank and the band selection
+
+### Off switches held at vdd pass the oxide rating
+- Failed: with an off switch's nodes held at vdd, each node follows its tank node through the MIM at about 0.84 of the swing, so the switch's drain-to-gate voltage reaches vdd plus 0.84 of one side's swing, 2.4 V at tt on the schematic (band bench, on a copy with bit 3's hold taken from vdd; the planted fault tests/faults/bank_hold_on_vdd.patch).
+- Fix: the off nodes are held through 100 kohm from the reference diode (ibias, 1.10 V at ff_hot to 1.24 V at ss_hot), so they swing about it and neither pass 1.95 V nor take a junction below vss. The reference carries none of the bank's current, so neither state has a path from vdd to vss.
+- Departure: the hold is not gated by en. Gating it would leave the switch nodes floating while en is low, and at each wake-up they would recharge through 100 kohm from the reference, up to 80 uA out of its 100 uA while the bypass window sets the tail gate. Held throughout, they draw nothing at wake-up.
+
+### The off state's capacitance
+- AC runs of one unit at ss_hot (4.5 um MIM a side, switch 16 um) gave 37.8 fF a side with the switch on, at an on-state Q of 50, and about 5 fF left in series with the MIM with the switch off. A 12 um switch gave a Q of 41 and 9 um only 26.
+- The drawn bank adds about 2.6 fF a unit straight across each switch, because the switch's two node strips run side by side in li1 and met1, and about 2 fF a unit from the tank to the bottom plate. Both shrink a unit's step by roughly 15 to 20% against the schematic. Halving the met1 on each strip would remove most of it at about 20% more switch resistance. We left it as drawn, because the selection measures the steps it uses.
+
+### The bank could not sit between the pair and the varactors
+- The switches must straddle the pair's axis, and the pair already spans the axis over the arrays' full width, while the shorter arrays became narrower, not lower. Putting only the MIMs between pair and varactors would have added 20 to 40 um of bottom-plate wire in series with each bit. The bank therefore sits west of the pair, its switch row on the axis and each bit's MIM column above and below its switch, the tn half a mirror image of the tp half.
+
+### Counts that did not start from their operating point
+- Failed: with the code and vtune changed by alter between counts, to save the reload that a reset costs, a count's transient started from the previous count's running state (vtune at 1.52 V instead of 1.6 V at its start) and its switch nodes from the previous code's levels. A switch node then relaxes through 100 kohm and up to 320 fF (32 ns), longer than the count, and the stress read 2.03 V instead of 1.61 V on one count.
+- Fix: every count sets its code and vtune by alterparam and a reset, so it starts from its own operating point. The reload costs under a second a count.
+
+### Counts took most of a run's time
+- Failed: the first selection took 29 s a run at tt on the schematic core, and a plain reading of the R24 estimate said the selection would add more than 60 core-minutes to the sign-off.
+- Cause: the start-up noise source's 20 ps steps are breakpoints, so they set most of a short transient's time points (7,600 points in 19 ns).
+- Fix: the start-up noise steps every 100 ps in every deck but the pncheck decks, whose noise must be white well past the carrier. The density within 2.8 GHz is within 1.2 dB of flat, and it is sized from .noise as before. A count now takes 5,300 points, and the selection 23 s on the schematic core. Each count measures twelve periods from 12 ns, where the frequency agrees with a 60 ns run within 0.02% (tt, ss_hot, ff_hot and ss_cold on the schematic).
+
+### The stress figure took the start-up transient
+- Failed: the switches' peak drain-to-gate voltage over a whole count read up to 2.03 V where the steady swing gave 1.61 V.
+- Fix: the figure is taken over the counted span only, from 12 ns.
+
+### The disabled-current deck had no start-up noise
+- Failed: the off bench's selection stopped at its .noise ("noise simulation(s) aborted").
+- Cause: the off deck did not include the start-up noise source, because it never needed one.
+- Fix: it includes benches/noise.inc. The source is differential and draws nothing from vdd.
+
+### Width buys little loop gain
+- The model bench's small-signal loop gain at ss_hot with every unit on (schematic core, least of its five vtune points, at vtune 0.9 V where the varactor's Q is about 10) was 2.63 with 100.8 um a half, 2.95 with 144 um, 2.98 with 151 um and 3.01 with 158 um. At 1 mA a half the pair is near weak inversion, so gm grows only as about W^0.3. The pair is 158.4 um a half (fingers of 4.4 um) and adds about 130 fF a side against 100.8 um.
+
 ## acavco_buffer
 
 ### The enable switch cost tail current
