@@ -30,7 +30,7 @@ LAYERS = {
     "met3_label": (70, 5),
 }
 
-GAP = 7.0  # between the tp and tn tank rails of the varactor arrays, where the pair sits
+ARRAY_SPACE = 0.61  # pair's tap ring to the varactor arrays' tank rails
 MIRROR_X = 26.0  # west edge of the mirror block
 MIRROR_TAIL_Y = 44.9  # the mirror's tail port, above its origin
 BANK_X = -51.55  # origin of the coarse-tuning bank, west of the pair
@@ -59,19 +59,25 @@ def painter(layout, cell):
 def draw_pair(layout):
     UNITS = 36  # two-finger units, 18 per half
     ORDER = "ABBA" * 5 + "BAAB" * 4  # one letter a unit, west to east
-    WIDTH = 2.8  # finger width
+    WIDTH = 4.4  # finger width
     GATE = 0.15
     STRIP = 0.29  # contacted source or drain strip
     PITCH = GATE + STRIP
     CUT = 0.17  # licon and mcon
     VIA = 0.15
-
-    RAIL_LOW = 1.75  # inner edge of the tp rail, the tn rail mirrors it
-    BAR_HIGH = 2.08  # top of the poly bar and li1 rail
-    RAIL_HIGH = 2.40  # top of the met1 and met2 rail
+    END = 0.13  # gate past the diffusion
+    BAR = 0.33  # poly bar and li1 rail height
+    RAIL = 0.65  # met1 and met2 rail height
     RING = 0.29  # tap ring width
     RING_X = 16.95  # inner edge of the ring
-    RING_Y = 2.60
+
+    # RAIL HEIGHTS
+    # Everything above the diffusion follows WIDTH. The tn side mirrors these.
+    top = WIDTH / 2
+    RAIL_LOW = top + END + 0.22  # poly spacing from the A gate ends to the tp bar
+    BAR_HIGH = RAIL_LOW + BAR
+    RAIL_HIGH = RAIL_LOW + RAIL
+    RING_Y = RAIL_HIGH + 0.2  # inner edge of the ring
 
     cell = layout.create_cell("acavco_pair")
     box, square = painter(layout, cell)
@@ -80,7 +86,6 @@ def draw_pair(layout):
     left = -(strips * STRIP + 2 * UNITS * GATE) / 2
     strip_x = [left + STRIP / 2 + k * PITCH for k in range(strips)]
     gate_x = [left + STRIP + GATE / 2 + g * PITCH for g in range(2 * UNITS)]
-    top = WIDTH / 2
 
     # DIFFUSION
     # It runs one dummy finger and one strip past the end source strips.
@@ -99,21 +104,22 @@ def draw_pair(layout):
     for g, x in enumerate(gate_x):
         half = ORDER[g // 2]
         if half == "A":
-            box("poly", x - GATE / 2, -BAR_HIGH, x + GATE / 2, top + 0.13)
+            box("poly", x - GATE / 2, -BAR_HIGH, x + GATE / 2, top + END)
         else:
-            box("poly", x - GATE / 2, -top - 0.13, x + GATE / 2, BAR_HIGH)
+            box("poly", x - GATE / 2, -top - END, x + GATE / 2, BAR_HIGH)
 
     # SOURCE AND DRAIN STRIPS
-    licon_y = [-1.19 + 0.34 * i for i in range(8)]
-    mcon_y = [-1.08 + 0.36 * i for i in range(7)]
+    licon_y = cuts(-top, top, CUT, CUT, 0.125)
+    reach = licon_y[-1] + CUT / 2 + 0.08  # strip ends in li1 and met1
+    mcon_y = cuts(-reach, reach, CUT, 0.19, 0.19)
     for k, x in enumerate(strip_x):
         for y in licon_y:
             square("licon", x, y, CUT)
         for y in mcon_y:
             square("mcon", x, y, CUT)
         if k % 2 == 0:
-            box("li1", x - CUT / 2, -1.355, x + CUT / 2, 1.355)
-            box("met1", x - 0.13, -1.355, x + 0.13, 1.355)
+            box("li1", x - CUT / 2, -reach, x + CUT / 2, reach)
+            box("met1", x - 0.13, -reach, x + 0.13, reach)
             for y in (-0.16, 0.16):
                 square("via1", x, y, VIA)
             continue
@@ -121,10 +127,10 @@ def draw_pair(layout):
         # each half's drain joins the rail of its own net, which also
         # carries the other half's gates
         side = 1 if ORDER[k // 2] == "A" else -1
-        box("li1", x - CUT / 2, min(-side * 1.355, side * BAR_HIGH),
-            x + CUT / 2, max(-side * 1.355, side * BAR_HIGH))
-        box("met1", x - 0.13, min(-side * 1.355, side * RAIL_HIGH),
-            x + 0.13, max(-side * 1.355, side * RAIL_HIGH))
+        box("li1", x - CUT / 2, min(-side * reach, side * BAR_HIGH),
+            x + CUT / 2, max(-side * reach, side * BAR_HIGH))
+        box("met1", x - 0.13, min(-side * reach, side * RAIL_HIGH),
+            x + 0.13, max(-side * reach, side * RAIL_HIGH))
 
     # CROSS-COUPLING RAILS
     # The tp and tn rails are exact mirror images about the x axis, with a
@@ -181,17 +187,19 @@ def draw_pair(layout):
     for i in range(-47, 48):
         for side in (1, -1):
             square("mcon", 0.36 * i, side * ring_y, CUT)
-    for i in range(-7, 8):
+    # the sides' cuts stop one cut space short of the corner cuts
+    licons, mcons = int((ring_y - 0.34) / 0.34), int((ring_y - 0.36) / 0.36)
+    for i in range(-licons, licons + 1):
         for side in (1, -1):
             square("licon", side * ring_x, 0.34 * i, CUT)
-    for i in range(-6, 7):
+    for i in range(-mcons, mcons + 1):
         for side in (1, -1):
             square("mcon", side * ring_x, 0.36 * i, CUT)
 
     # TAIL BUS
     box("met2", -outer_x, -0.32, outer_x, 0.32)
 
-    return cell
+    return cell, RAIL_HIGH, (RING_Y, outer_y)
 
 
 # VARACTOR
@@ -846,7 +854,7 @@ def draw(layout):
             for y in cuts(y1, y2, size, space, 0.06):
                 box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    pair = draw_pair(layout)
+    pair, pair_rail, ring = draw_pair(layout)
     side, (side_left, inner, side_right, outer), (rail_top, rail_bottom) = draw_varactor_side(layout)
     mirror = draw_mirror(layout)
 
@@ -855,8 +863,8 @@ def draw(layout):
     # and tn below, and the mirror sits east with its tail port on that axis. The bank
     # sits west with its switches on the axis, since the pair already fills the axis
     # between the arrays.
-    shift = GAP / 2 - inner
-    tank = (GAP / 2, rail_top + shift)
+    shift = ring[1] + ARRAY_SPACE - inner
+    tank = (inner + shift, rail_top + shift)
     bank, buses, lines, edge, landing, bank_tap = draw_bank(layout, tank)
     cell.insert(db.DCellInstArray(pair.cell_index(), db.DTrans()))
     cell.insert(db.DCellInstArray(side.cell_index(), db.DTrans(0, False, 0, shift)))
@@ -870,7 +878,7 @@ def draw(layout):
     for sign in (1, -1):
         for k in range(11):
             x = -15.5 + 2.9 * k + 0.1
-            box("met2", x, sign * 2.3, x + 2.4, sign * (GAP / 2 + 0.1))
+            box("met2", x, sign * (pair_rail - 0.1), x + 2.4, sign * (tank[0] + 0.1))
 
     # bank top plates, from their landings along the varactor rails' height
     for sign in (1, -1):
@@ -897,17 +905,17 @@ def draw(layout):
     vss_line = -(MIRROR_TAIL_Y - 0.4), -(MIRROR_TAIL_Y - 1.1)
     for sign in (1, -1):
         for level in (1, -1):
-            box("met1", sign * ring_inner, level * 2.6, sign * ring_outer, level * (GAP / 2 + 0.3))
+            box("met1", sign * ring_inner, level * ring[0], sign * ring_outer, level * (tank[0] + 0.3))
     box("met1", BANK_X + bank_tap - 0.23, -0.3, -16.95, 0.3)
-    box("met1", ring_inner, vss_line[0], ring_outer, -GAP / 2 - 1.0)
+    box("met1", ring_inner, vss_line[0], ring_outer, -tank[0] - 1.0)
     box("met2", ring_inner - 0.3, vss_line[0], MIRROR_X + 2.5, vss_line[1])
     vias("via1", ring_inner, vss_line[0], ring_outer, vss_line[1], 0.15, 0.17)
 
     # PORTS
-    label("met2_label", "tp", 0, GAP / 2 + 0.8)
-    label("met2_label", "tn", 0, -GAP / 2 - 0.8)
+    label("met2_label", "tp", 0, tank[0] + 0.8)
+    label("met2_label", "tn", 0, -tank[0] - 0.8)
     label("met2_label", "vtune", 0, (outer + rail_bottom) / 2 + shift)
-    label("met1_label", "vss", 0, 2.745)
+    label("met1_label", "vss", 0, sum(ring) / 2)
     east = MIRROR_X + 123.5
     for name, y in (("nbias", 46.4), ("ibias", 47.4), ("byp", 49.6), ("bypb", 50.3), ("win", 51.0), ("vdd", 51.7), ("on", 4.0)):
         label("met2_label", name, east, y - MIRROR_TAIL_Y)
