@@ -25,8 +25,8 @@
 * along the bottom edge is its mirror image.
 *
 * Magic's extraction of the drawn cell on its own, with its four ports
-* labelled, gives 6.5 fF between tp and tn, 13.2 fF from each of tp and tn
-* to vss and 22.1 fF from each to tail. The benches simulate the extracted
+* labelled, gives 7.8 fF between tp and tn, 13.1 fF from each of tp and tn
+* to vss and 30.9 fF from each to tail. The benches simulate the extracted
 * core, which carries them.
 .subckt acavco_pair tp tn tail vss
 

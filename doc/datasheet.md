@@ -59,6 +59,16 @@ The band moves with the corner. A PLL must be able to acquire anywhere from vtun
 
 The inductor is a centre-tapped coil whose halves couple with k = 0.6, so its common-mode inductance is 0.31 nH (block bench inductor_ac, 26 GHz self-resonance with its own 60 fF a side) and the tank's common mode rings near 2 f0 with the pair's second harmonic. The tail node and the common mode then swing by 104 to 169 mV at 2 f0 (tune bench, at the vtune step nearest 2.50 GHz), and the transistors' frequency at a given vtune is 1.4% lower and the tank swing 11% smaller than with uncoupled halves. At tt and vtune 0.94 V the wake bench gives 2.464 GHz and 2.00 Vpp with k = 0.6 (sign-off run), and 2.498 GHz and 2.24 Vpp on a copy of commit 2cc6d55 with the coupling removed and each half at 2.5 nH (`signoff sim signoff/acavco.toml wake --corner tt`).
 
+## Band selection
+
+The bank adds 15 steps of about 1% of frequency to the varactor's range, and the PLL selects the code before it locks. The procedure below is the one every testbench runs (benches/band_select.ctl), and every figure in this datasheet is taken at the code that it selects at its corner:
+1. With en high, hold vtune at 0.2 V and count the output frequency at code 3, then hold vtune at 1.6 V and count again. Do the same at code 12.
+2. Take 1/f^2 as linear in the code between the two codes at each vtune end, and predict f(0.2 V) and f(1.6 V) for every code.
+3. Choose the code whose smaller margin (2.40 GHz less f(0.2 V), and f(1.6 V) less 2.60 GHz) is largest, and count it at both ends.
+4. From those two counts and the step per code of step 2, predict the neighbour on the side of the smaller margin. If its smaller margin is predicted larger, count it too, and keep whichever of the two has the larger counted smaller margin.
+
+The selection counts at most eight times. The band is judged at vtune 1.6 V and not at the curve's peak, because a loop that overshoots the band's top must not meet the falling side of the curve. Each count in our testbenches starts the oscillator from its operating point and measures twelve periods from 12 ns, so a selection takes under 150 ns of oscillation. A counter in the PLL may count longer for resolution, and its counts take the varactor's oxide to the stress stated below.
+
 ## Phase noise
 
 The Python model (acavco/model.py) estimates phase noise at 1 MHz at five vtune points from 0.2 to 1.6 V and at the vtunes that give 2.40, 2.50 and 2.60 GHz on its own curve, at each corner. The specification's figure is the worst of those points. The model bench makes its inputs at the same corner: a C-V run of one varactor finger, an AC run of the inductor, drive runs of everything else on the tank, the operating point, AC and .noise of the whole circuit at each point, and at each point a weighting run. The weighting run forces the tank's differential voltage to the model's own amplitude and frequency with the coil in place and the common mode free, samples the tank and tail nodes at 32 phases of one cycle, and takes .noise of the circuit held at each of them. The pair's noise is weighted by the tank's phase sensitivity (sin^2 of the tank's phase) for the tank terms and by its amplitude sensitivity (cos^2) for AM-to-PM. The tail's noise near 2 f0 reaches the carrier through the 2 f0 component of the pair's steering. The terms at 1 MHz are:
