@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -199,6 +200,7 @@ def test_mc_post_reads_a_sine(tmp_path, capsys):
     time, value = sine(length=60e-9, amplitude=0.3)
     enable = np.where(time > 5e-9, 1.8, 0.0)
     write(tmp_path / "mc.dat", {"time": time, "v(en)": enable, "v(outp)": 1.5 + value, "v(outn)": 1.5 - value})
+    shutil.copy(CASES / "select.dat", tmp_path)
     post.mc(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(printed["started"]) == 1
@@ -211,6 +213,7 @@ def test_mc_post_flags_a_sample_that_never_starts(tmp_path, capsys):
     time = np.arange(0, 60e-9, 4e-12)
     write(tmp_path / "mc.dat", {"time": time, "v(en)": np.where(time > 5e-9, 1.8, 0.0),
                                 "v(outp)": np.full_like(time, 1.5), "v(outn)": np.full_like(time, 1.5)})
+    shutil.copy(CASES / "select.dat", tmp_path)
     post.mc(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(printed["started"]) == 0

@@ -1,8 +1,12 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from acavco import measure, post
 
+CASES = Path(__file__).parent / "cases"
 F0 = 2.47e9
 STEP = 4e-12
 
@@ -94,6 +98,7 @@ def test_tune_post_reads_the_stair_nearest_the_centre(tmp_path, capsys):
                                   "v(xdut.tp)": common + differential / 2, "v(xdut.tn)": common - differential / 2,
                                   "v(outp)": 1.5 + differential, "v(outn)": 1.5 - differential,
                                   "v(xdut.xcore.tail)": tail})
+    shutil.copy(CASES / "select.dat", tmp_path)
     post.tune(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(printed["vtune_2f0_v"]) == pytest.approx(0.9)
