@@ -317,6 +317,25 @@ class Tank:
         """Small-signal start-up loop gain: the pair's negative conductance over the tank loss."""
         return -self.drive.admittance.real[0] / base["loss"]
 
+    def start_up(self, drive):
+        """Frequency, tank loss and loop gain at the smallest amplitude of a drive run, at this vtune.
+
+        The drive may be another band code's than the model's own: it brings everything on the
+        tank but the inductor and the varactor, so the bank's units come with it.
+        """
+        if len(drive.amplitude) == 0 or len(drive.admittance) != len(drive.amplitude):
+            raise ModelError("the drive run holds no amplitude, or not one admittance an amplitude")
+        if not np.all(np.isfinite(drive.admittance)) or not drive.amplitude[0] > 0:
+            raise ModelError("the drive run's smallest amplitude or its admittance is not a number")
+        amplitude = drive.amplitude[0]
+        varactor = first_harmonic(self.varactor.volts, self.varactor.capacitance, self.vtune - self.v0, 0.5 * amplitude)
+        capacitance = drive.fixed_capacitance(amplitude, self.varactor) + self.inductor_capacitance + 0.5 * varactor
+        omega = 2 * np.pi * resonance(self.inductance, self.series_resistance, capacitance)
+        loss = (self.inductor_conductance(omega) + substrate_conductance(omega, self.substrate)
+                + 0.5 * self.varactor_conductance(self.vtune, self.v0, omega, amplitude))
+        return {"f": omega / (2 * np.pi), "capacitance": capacitance, "loss": loss,
+                "loop_gain": -drive.conductance(amplitude) / loss}
+
     def varactor_q(self, base):
         if not base["varactor_loss"]:
             raise ModelError("the kit's card has no varactor loss, so its Q is not defined")

@@ -294,6 +294,40 @@ def test_relaxation_and_loop_gain_of_a_known_drive():
     assert model_tank.loop_gain(state) == pytest.approx(PAIR_CONDUCTANCE / (1 + 0.01 ** 2) / state["loss"], rel=1e-9, abs=0)
 
 
+def one_point(capacitance, conductance=-4e-3, amplitude=0.05):
+    """A drive run of one amplitude, as the start-up run with every unit on makes it."""
+    return Drive(amplitude=np.array([amplitude]), admittance=np.array([conductance + 1j * DRIVE_OMEGA * capacitance]),
+                 omega=DRIVE_OMEGA, vtune=0.2, v0=1.8, tail_current=2.0e-3)
+
+
+def test_start_up_of_a_known_drive():
+    start = tank().start_up(drive())
+    frequency = resonant(DRIVE_CAPACITANCE + INDUCTOR_CAPACITANCE)
+    assert start["f"] == pytest.approx(frequency, rel=1e-9, abs=0)
+    assert start["loss"] == pytest.approx(tank_loss(2 * np.pi * frequency), rel=1e-9, abs=0)
+    assert start["loop_gain"] == pytest.approx(PAIR_CONDUCTANCE / (1 + 0.01 ** 2) / start["loss"], rel=1e-9, abs=0)
+
+
+def test_start_up_of_another_codes_drive_run():
+    bank = 0.3e-12  # F, every unit on
+    start = tank(False).start_up(one_point(DRIVE_CAPACITANCE + bank))
+    frequency = resonant(DRIVE_CAPACITANCE + bank + INDUCTOR_CAPACITANCE)
+    assert start["f"] == pytest.approx(frequency, rel=1e-9, abs=0)
+    assert start["capacitance"] == pytest.approx(DRIVE_CAPACITANCE + bank + INDUCTOR_CAPACITANCE, rel=1e-9, abs=0)
+    assert start["loop_gain"] == pytest.approx(4e-3 / tank_loss(2 * np.pi * frequency, False), rel=1e-9, abs=0)
+    assert start["f"] < tank(False).start_up(one_point(DRIVE_CAPACITANCE))["f"]
+
+
+@pytest.mark.parametrize("run", [
+    Drive(amplitude=np.array([]), admittance=np.array([], complex), omega=DRIVE_OMEGA, vtune=0.2, v0=1.8, tail_current=2e-3),
+    one_point(DRIVE_CAPACITANCE, conductance=float("nan")),
+    one_point(DRIVE_CAPACITANCE, amplitude=0.0),
+])
+def test_start_up_of_an_empty_or_garbled_drive_run_fails(run):
+    with pytest.raises(ModelError, match="drive run"):
+        tank().start_up(run)
+
+
 def test_varactor_q_needs_a_varactor_loss():
     state = tank().state()
     assert tank().varactor_q(state) == pytest.approx(state["omega"] * SIDE_CAPACITANCE / side_loss(state["omega"]), rel=1e-6, abs=0)
