@@ -41,7 +41,7 @@ WEIGHT_CYCLES = 16  # periods of the weighting transient, of which the last two 
 WEIGHT_STEPS = 200  # transient steps a period
 WEIGHT_SETTLED = 0.01  # V, largest change of a sampled node between the last two periods
 STEERING_FLOOR = 0.5  # of the largest steering, below which a phase gives no tail density
-ON_TANK = ("pair", "varactor", "buffer")  # blocks whose noise reaches the tank directly
+ON_TANK = ("pair", "varactor", "bank", "buffer")  # blocks whose noise reaches the tank directly
 THROUGH_TAIL = ("mirror", "enable")  # blocks whose noise reaches it only through the tail node
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
@@ -309,14 +309,31 @@ def group(name, core):
     if parts[0] != "xdut":
         return "bench"
     if len(parts) < 3 or parts[1] != "xcore":
-        return {"xinductor": "inductor", "xbuffer": "buffer", "xenable": "enable"}.get(parts[1], parts[1])
-    return core.get(parts[2], {"xpair": "pair", "xvaractor": "varactor", "xmirror": "mirror"}.get(parts[2], "mirror"))
+        return {"xinductor": "inductor", "xbuffer": "buffer", "xenable": "enable", "xbankdrive": "bank"}.get(parts[1], parts[1])
+    return core.get(parts[2], {"xpair": "pair", "xvaractor": "varactor", "xbank": "bank", "xmirror": "mirror"}.get(parts[2], "mirror"))
+
+
+def kit_part(line):
+    """(name, nodes, model) of a kit resistor or capacitor line, lower case, or None."""
+    words = re.split(r"[;$]", line)[0].lower().split()
+    if not words or words[0][0] != "x":
+        return None
+    for index, word in enumerate(words[1:], 1):
+        if re.match(r"sky130_fd_pr__(res|cap)_\w+$", word):
+            return words[0], words[1:index], word
+    return None
 
 
 def core_groups(netlist):
-    """Block of each device of a flat extracted core: pair, varactor or mirror."""
-    _, lines = subckt(netlist, "acavco_core")
-    blocks = {}
+    """Block of each device of a flat extracted core: pair, varactor or bank; the rest is the mirror's.
+
+    The bank's switches are found by their gates. Its MIMs and hold resistors are found from the
+    labelled nets bank_a0 to bank_b3 and hold0 to hold3, along the strings of resistors whose
+    inner nets have no label, and never through a port of the core.
+    """
+    ports, lines = subckt(netlist, "acavco_core")
+    ports = {port.lower() for port in ports}
+    blocks, parts, switches, drawn = {}, [], set(), True
     for line in lines:
         found = device(line)
         if found:
@@ -325,6 +342,35 @@ def core_groups(netlist):
                 blocks[name.lower()] = "varactor"
             elif gate in ("tp", "tn") and {drain, source} & {"tp", "tn"}:
                 blocks[name.lower()] = "pair"
+            elif re.fullmatch(r"sw[0-3]", gate.lower()):
+                blocks[name.lower()] = "bank"
+                switches.add(gate.lower())
+            continue
+        part = kit_part(line)
+        if part and len(part[1]) >= 2:
+            parts.append((part[0], part[1][:2], part[2]))
+        elif re.match(r"(?i)\s*x\S*\s.*\bacavco_bank\s*$", re.split(r"[;$]", line)[0]):
+            drawn = False
+
+    # BANK MIMS AND HOLD RESISTORS
+    reached = {node for _, ends, _ in parts for node in ends if re.fullmatch(r"(bank_[ab]|hold)[0-3]", node)}
+    grown = True
+    while grown:
+        grown = False
+        for name, ends, _ in parts:
+            if name not in blocks and set(ends) & reached:
+                blocks[name] = "bank"
+                reached |= set(ends) - ports
+                grown = True
+
+    # A flat core with the bank's ports must show all of it, or its noise would go to the mirror.
+    if drawn and {"sw0", "sw1", "sw2", "sw3"} <= ports:
+        mims = {node for name, ends, model in parts if blocks.get(name) == "bank" and "cap_mim" in model for node in ends}
+        holds = {node for name, ends, model in parts if blocks.get(name) == "bank" and "res_" in model for node in ends}
+        missing = ({f"sw{bit}" for bit in range(4)} - switches) | ({f"hold{bit}" for bit in range(4)} - holds) \
+            | ({f"bank_{side}{bit}" for side in "ab" for bit in range(4)} - mims)
+        if missing:
+            raise BenchError(f"the core's bank is not whole in the netlist: nothing found on {', '.join(sorted(missing))}")
     return blocks
 
 
@@ -592,7 +638,7 @@ def report(name, model, result, balanced, extras, parts, kelvin):
 
     # NOISE AT THE BALANCED POINT
     post.say(f"in_tank_{name}_pa", np.sqrt(balanced["tank_noise"]) * 1e12)
-    for block in ("pair", "inductor", "buffer", "mirror"):
+    for block in ("pair", "inductor", "bank", "buffer", "mirror"):
         post.say(f"tank_share_{block}_{name}_pct", 100 * extras["split"].get(block, 0.0) / balanced["tank_noise"])
     post.say(f"tank_share_varactor_{name}_pct", 100 * balanced["varactor_noise"] / balanced["tank_noise"])
     on_tank = sum(extras["split"].get(block, 0.0) for block in ON_TANK)

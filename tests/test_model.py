@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -522,6 +523,10 @@ CORE = {"x10": "pair", "x11": "pair", "x0": "varactor"}
     ("onoise.m.xdut.xcore.x7.msky130_fd_pr__nfet_01v8", "mirror"),
     ("onoise.m.xdut.xbuffer.xm1.msky130_fd_pr__nfet_01v8_lvt", "buffer"),
     ("onoise.m.xdut.xenable.xmn1.msky130_fd_pr__nfet_01v8", "enable"),
+    ("onoise.m.xdut.xcore.xbank.xs3.msky130_fd_pr__nfet_01v8", "bank"),
+    ("onoise_r.xdut.xcore.xbank.xr0a1.x0.rbody", "bank"),
+    ("onoise.m.xdut.xbankdrive.xmg2n.msky130_fd_pr__nfet_01v8", "bank"),
+    ("onoise.m.xdut.xcore.xbank.xs3.msky130_fd_pr__nfet_01v8.id", None),
     ("onoise_r.xdut.xinductor.rp", "inductor"),
     ("onoise_r.xdut.xbuffer.xrg.rbody", "buffer"),
     ("onoise_r.xdut.xcore.x13.x0.rbody", "mirror"),
@@ -650,6 +655,47 @@ def test_parameter_without_a_value_fails():
         modelbench.device(line)
     with pytest.raises(BenchError, match="unparsed parameter"):
         modelbench.core_groups(CORE_NETLIST.replace("X7 tail nbias src vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=8", line))
+
+
+def bank_core():
+    """An extracted core with the bank: a switch, two MIMs and two strings of two hold resistors a bit."""
+    lines = [".subckt acavco_core tp tn vtune ibias nbias on byp bypb win sw0 sw1 sw2 sw3 hold0 hold1 hold2 hold3 vdd vss",
+             "X0 tp vtune tp tp sky130_fd_pr__pfet_01v8 l=0.18 w=4 m=145",
+             "X10 tail tn tp vss sky130_fd_pr__nfet_01v8 l=0.15 w=100.8 nf=36",
+             "X13 net_54_15_235 net_81_16_065 vss sky130_fd_pr__res_high_po_0p35 l=25",
+             "X141 xmirror_filt vss sky130_fd_pr__cap_mim_m3_1 l=50 w=50"]
+    for bit in range(4):
+        lines += [f"X{200 + bit} bank_b{bit} sw{bit} bank_a{bit} vss sky130_fd_pr__nfet_01v8 l=0.15 w={16 << bit} nf={4 << bit}",
+                  f"X{210 + bit} tp bank_a{bit} sky130_fd_pr__cap_mim_m3_1 l=4.5 w=4.5",
+                  f"X{220 + bit} tn bank_b{bit} sky130_fd_pr__cap_mim_m3_1 l=4.5 w=4.5 $ unit {bit}",
+                  f"X{230 + bit} bank_a{bit} net_{bit}_a vss sky130_fd_pr__res_high_po_0p35 l=25",
+                  f"X{240 + bit} net_{bit}_a hold{bit} vss sky130_fd_pr__res_high_po_0p35 l=25",
+                  f"X{250 + bit} hold{bit} net_{bit}_b vss sky130_fd_pr__res_high_po_0p35 l=25",
+                  f"X{260 + bit} net_{bit}_b bank_b{bit} vss sky130_fd_pr__res_high_po_0p35 l=25"]
+    return "\n".join(lines + ["C0 tp vss 1.5f", ".ends acavco_core", ""])
+
+
+def test_core_groups_of_an_extracted_bank():
+    blocks = modelbench.core_groups(bank_core())
+    bank = {f"x{number}" for start in range(200, 270, 10) for number in range(start, start + 4)}
+    assert blocks == {"x0": "varactor", "x10": "pair", **{name: "bank" for name in bank}}
+    assert modelbench.group("onoise_r.xdut.xcore.x240.x0.rbody", blocks) == "bank"
+    assert modelbench.group("onoise.m.xdut.xcore.x203.msky130_fd_pr__nfet_01v8", blocks) == "bank"
+    assert modelbench.group("onoise_r.xdut.xcore.x13.x0.rbody", blocks) == "mirror"
+
+
+def test_core_groups_of_the_schematic_core():
+    text = (Path(modelbench.ROOT) / "cells" / "acavco_core.spice").read_text()
+    assert modelbench.core_groups(text) == {}
+
+
+@pytest.mark.parametrize("label", ["sw3", "hold1", "bank_b2"])
+def test_core_groups_of_a_bank_without_a_label_fails(label):
+    lines = bank_core().splitlines()
+    lost = [re.sub(rf"\b{label}\b", "net_lost", line) if line.startswith("X") else line for line in lines]
+    assert lost != lines
+    with pytest.raises(BenchError, match=f"not whole.*{label}"):
+        modelbench.core_groups("\n".join(lost))
 
 
 # VARACTOR FINGER
