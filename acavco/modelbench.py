@@ -1,8 +1,9 @@
 """Command benches of the model: `python3 -m acavco.modelbench model` and `... agree`.
 
 Both run at one corner and sample from $SIGNOFF_DIR, with the cells of $SIGNOFF_NETLIST and
-the models of $SIGNOFF_HEADER. model prints the model's figures; agree also runs the whole
-circuit's transient at the same vtune points and prints the model's frequency error.
+the models of $SIGNOFF_HEADER. Each first selects the band as the decks do and runs every later
+deck at the chosen code. model prints the model's figures; agree also runs the whole circuit's
+transient at the same vtune points and prints the model's frequency error.
 """
 
 import os
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extracted, measure, post
+from . import band, extracted, measure, post
 from .model import (BOLTZMANN, ZERO_CELSIUS, Drive, ModelError, Tank, Varactor, cycle_parts, dbc, second_harmonic,
                     substrate_sides, tail_parts)
 
@@ -44,6 +45,9 @@ STEERING_FLOOR = 0.5  # of the largest steering, below which a phase gives no ta
 ON_TANK = ("pair", "varactor", "bank", "buffer")  # blocks whose noise reaches the tank directly
 THROUGH_TAIL = ("mirror", "enable")  # blocks whose noise reaches it only through the tail node
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+# The selection runs as signoff's decks do, with benches/ found from the project's root and its
+# record printed to ten digits.
+SELECT_INIT = SPICEINIT + f"set numdgt=10\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n"
 
 
 class BenchError(RuntimeError):
@@ -66,10 +70,10 @@ def environment():
             "temperature": float(os.environ["SIGNOFF_TEMP"])}
 
 
-def simulate(folder, name, body, env):
+def simulate(folder, name, body, env, init=SPICEINIT):
     """Write NAME.sp with the corner's header and cells, run ngspice on it in folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(init)
     deck = "\n".join([f"acavco model, {name}", f".include {env['header']}", f".include {env['netlist']}", body, ".end", ""])
     (folder / f"{name}.sp").write_text(deck)
     with open(folder / f"{name}.log", "w") as log:
@@ -167,6 +171,38 @@ def varactor_finger(netlist):
     return " ".join(f"{key}={value:.6g}" for key, value in shape.items()), fingers
 
 
+# BAND SELECTION
+
+def select_band(env, folder):
+    """The band selection of the decks, run on the whole circuit; its figures printed, (code, counts) returned."""
+    body = f"""
+{top_cell()}
+.include {ROOT / 'benches' / 'fixture.inc'}
+.include {ROOT / 'benches' / 'noise.inc'}
+
+* CONTROLS
+* The selection holds en and vtune itself, so these sources only idle.
+ven en_source 0 0
+vtune tune_source 0 0.9
+
+.control
+source benches/band_select.ctl
+.endc"""
+    simulate(folder, "band", body, env, init=SELECT_INIT)
+    code, counts = band.check(band.read(folder / "select.dat"))
+    if band.report(folder, post.say) != code:
+        raise BenchError(f"{folder / 'select.dat'} gives two codes")
+    return code, counts
+
+
+def band_param(env):
+    """The line that holds a deck at the bench's code; it must follow the fixture, whose own .param it overrides."""
+    code = env.get("band")
+    if not isinstance(code, int) or not 0 <= code < band.CODES:
+        raise BenchError(f"a deck on the fixture needs a band code of 0 to {band.CODES - 1}, not {code!r}")
+    return f".param band={code} band_counting=0"
+
+
 # BLOCK RUNS
 
 def block_runs(env, folder):
@@ -226,8 +262,8 @@ def driven_top():
     return text
 
 
-def driven_fixture(bias):
-    """benches/fixture.inc with the driven top in place of the macro and the bias current scaled."""
+def driven_fixture(env, bias):
+    """benches/fixture.inc with the driven top in place of the macro, the bias current scaled, at the bench's code."""
     text = (ROOT / "benches" / "fixture.inc").read_text()
     text, count = re.subn(r"(?im)^(xdut\s+.*)\bacavco\s*$", r"\1tp tn acavco_driven", text)
     source = re.findall(r"(?im)^ibias\s+vbias\s+ibias\s+(\S+)\s*$", text)
@@ -235,7 +271,7 @@ def driven_fixture(bias):
         raise BenchError("benches/fixture.inc has no single xdut acavco line and ibias source")
     current = extracted.value(source[0])
     text = re.sub(r"(?im)^(ibias\s+vbias\s+ibias\s+)\S+\s*$", rf"\g<1>{current * bias:.6g}", text)
-    return text
+    return f"{text}\n{band_param(env)}"
 
 
 def drive_runs(env, folder, v0, bias=1.0):
@@ -243,7 +279,7 @@ def drive_runs(env, folder, v0, bias=1.0):
     amplitudes = " ".join(f"{amplitude:g}" for amplitude in DRIVE_AMPLITUDES)
     body = f"""
 {driven_top()}
-{driven_fixture(bias)}
+{driven_fixture(env, bias)}
 ven en_source 0 {{vdd}}
 vtune tune_source 0 {DRIVE_VTUNE}
 
@@ -394,6 +430,7 @@ def point_runs(env, folder, blocks, vtune):
     body = f"""
 {top_cell()}
 .include {ROOT / 'benches' / 'fixture.inc'}
+{band_param(env)}
 ven en_source 0 {{vdd}}
 vtune tune_source 0 {vtune}
 
@@ -406,7 +443,7 @@ btail probe 0 v=v(xdut.xinductor.mp)+v(xdut.xinductor.mn)-2*v(vdd)
 .control
 set filetype=ascii
 op
-write op.raw v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail)
+write op.raw v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail) v(band0) v(band1) v(band2) v(band3)
 ac lin {count} {start} {stop}
 write ac.raw v(xdut.tp) v(xdut.tn)
 noise v(xdut.tp, xdut.tn) iac lin {count} {start} {stop} 1
@@ -421,6 +458,9 @@ write tune.raw
 .endc"""
     simulate(folder, "whole", body, env)
     operating = read_raw(folder / "op.raw")
+    held = code_of(operating, env["vdd"])
+    if held != env["band"]:
+        raise BenchError(f"the band pins hold code {held}, not the selected {env['band']}")
     tp, tn = operating["v(xdut.tp)"][0], operating["v(xdut.tn)"][0]
     if abs(tp - tn) > 1e-3:
         raise BenchError(f"the operating point is not the balanced one: tp {tp:.4f} V, tn {tn:.4f} V")
@@ -430,6 +470,17 @@ write tune.raw
     return {"v0": 0.5 * (tp + tn), "tail_v": operating["v(xdut.xcore.tail)"][0], "frequency": ac["frequency"].real, "impedance": ac["v(xdut.tp)"] - ac["v(xdut.tn)"],
             "carrier": carrier, "carrier_split": split(carrier, core), "tail": tail, "tail_split": split(tail, core),
             "tune": tune}
+
+
+def code_of(operating, vdd):
+    """Band code on the pins of an operating point; a pin between the rails fails."""
+    code = 0
+    for bit in range(4):
+        level = operating[f"v(band{bit})"][0] / vdd
+        if 0.1 < level < 0.9:
+            raise BenchError(f"band{bit} sits at {level:.2f} of vdd")
+        code += (level > 0.5) << bit
+    return code
 
 
 def tank(env, blocks, drives, runs, vtune):
@@ -470,6 +521,7 @@ def weighting_run(env, folder, vtune, frequency, amplitude):
     body = f"""
 {top_cell()}
 .include {ROOT / 'benches' / 'fixture.inc'}
+{band_param(env)}
 ven en_source 0 {{vdd}}
 vtune tune_source 0 {vtune}
 
@@ -521,7 +573,7 @@ def held_runs(env, folder, vtune, frequency, samples):
                      f"ac lin 1 {2 * frequency:.6f} {2 * frequency:.6f}", f"write steer_{index}.raw v(current)"]
     body = f"""
 {driven_top()}
-{driven_fixture(1.0)}
+{driven_fixture(env, 1.0)}
 ven en_source 0 {{vdd}}
 vtune tune_source 0 {vtune}
 
@@ -708,17 +760,18 @@ def write_curve(path, result):
 
 def model_bench(env):
     print("model: every phase-noise figure is an estimate from .noise, weighted over the cycle (Leeson form)")
+    env["band"], _ = select_band(env, env["folder"] / "band")
     blocks = block_runs(env, env["folder"] / "blocks")
     kelvin = env["temperature"] + ZERO_CELSIUS
     post.say("inductor_nh", blocks["inductance"] * 1e9)
     post.say("inductor_r_ohm", blocks["series_resistance"])
     post.say("inductor_c_ff", blocks["inductor_c"] * 1e15)
     results, drives = solve_points(env, blocks, POINTS)
-    band = {name: vtune_for(results, target) for name, target in BAND_POINTS.items()}
-    results.update(solve_points(env, blocks, sorted(set(band.values()) - set(results)), drives)[0])
+    named = {name: vtune_for(results, target) for name, target in BAND_POINTS.items()}
+    results.update(solve_points(env, blocks, sorted(set(named.values()) - set(results)), drives)[0])
     post.say("tail_ma", drives[0].tail_current * 1e3)
     post.say("pair_start_ms", -drives[0].admittance.real[0] * 1e3)
-    for name, vtune in band.items():
+    for name, vtune in named.items():
         post.say(f"vtune_{name}_v", vtune)
 
     core = core_groups(blocks["netlist"])
@@ -729,14 +782,14 @@ def model_bench(env):
         weighted[vtune] = (model, model.phase_noise(), balanced, extras, parts)
 
     totals, old = {}, {}
-    labels = [(tag(vtune), vtune) for vtune in POINTS] + [(name, vtune) for name, vtune in band.items()]
+    labels = [(tag(vtune), vtune) for vtune in POINTS] + [(name, vtune) for name, vtune in named.items()]
     for name, vtune in labels:
         model, result, balanced, extras, parts = weighted[vtune]
         totals[vtune], old[vtune] = report(name, model, result, balanced, extras, parts, kelvin)
     # FIGURE OF MERIT at 2.50 GHz, with the core's power: the tail current from vdd through the coil
     power = env["vdd"] * drives[0].tail_current
     post.say("p_core_mw", power * 1e3)
-    post.say("fom_centre_db", -totals[band["centre"]] + 20 * np.log10(CENTRE / OFFSET) - 10 * np.log10(power / 1e-3))
+    post.say("fom_centre_db", -totals[named["centre"]] + 20 * np.log10(CENTRE / OFFSET) - 10 * np.log10(power / 1e-3))
 
     where, highest = worst(totals)
     post.say("pn_worst_vtune_v", where)
@@ -766,6 +819,7 @@ def transient(env, folder, points):
 {top_cell()}
 .include {ROOT / 'benches' / 'fixture.inc'}
 .include {ROOT / 'benches' / 'noise.inc'}
+{band_param(env)}
 ven en_source 0 {{vdd}}
 vtune tune_source 0 pwl({wave})
 
@@ -795,6 +849,7 @@ wrdata agree.dat v(tune_source) v(xdut.tp) v(xdut.tn) v(outp) v(outn)
 
 def agree_bench(env):
     print("agree: the model as the kit's card has it (no varactor resistance) against the whole circuit's transient")
+    env["band"], _ = select_band(env, env["folder"] / "band")
     blocks = block_runs(env, env["folder"] / "blocks")
     results, drives = solve_points(env, blocks, POINTS)
     cards = {vtune: card(model).state() for vtune, (model, _, _) in results.items()}

@@ -698,6 +698,48 @@ def test_core_groups_of_a_bank_without_a_label_fails(label):
         modelbench.core_groups("\n".join(lost))
 
 
+# BAND CODE
+
+@pytest.mark.parametrize("code", [0, 6, 15])
+def test_band_param_follows_the_code(code):
+    assert modelbench.band_param({"band": code}) == f".param band={code} band_counting=0"
+
+
+@pytest.mark.parametrize("env", [{}, {"band": 16}, {"band": -1}, {"band": "7"}, {"band": 7.0}, {"band": None}])
+def test_band_param_without_a_code_fails(env):
+    with pytest.raises(BenchError, match="band code"):
+        modelbench.band_param(env)
+
+
+def test_driven_fixture_ends_at_the_code():
+    text = modelbench.driven_fixture({"band": 9}, 1.05)
+    assert re.search(r"(?m)^\.param band=15 ", text)
+    assert text.rstrip().splitlines()[-1] == ".param band=9 band_counting=0"
+    assert re.search(r"(?m)^ibias vbias ibias 0\.000105$", text)
+    assert re.search(r"(?m)^xdut .* tp tn acavco_driven$", text)
+    with pytest.raises(BenchError):
+        modelbench.driven_fixture({}, 1.0)
+
+
+def pins(code, vdd=1.62, middle=None):
+    levels = {f"v(band{bit})": np.array([vdd * (code >> bit & 1)]) for bit in range(4)}
+    if middle is not None:
+        levels[f"v(band{middle})"] = np.array([0.5 * vdd])
+    return levels
+
+
+@pytest.mark.parametrize("code", [0, 5, 10, 15])
+def test_code_of_the_band_pins(code):
+    assert modelbench.code_of(pins(code), 1.62) == code
+
+
+def test_code_of_a_pin_between_the_rails_fails():
+    with pytest.raises(BenchError, match="band2"):
+        modelbench.code_of(pins(15, middle=2), 1.62)
+    with pytest.raises(KeyError):
+        modelbench.code_of({"v(band0)": np.array([0.0])}, 1.8)
+
+
 # VARACTOR FINGER
 
 def test_varactor_finger_and_count():
