@@ -44,6 +44,7 @@ WEIGHT_SETTLED = 0.01  # V, largest change of a sampled node between the last tw
 STEERING_FLOOR = 0.5  # of the largest steering, below which a phase gives no tail density
 ON_TANK = ("pair", "varactor", "bank", "buffer")  # blocks whose noise reaches the tank directly
 THROUGH_TAIL = ("mirror", "enable")  # blocks whose noise reaches it only through the tail node
+ALL_ON = 15  # band code with every bank unit on
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 # The selection runs as signoff's decks do, with benches/ found from the project's root and its
 # record printed to ten digits.
@@ -203,6 +204,17 @@ def band_param(env):
     return f".param band={code} band_counting=0"
 
 
+def all_on_frequency(counts):
+    """Frequency of code 15 at the lowest vtune: its own count, or else the probes' prediction."""
+    level = band.LEVELS[0]
+    if (ALL_ON, level) in counts:
+        return counts[(ALL_ON, level)]
+    try:
+        return band.predicted(counts, ALL_ON)[0]
+    except KeyError as error:
+        raise BenchError(f"the band selection has no probe count {error.args[0]}") from None
+
+
 # BLOCK RUNS
 
 def block_runs(env, folder):
@@ -274,9 +286,9 @@ def driven_fixture(env, bias):
     return f"{text}\n{band_param(env)}"
 
 
-def drive_runs(env, folder, v0, bias=1.0):
+def drive_runs(env, folder, v0, bias=1.0, amplitudes=DRIVE_AMPLITUDES, frequency=DRIVE_FREQUENCY):
     """Fundamental admittance at the tank nodes, forced by a sine of each amplitude, at one vtune."""
-    amplitudes = " ".join(f"{amplitude:g}" for amplitude in DRIVE_AMPLITUDES)
+    levels = " ".join(f"{amplitude:g}" for amplitude in amplitudes)
     body = f"""
 {driven_top()}
 {driven_fixture(env, bias)}
@@ -286,8 +298,8 @@ vtune tune_source 0 {DRIVE_VTUNE}
 * TANK DRIVE
 * 1 ohm of source resistance; the admittance is taken against the voltage at the nodes.
 .param amplitude=1
-vtp tp_source 0 dc {v0:.6f} sin({v0:.6f} {{amplitude/2}} {DRIVE_FREQUENCY:g} 0 0 0)
-vtn tn_source 0 dc {v0:.6f} sin({v0:.6f} {{amplitude/2}} {DRIVE_FREQUENCY:g} 0 0 180)
+vtp tp_source 0 dc {v0:.6f} sin({v0:.6f} {{amplitude/2}} {frequency:.6g} 0 0 0)
+vtn tn_source 0 dc {v0:.6f} sin({v0:.6f} {{amplitude/2}} {frequency:.6g} 0 0 180)
 rtp tp_source tp 1
 rtn tn_source tn 1
 
@@ -295,28 +307,28 @@ rtn tn_source tn 1
 set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn) i(vtp) i(vtn)
-foreach level {amplitudes}
+foreach level {levels}
   alterparam amplitude = $level
   reset
-  tran 4p {DRIVE_CYCLES / DRIVE_FREQUENCY:g} 0 4p
+  tran 4p {DRIVE_CYCLES / frequency:g} 0 4p
   wrdata drive_{{$level}}.dat v(tp) v(tn) i(vtp) i(vtn)
 end
 .endc"""
     simulate(folder, "drive", body, env)
-    period = 1 / DRIVE_FREQUENCY
+    period = 1 / frequency
     amplitude, admittance, tail = [], [], []
-    for nominal in DRIVE_AMPLITUDES:
+    for nominal in amplitudes:
         data = measure.read_wrdata(folder / f"drive_{nominal:g}.dat", ["v(tp)", "v(tn)", "i(vtp)", "i(vtn)"])
         stop = data["time"][-1]
         start = stop - DRIVE_KEPT * period
-        voltage = harmonic(data["time"], data["v(tp)"] - data["v(tn)"], start, stop)
-        current = harmonic(data["time"], 0.5 * (data["i(vtn)"] - data["i(vtp)"]), start, stop)
+        voltage = harmonic(data["time"], data["v(tp)"] - data["v(tn)"], start, stop, frequency)
+        current = harmonic(data["time"], 0.5 * (data["i(vtn)"] - data["i(vtp)"]), start, stop, frequency)
         amplitude.append(abs(voltage))
         admittance.append(current / voltage)
         time, total = measure.window(data["time"], -(data["i(vtp)"] + data["i(vtn)"]), start, stop)
         tail.append(np.trapezoid(total, time) / (time[-1] - time[0]))
     order = np.argsort(amplitude)
-    return Drive(amplitude=np.array(amplitude)[order], admittance=np.array(admittance)[order], omega=2 * np.pi * DRIVE_FREQUENCY,
+    return Drive(amplitude=np.array(amplitude)[order], admittance=np.array(admittance)[order], omega=2 * np.pi * frequency,
                  vtune=DRIVE_VTUNE, v0=v0, tail_current=float(np.median(tail)))
 
 
@@ -760,7 +772,7 @@ def write_curve(path, result):
 
 def model_bench(env):
     print("model: every phase-noise figure is an estimate from .noise, weighted over the cycle (Leeson form)")
-    env["band"], _ = select_band(env, env["folder"] / "band")
+    env["band"], counts = select_band(env, env["folder"] / "band")
     blocks = block_runs(env, env["folder"] / "blocks")
     kelvin = env["temperature"] + ZERO_CELSIUS
     post.say("inductor_nh", blocks["inductance"] * 1e9)
@@ -773,6 +785,20 @@ def model_bench(env):
     post.say("pair_start_ms", -drives[0].admittance.real[0] * 1e3)
     for name, vtune in named.items():
         post.say(f"vtune_{name}_v", vtune)
+
+    # START-UP WITH EVERY UNIT ON
+    # One drive run at the smallest amplitude with code 15, at the frequency that the selection
+    # counted (or predicted from its probes) for code 15 at the lowest vtune, since the switches'
+    # loss grows with frequency and 2.5 GHz would overstate it. The model at the lowest point then
+    # adds the varactor and takes the tank loss at its own small-signal resonance, which sits a
+    # few percent under the count because the devices hold more capacitance at the balanced point.
+    bottom = results[POINTS[0]][0]
+    all_on = drive_runs({**env, "band": ALL_ON}, env["folder"] / "drive_all_on", bottom.v0, amplitudes=DRIVE_AMPLITUDES[:1],
+                        frequency=all_on_frequency(counts))
+    start = bottom.start_up(all_on)
+    post.say("f_all_on_ghz", start["f"] / 1e9)
+    post.say("pair_start_all_on_ms", -all_on.admittance.real[0] * 1e3)
+    post.say("loop_gain_all_on", start["loop_gain"])
 
     core = core_groups(blocks["netlist"])
     weighted = {}

@@ -4,10 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from acavco import model, modelbench
+from acavco import band, model, modelbench
 from acavco.model import Drive, ModelError, Tank, Varactor
 from acavco.modelbench import BenchError
 
+CASES = Path(__file__).parent / "cases"
 KELVIN = 300.0
 VOLTS = np.linspace(-3.2, 1.6, 4801)  # gate-to-tank voltage of the C-V table
 
@@ -719,6 +720,28 @@ def test_driven_fixture_ends_at_the_code():
     assert re.search(r"(?m)^xdut .* tp tn acavco_driven$", text)
     with pytest.raises(BenchError):
         modelbench.driven_fixture({}, 1.0)
+
+
+def record_counts():
+    return band.check(band.read(CASES / "select.dat"))[1]
+
+
+def test_all_on_frequency_of_a_counted_code():
+    counts = record_counts()
+    assert modelbench.all_on_frequency(counts) == 2.34905e9
+
+
+def test_all_on_frequency_predicted_from_the_probes():
+    counts = {key: value for key, value in record_counts().items() if key[0] != 15}
+    low, high = counts[(3, 0.2)] ** -2, counts[(12, 0.2)] ** -2
+    assert modelbench.all_on_frequency(counts) == pytest.approx((low + 12 * (high - low) / 9) ** -0.5, rel=1e-12, abs=0)
+    assert modelbench.all_on_frequency(counts) == pytest.approx(2.34905e9, rel=3e-3, abs=0)
+
+
+def test_all_on_frequency_without_a_probe_fails():
+    counts = {key: value for key, value in record_counts().items() if key not in ((15, 0.2), (12, 0.2))}
+    with pytest.raises(BenchError, match="probe count"):
+        modelbench.all_on_frequency(counts)
 
 
 def pins(code, vdd=1.62, middle=None):
