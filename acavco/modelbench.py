@@ -1,8 +1,9 @@
 """Command benches of the model: `python3 -m acavco.modelbench model` and `... agree`.
 
 Both run at one corner and sample from $SIGNOFF_DIR, with the cells of $SIGNOFF_NETLIST and
-the models of $SIGNOFF_HEADER. model prints the model's figures; agree also runs the whole
-circuit's transient at the same vtune points and prints the model's frequency error.
+the models of $SIGNOFF_HEADER. Each first selects the band as the decks do and runs every later
+deck at the chosen code. model prints the model's figures; agree also runs the whole circuit's
+transient at the same vtune points and prints the model's frequency error.
 """
 
 import os
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extracted, measure, post
+from . import band, extracted, measure, post
 from .model import (BOLTZMANN, ZERO_CELSIUS, Drive, ModelError, Tank, Varactor, cycle_parts, dbc, second_harmonic,
                     substrate_sides, tail_parts)
 
@@ -41,9 +42,13 @@ WEIGHT_CYCLES = 16  # periods of the weighting transient, of which the last two 
 WEIGHT_STEPS = 200  # transient steps a period
 WEIGHT_SETTLED = 0.01  # V, largest change of a sampled node between the last two periods
 STEERING_FLOOR = 0.5  # of the largest steering, below which a phase gives no tail density
-ON_TANK = ("pair", "varactor", "buffer")  # blocks whose noise reaches the tank directly
+ON_TANK = ("pair", "varactor", "bank", "buffer")  # blocks whose noise reaches the tank directly
 THROUGH_TAIL = ("mirror", "enable")  # blocks whose noise reaches it only through the tail node
+ALL_ON = 15  # band code with every bank unit on
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+# The selection runs as signoff's decks do, with benches/ found from the project's root and its
+# record printed to ten digits.
+SELECT_INIT = SPICEINIT + f"set numdgt=10\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n"
 
 
 class BenchError(RuntimeError):
@@ -66,10 +71,10 @@ def environment():
             "temperature": float(os.environ["SIGNOFF_TEMP"])}
 
 
-def simulate(folder, name, body, env):
+def simulate(folder, name, body, env, init=SPICEINIT):
     """Write NAME.sp with the corner's header and cells, run ngspice on it in folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(init)
     deck = "\n".join([f"acavco model, {name}", f".include {env['header']}", f".include {env['netlist']}", body, ".end", ""])
     (folder / f"{name}.sp").write_text(deck)
     with open(folder / f"{name}.log", "w") as log:
@@ -167,6 +172,49 @@ def varactor_finger(netlist):
     return " ".join(f"{key}={value:.6g}" for key, value in shape.items()), fingers
 
 
+# BAND SELECTION
+
+def select_band(env, folder):
+    """The band selection of the decks, run on the whole circuit; its figures printed, (code, counts) returned."""
+    body = f"""
+{top_cell()}
+.include {ROOT / 'benches' / 'fixture.inc'}
+.include {ROOT / 'benches' / 'noise.inc'}
+
+* CONTROLS
+* The selection holds en and vtune itself, so these sources only idle.
+ven en_source 0 0
+vtune tune_source 0 0.9
+
+.control
+source benches/band_select.ctl
+.endc"""
+    simulate(folder, "band", body, env, init=SELECT_INIT)
+    code, counts = band.check(band.read(folder / "select.dat"))
+    if band.report(folder, post.say) != code:
+        raise BenchError(f"{folder / 'select.dat'} gives two codes")
+    return code, counts
+
+
+def band_param(env):
+    """The line that holds a deck at the bench's code; it must follow the fixture, whose own .param it overrides."""
+    code = env.get("band")
+    if not isinstance(code, int) or not 0 <= code < band.CODES:
+        raise BenchError(f"a deck on the fixture needs a band code of 0 to {band.CODES - 1}, not {code!r}")
+    return f".param band={code} band_counting=0"
+
+
+def all_on_frequency(counts):
+    """Frequency of code 15 at the lowest vtune: its own count, or else the probes' prediction."""
+    level = band.LEVELS[0]
+    if (ALL_ON, level) in counts:
+        return counts[(ALL_ON, level)]
+    try:
+        return band.predicted(counts, ALL_ON)[0]
+    except KeyError as error:
+        raise BenchError(f"the band selection has no probe count {error.args[0]}") from None
+
+
 # BLOCK RUNS
 
 def block_runs(env, folder):
@@ -226,8 +274,8 @@ def driven_top():
     return text
 
 
-def driven_fixture(bias):
-    """benches/fixture.inc with the driven top in place of the macro and the bias current scaled."""
+def driven_fixture(env, bias):
+    """benches/fixture.inc with the driven top in place of the macro, the bias current scaled, at the bench's code."""
     text = (ROOT / "benches" / "fixture.inc").read_text()
     text, count = re.subn(r"(?im)^(xdut\s+.*)\bacavco\s*$", r"\1tp tn acavco_driven", text)
     source = re.findall(r"(?im)^ibias\s+vbias\s+ibias\s+(\S+)\s*$", text)
@@ -235,23 +283,23 @@ def driven_fixture(bias):
         raise BenchError("benches/fixture.inc has no single xdut acavco line and ibias source")
     current = extracted.value(source[0])
     text = re.sub(r"(?im)^(ibias\s+vbias\s+ibias\s+)\S+\s*$", rf"\g<1>{current * bias:.6g}", text)
-    return text
+    return f"{text}\n{band_param(env)}"
 
 
-def drive_runs(env, folder, v0, bias=1.0):
+def drive_runs(env, folder, v0, bias=1.0, amplitudes=DRIVE_AMPLITUDES, frequency=DRIVE_FREQUENCY):
     """Fundamental admittance at the tank nodes, forced by a sine of each amplitude, at one vtune."""
-    amplitudes = " ".join(f"{amplitude:g}" for amplitude in DRIVE_AMPLITUDES)
+    levels = " ".join(f"{amplitude:g}" for amplitude in amplitudes)
     body = f"""
 {driven_top()}
-{driven_fixture(bias)}
+{driven_fixture(env, bias)}
 ven en_source 0 {{vdd}}
 vtune tune_source 0 {DRIVE_VTUNE}
 
 * TANK DRIVE
 * 1 ohm of source resistance; the admittance is taken against the voltage at the nodes.
 .param amplitude=1
-vtp tp_source 0 dc {v0:.6f} sin({v0:.6f} {{amplitude/2}} {DRIVE_FREQUENCY:g} 0 0 0)
-vtn tn_source 0 dc {v0:.6f} sin({v0:.6f} {{amplitude/2}} {DRIVE_FREQUENCY:g} 0 0 180)
+vtp tp_source 0 dc {v0:.6f} sin({v0:.6f} {{amplitude/2}} {frequency:.6g} 0 0 0)
+vtn tn_source 0 dc {v0:.6f} sin({v0:.6f} {{amplitude/2}} {frequency:.6g} 0 0 180)
 rtp tp_source tp 1
 rtn tn_source tn 1
 
@@ -259,28 +307,28 @@ rtn tn_source tn 1
 set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn) i(vtp) i(vtn)
-foreach level {amplitudes}
+foreach level {levels}
   alterparam amplitude = $level
   reset
-  tran 4p {DRIVE_CYCLES / DRIVE_FREQUENCY:g} 0 4p
+  tran 4p {DRIVE_CYCLES / frequency:g} 0 4p
   wrdata drive_{{$level}}.dat v(tp) v(tn) i(vtp) i(vtn)
 end
 .endc"""
     simulate(folder, "drive", body, env)
-    period = 1 / DRIVE_FREQUENCY
+    period = 1 / frequency
     amplitude, admittance, tail = [], [], []
-    for nominal in DRIVE_AMPLITUDES:
+    for nominal in amplitudes:
         data = measure.read_wrdata(folder / f"drive_{nominal:g}.dat", ["v(tp)", "v(tn)", "i(vtp)", "i(vtn)"])
         stop = data["time"][-1]
         start = stop - DRIVE_KEPT * period
-        voltage = harmonic(data["time"], data["v(tp)"] - data["v(tn)"], start, stop)
-        current = harmonic(data["time"], 0.5 * (data["i(vtn)"] - data["i(vtp)"]), start, stop)
+        voltage = harmonic(data["time"], data["v(tp)"] - data["v(tn)"], start, stop, frequency)
+        current = harmonic(data["time"], 0.5 * (data["i(vtn)"] - data["i(vtp)"]), start, stop, frequency)
         amplitude.append(abs(voltage))
         admittance.append(current / voltage)
         time, total = measure.window(data["time"], -(data["i(vtp)"] + data["i(vtn)"]), start, stop)
         tail.append(np.trapezoid(total, time) / (time[-1] - time[0]))
     order = np.argsort(amplitude)
-    return Drive(amplitude=np.array(amplitude)[order], admittance=np.array(admittance)[order], omega=2 * np.pi * DRIVE_FREQUENCY,
+    return Drive(amplitude=np.array(amplitude)[order], admittance=np.array(admittance)[order], omega=2 * np.pi * frequency,
                  vtune=DRIVE_VTUNE, v0=v0, tail_current=float(np.median(tail)))
 
 
@@ -309,14 +357,31 @@ def group(name, core):
     if parts[0] != "xdut":
         return "bench"
     if len(parts) < 3 or parts[1] != "xcore":
-        return {"xinductor": "inductor", "xbuffer": "buffer", "xenable": "enable"}.get(parts[1], parts[1])
-    return core.get(parts[2], {"xpair": "pair", "xvaractor": "varactor", "xmirror": "mirror"}.get(parts[2], "mirror"))
+        return {"xinductor": "inductor", "xbuffer": "buffer", "xenable": "enable", "xbankdrive": "bank"}.get(parts[1], parts[1])
+    return core.get(parts[2], {"xpair": "pair", "xvaractor": "varactor", "xbank": "bank", "xmirror": "mirror"}.get(parts[2], "mirror"))
+
+
+def kit_part(line):
+    """(name, nodes, model) of a kit resistor or capacitor line, lower case, or None."""
+    words = re.split(r"[;$]", line)[0].lower().split()
+    if not words or words[0][0] != "x":
+        return None
+    for index, word in enumerate(words[1:], 1):
+        if re.match(r"sky130_fd_pr__(res|cap)_\w+$", word):
+            return words[0], words[1:index], word
+    return None
 
 
 def core_groups(netlist):
-    """Block of each device of a flat extracted core: pair, varactor or mirror."""
-    _, lines = subckt(netlist, "acavco_core")
-    blocks = {}
+    """Block of each device of a flat extracted core: pair, varactor or bank; the rest is the mirror's.
+
+    The bank's switches are found by their gates. Its MIMs and hold resistors are found from the
+    labelled nets bank_a0 to bank_b3 and hold0 to hold3, along the strings of resistors whose
+    inner nets have no label, and never through a port of the core.
+    """
+    ports, lines = subckt(netlist, "acavco_core")
+    ports = {port.lower() for port in ports}
+    blocks, parts, switches, drawn = {}, [], set(), True
     for line in lines:
         found = device(line)
         if found:
@@ -325,6 +390,35 @@ def core_groups(netlist):
                 blocks[name.lower()] = "varactor"
             elif gate in ("tp", "tn") and {drain, source} & {"tp", "tn"}:
                 blocks[name.lower()] = "pair"
+            elif re.fullmatch(r"sw[0-3]", gate.lower()):
+                blocks[name.lower()] = "bank"
+                switches.add(gate.lower())
+            continue
+        part = kit_part(line)
+        if part and len(part[1]) >= 2:
+            parts.append((part[0], part[1][:2], part[2]))
+        elif re.match(r"(?i)\s*x\S*\s.*\bacavco_bank\s*$", re.split(r"[;$]", line)[0]):
+            drawn = False
+
+    # BANK MIMS AND HOLD RESISTORS
+    reached = {node for _, ends, _ in parts for node in ends if re.fullmatch(r"(bank_[ab]|hold)[0-3]", node)}
+    grown = True
+    while grown:
+        grown = False
+        for name, ends, _ in parts:
+            if name not in blocks and set(ends) & reached:
+                blocks[name] = "bank"
+                reached |= set(ends) - ports
+                grown = True
+
+    # A flat core with the bank's ports must show all of it, or its noise would go to the mirror.
+    if drawn and {"sw0", "sw1", "sw2", "sw3"} <= ports:
+        mims = {node for name, ends, model in parts if blocks.get(name) == "bank" and "cap_mim" in model for node in ends}
+        holds = {node for name, ends, model in parts if blocks.get(name) == "bank" and "res_" in model for node in ends}
+        missing = ({f"sw{bit}" for bit in range(4)} - switches) | ({f"hold{bit}" for bit in range(4)} - holds) \
+            | ({f"bank_{side}{bit}" for side in "ab" for bit in range(4)} - mims)
+        if missing:
+            raise BenchError(f"the core's bank is not whole in the netlist: nothing found on {', '.join(sorted(missing))}")
     return blocks
 
 
@@ -348,6 +442,7 @@ def point_runs(env, folder, blocks, vtune):
     body = f"""
 {top_cell()}
 .include {ROOT / 'benches' / 'fixture.inc'}
+{band_param(env)}
 ven en_source 0 {{vdd}}
 vtune tune_source 0 {vtune}
 
@@ -360,7 +455,7 @@ btail probe 0 v=v(xdut.xinductor.mp)+v(xdut.xinductor.mn)-2*v(vdd)
 .control
 set filetype=ascii
 op
-write op.raw v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail)
+write op.raw v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail) v(band0) v(band1) v(band2) v(band3)
 ac lin {count} {start} {stop}
 write ac.raw v(xdut.tp) v(xdut.tn)
 noise v(xdut.tp, xdut.tn) iac lin {count} {start} {stop} 1
@@ -375,6 +470,9 @@ write tune.raw
 .endc"""
     simulate(folder, "whole", body, env)
     operating = read_raw(folder / "op.raw")
+    held = code_of(operating, env["vdd"])
+    if held != env["band"]:
+        raise BenchError(f"the band pins hold code {held}, not the selected {env['band']}")
     tp, tn = operating["v(xdut.tp)"][0], operating["v(xdut.tn)"][0]
     if abs(tp - tn) > 1e-3:
         raise BenchError(f"the operating point is not the balanced one: tp {tp:.4f} V, tn {tn:.4f} V")
@@ -384,6 +482,17 @@ write tune.raw
     return {"v0": 0.5 * (tp + tn), "tail_v": operating["v(xdut.xcore.tail)"][0], "frequency": ac["frequency"].real, "impedance": ac["v(xdut.tp)"] - ac["v(xdut.tn)"],
             "carrier": carrier, "carrier_split": split(carrier, core), "tail": tail, "tail_split": split(tail, core),
             "tune": tune}
+
+
+def code_of(operating, vdd):
+    """Band code on the pins of an operating point; a pin between the rails fails."""
+    code = 0
+    for bit in range(4):
+        level = operating[f"v(band{bit})"][0] / vdd
+        if 0.1 < level < 0.9:
+            raise BenchError(f"band{bit} sits at {level:.2f} of vdd")
+        code += (level > 0.5) << bit
+    return code
 
 
 def tank(env, blocks, drives, runs, vtune):
@@ -424,6 +533,7 @@ def weighting_run(env, folder, vtune, frequency, amplitude):
     body = f"""
 {top_cell()}
 .include {ROOT / 'benches' / 'fixture.inc'}
+{band_param(env)}
 ven en_source 0 {{vdd}}
 vtune tune_source 0 {vtune}
 
@@ -475,7 +585,7 @@ def held_runs(env, folder, vtune, frequency, samples):
                      f"ac lin 1 {2 * frequency:.6f} {2 * frequency:.6f}", f"write steer_{index}.raw v(current)"]
     body = f"""
 {driven_top()}
-{driven_fixture(1.0)}
+{driven_fixture(env, 1.0)}
 ven en_source 0 {{vdd}}
 vtune tune_source 0 {vtune}
 
@@ -592,7 +702,7 @@ def report(name, model, result, balanced, extras, parts, kelvin):
 
     # NOISE AT THE BALANCED POINT
     post.say(f"in_tank_{name}_pa", np.sqrt(balanced["tank_noise"]) * 1e12)
-    for block in ("pair", "inductor", "buffer", "mirror"):
+    for block in ("pair", "inductor", "bank", "buffer", "mirror"):
         post.say(f"tank_share_{block}_{name}_pct", 100 * extras["split"].get(block, 0.0) / balanced["tank_noise"])
     post.say(f"tank_share_varactor_{name}_pct", 100 * balanced["varactor_noise"] / balanced["tank_noise"])
     on_tank = sum(extras["split"].get(block, 0.0) for block in ON_TANK)
@@ -662,18 +772,33 @@ def write_curve(path, result):
 
 def model_bench(env):
     print("model: every phase-noise figure is an estimate from .noise, weighted over the cycle (Leeson form)")
+    env["band"], counts = select_band(env, env["folder"] / "band")
     blocks = block_runs(env, env["folder"] / "blocks")
     kelvin = env["temperature"] + ZERO_CELSIUS
     post.say("inductor_nh", blocks["inductance"] * 1e9)
     post.say("inductor_r_ohm", blocks["series_resistance"])
     post.say("inductor_c_ff", blocks["inductor_c"] * 1e15)
     results, drives = solve_points(env, blocks, POINTS)
-    band = {name: vtune_for(results, target) for name, target in BAND_POINTS.items()}
-    results.update(solve_points(env, blocks, sorted(set(band.values()) - set(results)), drives)[0])
+    named = {name: vtune_for(results, target) for name, target in BAND_POINTS.items()}
+    results.update(solve_points(env, blocks, sorted(set(named.values()) - set(results)), drives)[0])
     post.say("tail_ma", drives[0].tail_current * 1e3)
     post.say("pair_start_ms", -drives[0].admittance.real[0] * 1e3)
-    for name, vtune in band.items():
+    for name, vtune in named.items():
         post.say(f"vtune_{name}_v", vtune)
+
+    # START-UP WITH EVERY UNIT ON
+    # One drive run at the smallest amplitude with code 15, at the frequency that the selection
+    # counted (or predicted from its probes) for code 15 at the lowest vtune, since the switches'
+    # loss grows with frequency and 2.5 GHz would overstate it. The model at the lowest point then
+    # adds the varactor and takes the tank loss at its own small-signal resonance, which sits a
+    # few percent under the count because the devices hold more capacitance at the balanced point.
+    bottom = results[POINTS[0]][0]
+    all_on = drive_runs({**env, "band": ALL_ON}, env["folder"] / "drive_all_on", bottom.v0, amplitudes=DRIVE_AMPLITUDES[:1],
+                        frequency=all_on_frequency(counts))
+    start = bottom.start_up(all_on)
+    post.say("f_all_on_ghz", start["f"] / 1e9)
+    post.say("pair_start_all_on_ms", -all_on.admittance.real[0] * 1e3)
+    post.say("loop_gain_all_on", start["loop_gain"])
 
     core = core_groups(blocks["netlist"])
     weighted = {}
@@ -683,14 +808,14 @@ def model_bench(env):
         weighted[vtune] = (model, model.phase_noise(), balanced, extras, parts)
 
     totals, old = {}, {}
-    labels = [(tag(vtune), vtune) for vtune in POINTS] + [(name, vtune) for name, vtune in band.items()]
+    labels = [(tag(vtune), vtune) for vtune in POINTS] + [(name, vtune) for name, vtune in named.items()]
     for name, vtune in labels:
         model, result, balanced, extras, parts = weighted[vtune]
         totals[vtune], old[vtune] = report(name, model, result, balanced, extras, parts, kelvin)
     # FIGURE OF MERIT at 2.50 GHz, with the core's power: the tail current from vdd through the coil
     power = env["vdd"] * drives[0].tail_current
     post.say("p_core_mw", power * 1e3)
-    post.say("fom_centre_db", -totals[band["centre"]] + 20 * np.log10(CENTRE / OFFSET) - 10 * np.log10(power / 1e-3))
+    post.say("fom_centre_db", -totals[named["centre"]] + 20 * np.log10(CENTRE / OFFSET) - 10 * np.log10(power / 1e-3))
 
     where, highest = worst(totals)
     post.say("pn_worst_vtune_v", where)
@@ -720,6 +845,7 @@ def transient(env, folder, points):
 {top_cell()}
 .include {ROOT / 'benches' / 'fixture.inc'}
 .include {ROOT / 'benches' / 'noise.inc'}
+{band_param(env)}
 ven en_source 0 {{vdd}}
 vtune tune_source 0 pwl({wave})
 
@@ -749,6 +875,7 @@ wrdata agree.dat v(tune_source) v(xdut.tp) v(xdut.tn) v(outp) v(outn)
 
 def agree_bench(env):
     print("agree: the model as the kit's card has it (no varactor resistance) against the whole circuit's transient")
+    env["band"], _ = select_band(env, env["folder"] / "band")
     blocks = block_runs(env, env["folder"] / "blocks")
     results, drives = solve_points(env, blocks, POINTS)
     cards = {vtune: card(model).state() for vtune, (model, _, _) in results.items()}

@@ -1,12 +1,14 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from acavco import model, modelbench
+from acavco import band, model, modelbench
 from acavco.model import Drive, ModelError, Tank, Varactor
 from acavco.modelbench import BenchError
 
+CASES = Path(__file__).parent / "cases"
 KELVIN = 300.0
 VOLTS = np.linspace(-3.2, 1.6, 4801)  # gate-to-tank voltage of the C-V table
 
@@ -294,6 +296,40 @@ def test_relaxation_and_loop_gain_of_a_known_drive():
     assert model_tank.loop_gain(state) == pytest.approx(PAIR_CONDUCTANCE / (1 + 0.01 ** 2) / state["loss"], rel=1e-9, abs=0)
 
 
+def one_point(capacitance, conductance=-4e-3, amplitude=0.05):
+    """A drive run of one amplitude, as the start-up run with every unit on makes it."""
+    return Drive(amplitude=np.array([amplitude]), admittance=np.array([conductance + 1j * DRIVE_OMEGA * capacitance]),
+                 omega=DRIVE_OMEGA, vtune=0.2, v0=1.8, tail_current=2.0e-3)
+
+
+def test_start_up_of_a_known_drive():
+    start = tank().start_up(drive())
+    frequency = resonant(DRIVE_CAPACITANCE + INDUCTOR_CAPACITANCE)
+    assert start["f"] == pytest.approx(frequency, rel=1e-9, abs=0)
+    assert start["loss"] == pytest.approx(tank_loss(2 * np.pi * frequency), rel=1e-9, abs=0)
+    assert start["loop_gain"] == pytest.approx(PAIR_CONDUCTANCE / (1 + 0.01 ** 2) / start["loss"], rel=1e-9, abs=0)
+
+
+def test_start_up_of_another_codes_drive_run():
+    bank = 0.3e-12  # F, every unit on
+    start = tank(False).start_up(one_point(DRIVE_CAPACITANCE + bank))
+    frequency = resonant(DRIVE_CAPACITANCE + bank + INDUCTOR_CAPACITANCE)
+    assert start["f"] == pytest.approx(frequency, rel=1e-9, abs=0)
+    assert start["capacitance"] == pytest.approx(DRIVE_CAPACITANCE + bank + INDUCTOR_CAPACITANCE, rel=1e-9, abs=0)
+    assert start["loop_gain"] == pytest.approx(4e-3 / tank_loss(2 * np.pi * frequency, False), rel=1e-9, abs=0)
+    assert start["f"] < tank(False).start_up(one_point(DRIVE_CAPACITANCE))["f"]
+
+
+@pytest.mark.parametrize("run", [
+    Drive(amplitude=np.array([]), admittance=np.array([], complex), omega=DRIVE_OMEGA, vtune=0.2, v0=1.8, tail_current=2e-3),
+    one_point(DRIVE_CAPACITANCE, conductance=float("nan")),
+    one_point(DRIVE_CAPACITANCE, amplitude=0.0),
+])
+def test_start_up_of_an_empty_or_garbled_drive_run_fails(run):
+    with pytest.raises(ModelError, match="drive run"):
+        tank().start_up(run)
+
+
 def test_varactor_q_needs_a_varactor_loss():
     state = tank().state()
     assert tank().varactor_q(state) == pytest.approx(state["omega"] * SIDE_CAPACITANCE / side_loss(state["omega"]), rel=1e-6, abs=0)
@@ -488,6 +524,10 @@ CORE = {"x10": "pair", "x11": "pair", "x0": "varactor"}
     ("onoise.m.xdut.xcore.x7.msky130_fd_pr__nfet_01v8", "mirror"),
     ("onoise.m.xdut.xbuffer.xm1.msky130_fd_pr__nfet_01v8_lvt", "buffer"),
     ("onoise.m.xdut.xenable.xmn1.msky130_fd_pr__nfet_01v8", "enable"),
+    ("onoise.m.xdut.xcore.xbank.xs3.msky130_fd_pr__nfet_01v8", "bank"),
+    ("onoise_r.xdut.xcore.xbank.xr0a1.x0.rbody", "bank"),
+    ("onoise.m.xdut.xbankdrive.xmg2n.msky130_fd_pr__nfet_01v8", "bank"),
+    ("onoise.m.xdut.xcore.xbank.xs3.msky130_fd_pr__nfet_01v8.id", None),
     ("onoise_r.xdut.xinductor.rp", "inductor"),
     ("onoise_r.xdut.xbuffer.xrg.rbody", "buffer"),
     ("onoise_r.xdut.xcore.x13.x0.rbody", "mirror"),
@@ -616,6 +656,111 @@ def test_parameter_without_a_value_fails():
         modelbench.device(line)
     with pytest.raises(BenchError, match="unparsed parameter"):
         modelbench.core_groups(CORE_NETLIST.replace("X7 tail nbias src vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=8", line))
+
+
+def bank_core():
+    """An extracted core with the bank: a switch, two MIMs and two strings of two hold resistors a bit."""
+    lines = [".subckt acavco_core tp tn vtune ibias nbias on byp bypb win sw0 sw1 sw2 sw3 hold0 hold1 hold2 hold3 vdd vss",
+             "X0 tp vtune tp tp sky130_fd_pr__pfet_01v8 l=0.18 w=4 m=145",
+             "X10 tail tn tp vss sky130_fd_pr__nfet_01v8 l=0.15 w=100.8 nf=36",
+             "X13 net_54_15_235 net_81_16_065 vss sky130_fd_pr__res_high_po_0p35 l=25",
+             "X141 xmirror_filt vss sky130_fd_pr__cap_mim_m3_1 l=50 w=50"]
+    for bit in range(4):
+        lines += [f"X{200 + bit} bank_b{bit} sw{bit} bank_a{bit} vss sky130_fd_pr__nfet_01v8 l=0.15 w={16 << bit} nf={4 << bit}",
+                  f"X{210 + bit} tp bank_a{bit} sky130_fd_pr__cap_mim_m3_1 l=4.5 w=4.5",
+                  f"X{220 + bit} tn bank_b{bit} sky130_fd_pr__cap_mim_m3_1 l=4.5 w=4.5 $ unit {bit}",
+                  f"X{230 + bit} bank_a{bit} net_{bit}_a vss sky130_fd_pr__res_high_po_0p35 l=25",
+                  f"X{240 + bit} net_{bit}_a hold{bit} vss sky130_fd_pr__res_high_po_0p35 l=25",
+                  f"X{250 + bit} hold{bit} net_{bit}_b vss sky130_fd_pr__res_high_po_0p35 l=25",
+                  f"X{260 + bit} net_{bit}_b bank_b{bit} vss sky130_fd_pr__res_high_po_0p35 l=25"]
+    return "\n".join(lines + ["C0 tp vss 1.5f", ".ends acavco_core", ""])
+
+
+def test_core_groups_of_an_extracted_bank():
+    blocks = modelbench.core_groups(bank_core())
+    bank = {f"x{number}" for start in range(200, 270, 10) for number in range(start, start + 4)}
+    assert blocks == {"x0": "varactor", "x10": "pair", **{name: "bank" for name in bank}}
+    assert modelbench.group("onoise_r.xdut.xcore.x240.x0.rbody", blocks) == "bank"
+    assert modelbench.group("onoise.m.xdut.xcore.x203.msky130_fd_pr__nfet_01v8", blocks) == "bank"
+    assert modelbench.group("onoise_r.xdut.xcore.x13.x0.rbody", blocks) == "mirror"
+
+
+def test_core_groups_of_the_schematic_core():
+    text = (Path(modelbench.ROOT) / "cells" / "acavco_core.spice").read_text()
+    assert modelbench.core_groups(text) == {}
+
+
+@pytest.mark.parametrize("label", ["sw3", "hold1", "bank_b2"])
+def test_core_groups_of_a_bank_without_a_label_fails(label):
+    lines = bank_core().splitlines()
+    lost = [re.sub(rf"\b{label}\b", "net_lost", line) if line.startswith("X") else line for line in lines]
+    assert lost != lines
+    with pytest.raises(BenchError, match=f"not whole.*{label}"):
+        modelbench.core_groups("\n".join(lost))
+
+
+# BAND CODE
+
+@pytest.mark.parametrize("code", [0, 6, 15])
+def test_band_param_follows_the_code(code):
+    assert modelbench.band_param({"band": code}) == f".param band={code} band_counting=0"
+
+
+@pytest.mark.parametrize("env", [{}, {"band": 16}, {"band": -1}, {"band": "7"}, {"band": 7.0}, {"band": None}])
+def test_band_param_without_a_code_fails(env):
+    with pytest.raises(BenchError, match="band code"):
+        modelbench.band_param(env)
+
+
+def test_driven_fixture_ends_at_the_code():
+    text = modelbench.driven_fixture({"band": 9}, 1.05)
+    assert re.search(r"(?m)^\.param band=15 ", text)
+    assert text.rstrip().splitlines()[-1] == ".param band=9 band_counting=0"
+    assert re.search(r"(?m)^ibias vbias ibias 0\.000105$", text)
+    assert re.search(r"(?m)^xdut .* tp tn acavco_driven$", text)
+    with pytest.raises(BenchError):
+        modelbench.driven_fixture({}, 1.0)
+
+
+def record_counts():
+    return band.check(band.read(CASES / "select.dat"))[1]
+
+
+def test_all_on_frequency_of_a_counted_code():
+    counts = record_counts()
+    assert modelbench.all_on_frequency(counts) == 2.34905e9
+
+
+def test_all_on_frequency_predicted_from_the_probes():
+    counts = {key: value for key, value in record_counts().items() if key[0] != 15}
+    low, high = counts[(3, 0.2)] ** -2, counts[(12, 0.2)] ** -2
+    assert modelbench.all_on_frequency(counts) == pytest.approx((low + 12 * (high - low) / 9) ** -0.5, rel=1e-12, abs=0)
+    assert modelbench.all_on_frequency(counts) == pytest.approx(2.34905e9, rel=3e-3, abs=0)
+
+
+def test_all_on_frequency_without_a_probe_fails():
+    counts = {key: value for key, value in record_counts().items() if key not in ((15, 0.2), (12, 0.2))}
+    with pytest.raises(BenchError, match="probe count"):
+        modelbench.all_on_frequency(counts)
+
+
+def pins(code, vdd=1.62, middle=None):
+    levels = {f"v(band{bit})": np.array([vdd * (code >> bit & 1)]) for bit in range(4)}
+    if middle is not None:
+        levels[f"v(band{middle})"] = np.array([0.5 * vdd])
+    return levels
+
+
+@pytest.mark.parametrize("code", [0, 5, 10, 15])
+def test_code_of_the_band_pins(code):
+    assert modelbench.code_of(pins(code), 1.62) == code
+
+
+def test_code_of_a_pin_between_the_rails_fails():
+    with pytest.raises(BenchError, match="band2"):
+        modelbench.code_of(pins(15, middle=2), 1.62)
+    with pytest.raises(KeyError):
+        modelbench.code_of({"v(band0)": np.array([0.0])}, 1.8)
 
 
 # VARACTOR FINGER
