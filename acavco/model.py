@@ -20,16 +20,16 @@ POLY_SHEET = 48.2  # ohm per square, sky130 poly
 VTUNE_JOIN = 0.9  # ohm, met3 straps and met2 rails between the two arrays
 
 # SUBSTRATE UNDER THE CORE AS DRAWN, with the kit's sheet figures (sky130A Magic tech file)
-WELL_WIDTH = 42.18  # um, one side's varactor n-well, contacted by an n-tap ring inside its edge
+WELL_WIDTH = 27.18  # um, one side's varactor n-well, contacted by an n-tap ring inside its edge
 WELL_HEIGHT = 15.78  # um
 TAP_GAP = 0.3 + 0.41  # um, n-well edge to the p-tap ring, and the ring itself
 WELL_AREA_CAP = 120e-18  # F/um^2, n-well to substrate
 WELL_SHEET = 950.0  # ohm per square, n-well
 SUBSTRATE_SHEET = 4400.0  # ohm per square, p-well and substrate surface
 PAIR_LENGTH = 32.0  # um, the pair's diffusion across its fingers
-PAIR_WIDTH = 2.8  # um
+PAIR_WIDTH = 4.4  # um
 PAIR_GAP = 1.2  # um, diffusion edge to the p-tap ring along both long sides
-PAIR_DRAIN_CAP = 20e-15  # F, one half's drain junctions at the kit's cj, cjsw and cjswg, 1.8 V reverse
+PAIR_DRAIN_CAP = 31e-15  # F, one half's drain junctions at the kit's cj, cjsw and cjswg, 1.8 V reverse
 
 
 class ModelError(ValueError):

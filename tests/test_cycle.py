@@ -127,9 +127,9 @@ def test_substrate_conductance_of_a_series_rc():
 
 def test_drawn_well_path():
     capacitance, resistance = model.substrate_sides()["well"]
-    assert capacitance == pytest.approx(42.18 * 15.78 * 120e-18, rel=1e-9, abs=0)
-    ratio = 15.78 / 42.18
-    assert resistance == pytest.approx(950 * ratio / 12 + 4400 * ratio / 12 + 4400 * 0.71 / (2 * (42.18 + 15.78)))
+    assert capacitance == pytest.approx(27.18 * 15.78 * 120e-18, rel=1e-9, abs=0)
+    ratio = 15.78 / 27.18
+    assert resistance == pytest.approx(950 * ratio / 12 + 4400 * ratio / 12 + 4400 * 0.71 / (2 * (27.18 + 15.78)))
 
 
 def test_substrate_loss_lowers_the_amplitude_and_adds_its_term():
