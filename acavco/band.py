@@ -36,6 +36,8 @@ def read(path):
             raise measure.WaveformError(f"{path.name}: unparsed row {line!r}") from error
         if index != len(rows) or len(values) != len(COLUMNS):
             raise measure.WaveformError(f"{path.name}: row {line!r} out of place")
+        if not np.all(np.isfinite(values)):
+            raise measure.WaveformError(f"{path.name}: row {line!r} holds a value that is not finite")
         rows.append(values)
     if len(rows) != ROWS:
         raise measure.WaveformError(f"{path.name} holds {len(rows)} rows, not {ROWS}")
@@ -75,23 +77,29 @@ def neighbour(counts, code):
 
 
 def check(record):
-    """The chosen code and {(code, vtune): Hz} of the record, which must follow the rule."""
+    """The chosen code and {(code, vtune): Hz} of the record, which must follow the rule.
+
+    The rows are checked in the deck's order, because a computed code or a neighbour that is a
+    probe code has its counts in the record twice.
+    """
     used = record["count_code"] >= 0
     if not used[:6].all() or used[6:].any() and not used[6:].all():
         raise measure.WaveformError("the selection's record has missing counts")
     if not np.all(record["count_hz"][used] > 0):
         raise measure.WaveformError("a count of the band selection failed")
-    counts = {}
-    for code, level, hertz in zip(record["count_code"][used], record["count_vtune"][used], record["count_hz"][used]):
-        counts[(int(round(code)), round(float(level), 3))] = float(hertz)
-    if [key for key in counts][:4] != [(PROBES[0], LEVELS[0]), (PROBES[0], LEVELS[1]), (PROBES[1], LEVELS[0]), (PROBES[1], LEVELS[1])]:
+    rows = [(int(round(code)), round(float(level), 3)) for code, level in zip(record["count_code"][used], record["count_vtune"][used])]
+    hertz = [float(value) for value in record["count_hz"][used]]
+    if rows[:4] != [(PROBES[0], LEVELS[0]), (PROBES[0], LEVELS[1]), (PROBES[1], LEVELS[0]), (PROBES[1], LEVELS[1])]:
         raise measure.WaveformError("the selection did not start with its probe counts")
+    counts = dict(zip(rows[:4], hertz[:4]))
     code = computed(counts)
-    if (code, LEVELS[0]) not in counts or (code, LEVELS[1]) not in counts:
-        raise measure.WaveformError(f"the computed code {code} was not counted")
+    if rows[4:6] != [(code, LEVELS[0]), (code, LEVELS[1])]:
+        raise measure.WaveformError(f"the deck counted code {rows[4][0]} after its probes, which give {code}")
+    counts.update(zip(rows[4:6], hertz[4:6]))
     other = neighbour(counts, code)
-    if (other is not None) != bool(used[6:].all()) or other is not None and (other, LEVELS[0]) not in counts:
+    if rows[6:] != ([] if other is None else [(other, LEVELS[0]), (other, LEVELS[1])]):
         raise measure.WaveformError("the selection's neighbour count does not follow from its counts")
+    counts.update(zip(rows[6:], hertz[6:]))
     if other is not None and min(margins(counts[(other, LEVELS[0])], counts[(other, LEVELS[1])])) > min(margins(counts[(code, LEVELS[0])], counts[(code, LEVELS[1])])):
         code = other
     chosen = set(np.round(record["count_chosen"]).astype(int))
@@ -111,7 +119,7 @@ def report(folder, say):
     say("band_f_hi_ghz", high / 1e9)
     say("band_margin_lo_mhz", margin_low / 1e6)
     say("band_margin_hi_mhz", margin_high / 1e6)
-    say("band_counts", len(counts))
     used = record["count_code"] >= 0
+    say("band_counts", int(used.sum()))
     say("bank_vdg_peak_v", float(record["count_vdg"][used].max()))
     return code

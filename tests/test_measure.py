@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from acavco import measure, post
+from selection import write_record
 
 CASES = Path(__file__).parent / "cases"
 
@@ -195,12 +196,21 @@ def test_window_outside_the_record_fails():
 
 # WHOLE POST
 
+def test_mc_post_fails_without_its_band_selection(tmp_path):
+    time, value = sine(length=60e-9, amplitude=0.3)
+    write(tmp_path / "mc.dat", {"time": time, "v(en)": np.where(time > 5e-9, 1.8, 0.0), "v(outp)": 1.5 + value, "v(outn)": 1.5 - value})
+    with pytest.raises(measure.WaveformError, match="select.dat"):
+        post.mc(tmp_path)
+
+
 def test_mc_post_reads_a_sine(tmp_path, capsys):
     time, value = sine(length=60e-9, amplitude=0.3)
     enable = np.where(time > 5e-9, 1.8, 0.0)
     write(tmp_path / "mc.dat", {"time": time, "v(en)": enable, "v(outp)": 1.5 + value, "v(outn)": 1.5 - value})
+    write_record(tmp_path)
     post.mc(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["band_code"]) == 8
     assert float(printed["started"]) == 1
     assert float(printed["vout_mvpp"]) == pytest.approx(1200, rel=1e-3)
     assert float(printed["f_ghz"]) == pytest.approx(2.5, rel=1e-4)
@@ -211,6 +221,7 @@ def test_mc_post_flags_a_sample_that_never_starts(tmp_path, capsys):
     time = np.arange(0, 60e-9, 4e-12)
     write(tmp_path / "mc.dat", {"time": time, "v(en)": np.where(time > 5e-9, 1.8, 0.0),
                                 "v(outp)": np.full_like(time, 1.5), "v(outn)": np.full_like(time, 1.5)})
+    write_record(tmp_path)
     post.mc(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(printed["started"]) == 0

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from acavco import measure, post
+from selection import write_record
 
 F0 = 2.47e9
 STEP = 4e-12
@@ -94,8 +95,10 @@ def test_tune_post_reads_the_stair_nearest_the_centre(tmp_path, capsys):
                                   "v(xdut.tp)": common + differential / 2, "v(xdut.tn)": common - differential / 2,
                                   "v(outp)": 1.5 + differential, "v(outn)": 1.5 - differential,
                                   "v(xdut.xcore.tail)": tail})
+    write_record(tmp_path, offsets={8: -0.015})
     post.tune(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["band_code"]) == 7
     assert float(printed["vtune_2f0_v"]) == pytest.approx(0.9)
     assert float(printed["tail_2f0_mv"]) == pytest.approx(90, rel=1e-2)
     assert float(printed["cm_2f0_mv"]) == pytest.approx(27, rel=1e-2)
