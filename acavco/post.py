@@ -57,7 +57,7 @@ def band_least_gain(volts, hertz, edges=BAND):
     """
     rising = int(np.argmax(hertz))
     gains = tuning_gains(volts, hertz)[:rising]
-    low, high = hertz[:rising], hertz[1:rising + 1]
+    low, high = np.minimum(hertz[:rising], hertz[1:rising + 1]), np.maximum(hertz[:rising], hertz[1:rising + 1])
     inside = (high >= edges[0]) & (low <= edges[1])
     return float(gains[inside].min()) if inside.any() else float("inf")
 

@@ -139,6 +139,37 @@ def test_band_least_gain_leaves_out_segments_outside_the_band():
     assert post.band_least_gain(volts, hertz) == pytest.approx(0.4e9 / 0.3, rel=1e-9)
 
 
+# A turned-over curve: rising to 2.70 GHz at 0.6 V, then falling. The rising segments in the band
+# have 1.2, 0.7 and 1.3 GHz/V, so 0.7 GHz/V is the least whatever the falling tail does.
+RISING = [2.30e9, 2.38e9, 2.50e9, 2.57e9, 2.70e9]
+
+
+@pytest.mark.parametrize("tail", [[2.58e9, 2.50e9, 2.45e9, 2.42e9], [2.68e9, 2.65e9, 2.63e9, 2.61e9],
+                                  [2.62e9, 2.55e9, 2.38e9, 2.20e9]])
+def test_band_least_gain_takes_the_rising_side_of_a_turned_over_curve(tail):
+    volts = np.round(np.arange(0.2, 1.01, 0.1), 6)
+    assert post.band_least_gain(volts, np.array(RISING + tail)) == pytest.approx(0.7e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("gains", [(0.7e9, 1.0e9), (1.0e9, 0.7e9)])
+def test_band_least_gain_on_the_rising_side_in_either_order(gains):
+    volts = np.array([0.2, 0.3, 0.4, 0.5, 0.6])
+    hertz = np.array([2.38e9, 2.38e9 + 0.1 * gains[0], 2.38e9 + 0.1 * sum(gains), 2.75e9, 2.60e9])
+    assert post.band_least_gain(volts, hertz) == pytest.approx(0.7e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("hertz", [[2.30e9, 2.45e9, 2.62e9, 2.58e9, 2.75e9, 2.70e9],
+                                   [2.30e9, 2.42e9, 2.38e9, 2.55e9, 2.75e9, 2.70e9]])
+def test_band_least_gain_sees_a_dip_across_a_band_edge_below_the_peak(hertz):
+    volts = np.array([0.2, 0.3, 0.4, 0.5, 0.6, 0.7])
+    assert post.band_least_gain(volts, np.array(hertz)) == pytest.approx(-0.4e9, rel=1e-6)
+
+
+def test_band_least_gain_of_a_curve_that_only_falls_is_infinite():
+    volts = np.array([0.2, 0.3, 0.4])
+    assert post.band_least_gain(volts, np.array([2.60e9, 2.50e9, 2.40e9])) == float("inf")
+
+
 def test_crossing_gain_at_the_centre():
     volts = np.array([0.2, 0.3, 0.4])
     hertz = np.array([2.45e9, 2.53e9, 2.60e9])
