@@ -4,7 +4,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/acavco.toml
 
-.PHONY: setup typical test signoff cases clean plots crossings gds extract pncheck
+.PHONY: setup typical test signoff cases clean plots crossings gds extract pncheck codes
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -81,3 +81,20 @@ pncheck: setup extract
 	done; \
 	cat build/pncheck/times.txt; \
 	exit $$status
+
+# tuning curve, tuning gain and pushing at every band code, outside CI: one run folder a corner and
+# code, one core a run, CODES_PARALLEL runs at a time. The table is written even when a run fails,
+# and then lists the miss and the target fails. CODES_CONFIG can name a configuration without the
+# drawn core while its layout is redrawn, and then nothing is extracted.
+CODES_CONFIG ?= $(CONFIG)
+CODES_CORNERS ?= tt ss_cold ss_hot ff_hot
+CODES_BANDS ?= 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+CODES_PARALLEL ?= 3
+codes: setup $(if $(filter $(CONFIG),$(CODES_CONFIG)),extract)
+	rm -rf build/codes
+	mkdir -p build/codes
+	for corner in $(CODES_CORNERS); do for band in $(CODES_BANDS); do echo $$corner $$band; done; done | \
+	xargs -P $(CODES_PARALLEL) -L 1 sh -c 'start=$$(date +%s); \
+		$(SIGNOFF) sim $(CODES_CONFIG) codes --corner $$1 --at band=$$2 -j 1 --out build/codes/$$1_$$2 > build/codes/$$1_$$2.log 2>&1; \
+		status=$$?; echo "$$1 $$2 $$(($$(date +%s) - start)) $$status" >> build/codes/times.txt' sh
+	$(PYTHON) -m acavco.codes table build/codes --corners "$(CODES_CORNERS)" --codes "$(CODES_BANDS)" > doc/codes_figures.md
