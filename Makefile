@@ -49,7 +49,7 @@ extract: gds
 # mc runs the sample count of its sign-off rows, with the same seeds. signoff sim takes every
 # core unless told, so each crossing is held to CROSSING_CORES.
 CROSSINGS := ff_low_hot ss_high_cold sf fs tt_low_hot ss_hot_rc_low ff_cold_rc_high
-CROSSING_BENCHES := varactor_cv pair_op inductor_ac tail_dc buffer_tran tune wake off model mc
+CROSSING_BENCHES := varactor_cv pair_op inductor_ac tail_dc buffer_tran band tune wake off model mc
 CROSSING_PARALLEL ?= 2
 CROSSING_CORES ?= 2
 crossings: setup extract

@@ -16,6 +16,9 @@ CORNERS = ["ff_low_hot", "ss_high_cold", "sf", "fs", "tt_low_hot", "ss_hot_rc_lo
 BENCHES = ["varactor_cv", "pair_op", "inductor_ac", "tail_dc", "buffer_tran", "tune", "wake", "off"]
 MODEL_FIGURES = ["pn_dbc", "pn_worst_vtune_v", "pn_balanced_dbc", "pn_low_dbc", "pn_centre_dbc", "pn_high_dbc",
                  "vtune_centre_v"]
+SELECTION = ["band_code", "band_f_lo_ghz", "band_f_hi_ghz", "band_margin_lo_mhz", "band_margin_hi_mhz", "band_counts",
+             "bank_vdg_peak_v"]
+RESELECTING = ["tune", "wake", "off"]
 LOOP_GAIN = re.compile(r"^loop_gain_(\w+)$")
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 LOGS = ("run.log", "post.log", "command.log")
@@ -93,6 +96,36 @@ def rows(root, report):
     report.table(["Corner", "Row", "Value", "Status"], lines)
 
 
+# BAND SELECTION
+
+def selection(root, report):
+    print()
+    print("## Band selection")
+    print()
+    print("The band bench selects the code from the circuit's own counts at 0.2 and 1.6 V of vtune. The margins are "
+          "2.40 GHz less the count at 0.2 V and the count at 1.6 V less 2.60 GHz. The tune, wake and off benches "
+          "select again before their own runs, and must reach the same code.")
+    print()
+    lines = []
+    for corner in CORNERS:
+        if corner not in report.ran:
+            lines.append([corner] + ["not run"] * (len(SELECTION) + len(RESELECTING)))
+            continue
+        found = figures(root / corner / "spec" / "band" / corner)
+        absent = [name for name in SELECTION if name not in found]
+        if absent:
+            report.miss(f"{corner}: the band bench printed no {', '.join(absent)}", failed_run=True)
+        again = {name: figures(root / corner / "spec" / name / corner).get("band_code") for name in RESELECTING}
+        if "band_code" in found:
+            differ = [f"{name} code {code}" for name, code in again.items() if code is not None and float(code) != float(found["band_code"])]
+            if differ:
+                report.miss(f"{corner}: the band bench selected code {found['band_code']}, but {', '.join(differ)}")
+        lines.append([corner, *(found.get(name, "failed") for name in SELECTION), *(code or "failed" for code in again.values())])
+    head = ["Crossing", "Code", "f at 0.2 V (GHz)", "f at 1.6 V (GHz)", "Margin at 0.2 V (MHz)", "Margin at 1.6 V (MHz)",
+            "Counts", "Bank switch peak Vdg (V)", *(f"Code in {name}" for name in RESELECTING)]
+    report.table(head, lines)
+
+
 # BENCHES
 
 def bench(root, name, report):
@@ -150,7 +183,7 @@ def mismatch(root, report, expected):
     lines = []
     for corner in CORNERS:
         if corner not in report.ran:
-            lines.append([corner, "not run", "", "", "", ""])
+            lines.append([corner, "not run", "", "", "", "", ""])
             continue
         folders = sorted((root / corner / "spec" / "mc").glob(f"{corner}_sample_*"),
                          key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
@@ -163,9 +196,10 @@ def mismatch(root, report, expected):
         stalled = sorted(number for number, values in done.items() if float(values["started"]) != 1)
         for number in stalled:
             report.miss(f"{corner}: mismatch sample {number} did not start ({done[number].get('vout_mvpp', '?')} mVpp at the end)")
-        lines.append([corner, f"{len(done)} of {expected}", str(len(done) - len(stalled)),
+        lines.append([corner, f"{len(done)} of {expected}", str(len(done) - len(stalled)), spread(done, "band_code"),
                       spread(done, "vout_mvpp"), spread(done, "f_ghz"), spread(done, "duty_pct")])
-    report.table(["Crossing", "Samples with figures", "Started", "Output (mVpp)", "Frequency (GHz)", "Duty cycle (%)"], lines)
+    report.table(["Crossing", "Samples with figures", "Started", "Band code", "Output (mVpp)", "Frequency (GHz)",
+                  "Duty cycle (%)"], lines)
 
 
 def spread(samples, name):
@@ -179,6 +213,7 @@ def main(root):
     print("<!-- Written by `python3 -m acavco.crossings build/crossings`; do not edit by hand. -->")
     print()
     rows(root, report)
+    selection(root, report)
     for name in BENCHES:
         bench(root, name, report)
     model(root, report)
