@@ -63,8 +63,8 @@ def band_least_gain(volts, hertz, edges=BAND):
 
 
 def rising_segment(hertz, target):
-    """Index of the first segment whose frequency rises through target, or None."""
-    for index in range(len(hertz) - 1):
+    """Index of the first segment before the curve's peak whose frequency rises through target, or None."""
+    for index in range(int(np.argmax(hertz))):
         if hertz[index] <= target < hertz[index + 1]:
             return index
     return None

@@ -15,9 +15,9 @@ alterparam band_counting = 1
 alterparam band = 3
 reset
 noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
-setplot const
-let sigma = noise1.inoise_spectrum / sqrt(2 * noise_dt)
+let sigma = inoise_spectrum / sqrt(2 * noise_dt)
 alterparam noise_sigma = $&sigma
+setplot const
 
 let count_code = vector(8) * 0 - 1
 let count_vtune = vector(8) * 0

@@ -14,8 +14,7 @@ vtune tune_source 0 {vtune_nominal}
 .control
 set num_threads=1
 noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
-setplot const
-let sigma = noise1.inoise_spectrum / sqrt(2 * noise_dt)
+let sigma = inoise_spectrum / sqrt(2 * noise_dt)
 alterparam noise_sigma = $&sigma
 reset
 

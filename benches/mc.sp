@@ -18,8 +18,7 @@ set num_threads=1
 source benches/band_select.ctl
 
 noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
-setplot const
-let sigma = noise1.inoise_spectrum / sqrt(2 * noise_dt)
+let sigma = inoise_spectrum / sqrt(2 * noise_dt)
 alterparam noise_sigma = $&sigma
 
 alterparam en_idle = 0

@@ -22,10 +22,9 @@ source benches/band_select.ctl
 * run. It is sized from the tank's own .noise and stands for the tank's white noise throughout.
 * The result checks the model's tank and AM-to-PM terms, not flicker, pushing or the tuning line.
 noise v(xdut.tp, xdut.tn) inoise lin 1 $&carrier_hz $&carrier_hz
-setplot const
-let tank_noise_pa = noise1.inoise_spectrum * 1e12
+let tank_noise_pa = inoise_spectrum * 1e12
 print tank_noise_pa
-let sigma = noise1.inoise_spectrum / sqrt(2 * noise_dt)
+let sigma = inoise_spectrum / sqrt(2 * noise_dt)
 alterparam noise_sigma = $&sigma
 reset
 

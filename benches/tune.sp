@@ -21,10 +21,9 @@ source benches/band_select.ctl
 * The noise current at the tank comes from the tank's own .noise at its operating point, as a
 * flat density over the random source's bandwidth.
 noise v(xdut.tp, xdut.tn) inoise lin 1 2.5g 2.5g
-setplot const
-let tank_noise_pa = noise1.inoise_spectrum * 1e12
+let tank_noise_pa = inoise_spectrum * 1e12
 print tank_noise_pa
-let sigma = noise1.inoise_spectrum / sqrt(2 * noise_dt)
+let sigma = inoise_spectrum / sqrt(2 * noise_dt)
 alterparam noise_sigma = $&sigma
 reset
 

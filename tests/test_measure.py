@@ -294,3 +294,10 @@ def test_recovery_time_fails_on_garbage():
     value[100] = np.nan
     with pytest.raises(measure.WaveformError):
         measure.recovery_time(time, value, 5e-9, 1.1)
+
+
+def test_crossing_gain_leaves_out_a_rise_past_the_peak():
+    volts = np.array([0.2, 0.3, 0.4, 0.5])
+    assert post.crossing_gain(volts, np.array([2.55e9, 2.60e9, 2.45e9, 2.52e9])) is None
+    assert post.crossing_gain(volts, np.array([2.45e9, 2.55e9, 2.40e9, 2.52e9])) == pytest.approx(1e9, rel=1e-9)
+    assert post.vtune_at(volts, np.array([2.55e9, 2.60e9, 2.45e9, 2.52e9]), 2.5e9) is None
