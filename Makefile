@@ -29,11 +29,12 @@ cases:
 clean:
 	rm -rf build
 
-# datasheet plots from a run folder (default: the last sign-off run)
+# datasheet plots from a run folder (default: the last sign-off run) and the codes' curves of the
+# last `make codes`
 RUN ?= build/signoff/acavco
 plots: gds
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
-	$(PYTHON) -m acavco.plots $(RUN) doc build/gds/acavco_core.gds
+	$(PYTHON) -m acavco.plots $(RUN) doc build/gds/acavco_core.gds build/codes
 
 # the drawn core, from its script
 gds:

@@ -62,6 +62,28 @@ def tuning(run, out):
     figure.savefig(out / "tuning.png")
 
 
+def family(codes, out, corners=("tt", "ff_hot")):
+    """Every code's tuning curve from a `make codes` folder, one panel a corner."""
+    figure, panels = plt.subplots(1, len(corners), figsize=(7, 3.4), dpi=110, sharey=True)
+    for axes, corner in zip(panels, corners):
+        for code in range(16):
+            log = codes / f"{corner}_{code}" / "spec" / "codes" / corner / "post.log"
+            if not log.is_file():
+                raise SystemExit(f"no codes run for code {code} at {corner}: {log}")
+            values = printed(log)
+            points = sorted((float(name[3:-4].replace("p", ".")), value)
+                            for name, value in values.items() if re.fullmatch(r"f_v\d+p\d_ghz", name))
+            axes.plot(*zip(*points), linewidth=0.8, color=plt.cm.viridis(code / 15))
+            axes.annotate(str(code), points[-1], fontsize=5, xytext=(2, 0), textcoords="offset points", va="center")
+        axes.axhspan(2.40, 2.60, color="0.9", zorder=0)
+        axes.set_title(corner, fontsize=8)
+        axes.set_xlabel("vtune (V)")
+        axes.grid(True, linewidth=0.3)
+    panels[0].set_ylabel("frequency (GHz), code at the right end")
+    figure.tight_layout()
+    figure.savefig(out / "tuning_family.png")
+
+
 def wake(run, out, corner="tt"):
     folder = run / "spec" / "wake" / corner
     names = ["v(en)", "v(xdut.tp)", "v(xdut.tn)"]
@@ -214,15 +236,17 @@ def layout(gds, out):
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
-        raise SystemExit("usage: python3 -m acavco.plots RUN_FOLDER OUT_FOLDER [GDS]")
+    if len(argv) not in (3, 4, 5):
+        raise SystemExit("usage: python3 -m acavco.plots RUN_FOLDER OUT_FOLDER [GDS [CODES_FOLDER]]")
     run, out = Path(argv[1]), Path(argv[2])
     out.mkdir(parents=True, exist_ok=True)
     tuning(run, out)
     wake(run, out)
     phase_noise(run, out)
-    if len(argv) == 4:
+    if len(argv) >= 4:
         layout(Path(argv[3]), out)
+    if len(argv) == 5:
+        family(Path(argv[4]), out)
 
 
 if __name__ == "__main__":

@@ -3,8 +3,8 @@
 * Sourcing this file loads it as a circuit of its own (number 1), so the deck's circuit is 2.
 setcirc 2
 
-* Two counts per code, vtune held at 0.2 V and then at 1.6 V with en high, each over twelve
-* periods from 12 ns after a start from the operating point. Codes 3 and 12 are
+* Two counts per code, vtune held at 0.2 V and then at 1.6 V with en high, each over eight
+* periods from 8 ns after a start from the operating point. Codes 3 and 12 are
 * counted first, 1/f^2 is taken as linear in the code between them, and the code whose smaller
 * margin to 2.40 and 2.60 GHz is largest is counted. A neighbour that those counts and the
 * probes' step make better is counted too, and the better of the two is kept. The record goes
@@ -42,13 +42,13 @@ while counts < planned
   alterparam count_vtune = $&level_now
   reset
   save v(xdut.tp) v(xdut.tn) v(xdut.sw0) v(xdut.sw1) v(xdut.sw2) v(xdut.sw3) v(xdut.xcore.bank_a0) v(xdut.xcore.bank_b0) v(xdut.xcore.bank_a1) v(xdut.xcore.bank_b1) v(xdut.xcore.bank_a2) v(xdut.xcore.bank_b2) v(xdut.xcore.bank_a3) v(xdut.xcore.bank_b3)
-  tran 4p 19n 0 4p
+  tran 4p 13n 0 4p
 
   * COUNT
   let tank = v(xdut.tp) - v(xdut.tn)
-  meas tran count_time trig tank val=0 rise=1 td=12n targ tank val=0 rise=13 td=12n
-  let count_now = 12 / count_time
-  let late = time gt 12e-9
+  meas tran count_time trig tank val=0 rise=1 td=8n targ tank val=0 rise=9 td=8n
+  let count_now = 8 / count_time
+  let late = time gt 8e-9
   let drain_gate = vector(8)
   let drain_gate[0] = vecmax((v(xdut.xcore.bank_a0) - v(xdut.sw0)) * late)
   let drain_gate[1] = vecmax((v(xdut.xcore.bank_b0) - v(xdut.sw0)) * late)

@@ -13,7 +13,7 @@ acavco wake-up after a short idle that follows a long run
 * CONTROLS
 * The oscillator runs 60 ns from an operating point with en high, so the bypass window has long
 * closed, then en is at en_idle for the idle time: low for the wake run, high for the reference,
-* which runs 360 ns.
+* which runs 100 ns, as in the wake deck.
 ven en_source 0 pwl(0 {vdd} 60.01n {vdd} 60.11n {en_idle} {60.11e-9+idle} {en_idle} {60.21e-9+idle} {vdd})
 vtune tune_source 0 {vtune_nominal}
 
@@ -31,7 +31,7 @@ reset
 set wr_singlescale
 set wr_vecnames
 save v(en) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(xdut.nbias) i(vsupply) i(vbiassupply)
-tran 4p 360n 0 4p
+tran 4p 100n 0 4p
 wrdata ref.dat v(en) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(xdut.nbias) i(vsupply) i(vbiassupply)
 
 * Only the record from shortly before en rises again is written.

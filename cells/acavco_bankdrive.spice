@@ -1,8 +1,8 @@
 .subckt acavco_bankdrive band0 band1 band2 band3 ibias sw0 sw1 sw2 sw3 hold0 hold1 hold2 hold3 vdd vss
 
 * Each bit buffers its code pin into the switch gate and steers its hold line: to vss while the
-* bit is on, and through a transmission gate to the reference diode (ibias) while it is off. The
-* reference carries no current of this cell's, so neither state has a path from vdd to vss.
+* bit is on, and through a pfet to the reference diode (ibias, 1.10 to 1.24 V) while it is off.
+* The reference carries no current of this cell's, so neither state has a path from vdd to vss.
 * The hold stays on while en is low, because recharging the bank's switch nodes at each wake-up
 * would take up to 80 uA from the 100 uA reference while the bypass window sets the tail gate.
 
@@ -11,8 +11,7 @@ XMi0n band0b band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 XMi0p band0b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMg0n sw0 band0b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, any size drives the switch gate
 XMg0p sw0 band0b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMh0n ibias band0b hold0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes leakage only, minimum size
-XMh0p ibias sw0 hold0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the nfet alone stalls near 1.1 V at ss
+XMh0 ibias sw0 hold0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes leakage only, its Vsg is the reference's 1.1 V or more
 XMd0 hold0 sw0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIT 1
@@ -20,8 +19,7 @@ XMi1n band1b band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 XMi1p band1b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMg1n sw1 band1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, any size drives the switch gate
 XMg1p sw1 band1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMh1n ibias band1b hold1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes leakage only, minimum size
-XMh1p ibias sw1 hold1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the nfet alone stalls near 1.1 V at ss
+XMh1 ibias sw1 hold1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes leakage only, its Vsg is the reference's 1.1 V or more
 XMd1 hold1 sw1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIT 2
@@ -29,8 +27,7 @@ XMi2n band2b band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 XMi2p band2b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMg2n sw2 band2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, any size drives the switch gate
 XMg2p sw2 band2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMh2n ibias band2b hold2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes leakage only, minimum size
-XMh2p ibias sw2 hold2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the nfet alone stalls near 1.1 V at ss
+XMh2 ibias sw2 hold2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes leakage only, its Vsg is the reference's 1.1 V or more
 XMd2 hold2 sw2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIT 3
@@ -38,8 +35,7 @@ XMi3n band3b band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 XMi3p band3b band3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMg3n sw3 band3b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, any size drives the switch gate
 XMg3p sw3 band3b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMh3n ibias band3b hold3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes leakage only, minimum size
-XMh3p ibias sw3 hold3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the nfet alone stalls near 1.1 V at ss
+XMh3 ibias sw3 hold3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes leakage only, its Vsg is the reference's 1.1 V or more
 XMd3 hold3 sw3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends acavco_bankdrive

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed against the specification before design started (R1 to R6), again by
 reading alone (N1 to N3), and the first cut was reviewed from its netlists, decks and waveforms
 with short operating-point and .noise runs of the whole macro (R7 to R12). The Python model
-added its own failing cases (M1 to M4), and R3, R4, R7, R9 and R10 were rerun with it. The signed-off design was then reviewed from its netlists, layout script, model and run files (R13 to R19), and so was the plan of its third revision (R23 of R20 to R24 concerns this design; the rest concern the coarse-tuning bank). Each finding below is
+added its own failing cases (M1 to M4), and R3, R4, R7, R9 and R10 were rerun with it. The signed-off design was then reviewed from its netlists, layout script, model and run files (R13 to R19), and so was the plan of its third revision (R20 to R24), whose coarse-tuning bank is now built. Each finding below is
 a failing case. The fix is carried by the circuit, the layout or the benches, and the last column
 names what shows it. Figures of R1 to N3 were first worked on the schematic with estimated wire
 loads; the benches named now run on the extracted core.
@@ -307,3 +307,50 @@ loads; the benches named now run on the extracted core.
        to 1.35% with the coupled coil.
      - Model bench at every corner (tail_2f0 and cm_2f0 at each point) and the agree bench
        (row model_agreement, 1.01 to 1.35%, limit 2%).
+   * - R20
+     - A varactor sized for 350 MHz/V with a 3-bit bank leaves less than a step of spare
+       capacitance at ff_hot, where the vtune window holds least of the varactor's transition,
+       so at some positions of the code grid no code contains the band, while an overlap row
+       of one third of a step still passes.
+     - blocking
+     - A 4-bit bank of about 1.1% a step (acavco_bank) and a varactor cut from 232 to 145
+       fingers a side, sized at ff_hot for the band, one step and margin. The selected
+       code's margins at both vtune ends are own rows in place of an overlap row.
+     - Band bench at every corner (rows band_margin_low and band_margin_high), tune bench at
+       every corner at the selected code (rows tune_low, tune_high), and the goal row
+       kvco_goal (tuning gain at 2.50 GHz, goal 350 MHz/V). `make codes` gives every code's
+       curve outside CI (doc/codes_figures.md).
+   * - R21
+     - One parked vtune cannot select the band at every corner, since the varactor's
+       transition moves 0.6 V between ss_cold and ff_hot. A code chosen by containment can
+       put the ss_cold turnover within reach of the loop, and the band gain taken over the
+       1.5 to 1.6 V segment can come out negative.
+     - serious
+     - The selection counts each candidate with vtune at 0.2 V and at 1.6 V and keeps the
+       code whose smaller margin is largest, judged at 1.6 V and not at the curve's peak
+       (benches/band_select.ctl, the same in every deck). The peak at ss_cold is an own row.
+       The band gain and the 2.50 GHz crossing are taken on the rising side only.
+     - Row band_peak_cold (tune bench at ss_cold, 2.65 GHz at least), the datasheet's
+       procedure, and tests in tests/test_band.py and tests/test_measure.py (the deck's
+       rule against acavco.band on synthetic records, turned-over curves).
+   * - R22
+     - An off bank switch with its nodes held at vdd sees vdd plus 0.82 of one side's swing
+       from drain to gate, 1.91 to 2.32 V over the corners, all the time the oscillator runs.
+     - serious
+     - The off nodes are held through 100 kohm from the reference diode (ibias, 1.10 to
+       1.24 V), by a transmission gate that the code's complement opens, and at vss through
+       an nfet while the bit is on, so neither state has a path from vdd to vss. The hold is
+       not gated by en: held while en is low, the nodes need no charge from the reference at
+       wake-up (design notes).
+     - Row bank_oxide (band bench, every corner, peak over the selection's counts) and its
+       planted fault tests/faults/bank_hold_on_vdd.patch (bit 3 held from vdd), which the
+       row catches.
+   * - R24
+     - A search over candidate codes in every run passes the 30 minute budget of CI.
+     - serious
+     - Each run counts two probe codes, computes the code, counts it and at most one
+       neighbour: six to eight counts of 19 ns from the operating point. The start-up noise
+       steps every 100 ps instead of 20 ps. The core row runs at the all-on code with no
+       search, and every code's curve and pushing are a make target outside CI.
+     - The sign-off wall time in the CI log (README).
+

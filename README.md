@@ -1,6 +1,6 @@
 # acavco
 
-acavco is a 2.5 GHz differential LC VCO hard macro on sky130A for the reference PLL of a 2.5 Gb/s optical-link transceiver. It tunes over 2.40 to 2.60 GHz with vtune from 0.2 to 1.6 V at every corner, runs from 1.62 to 1.98 V and 0 to 85 C, and has an enable with a defined wake-up of 250 ns, so the link can idle its PLL between bursts.
+acavco is a 2.5 GHz differential LC VCO hard macro on sky130A for the reference PLL of a 2.5 Gb/s optical-link transceiver. It tunes over 2.40 to 2.60 GHz with vtune from 0.2 to 1.6 V at every corner, runs from 1.62 to 1.98 V and 0 to 85 C, and has an enable with a defined wake-up of 250 ns, so the link can idle its PLL between bursts. A 4-bit switched-MIM bank sets the coarse band, so the varactor spans only the band and one step, and the PLL selects the code from two counts per candidate code before it locks.
 
 The gain cell is the point of the design. The cross-coupled pair is one merged common-centroid device, after "A Low-Parasitic and Common-Centroid Cross-Coupled CMOS Transistor Structure for High-Frequency VCO Design" (Section II): a 72-finger nfet split into two interleaved halves with shared sources, so the gate-drain crossing stays inside the device and the capacitance between the tank nodes stays small after layout. Its units are placed in ABBA groups on one side and BAAB groups on the other, so each half owns one edge unit, with a dummy gate on the diffusion at each end.
 
@@ -12,15 +12,33 @@ The gain cell is the point of the design. The cross-coupled pair is one merged c
    tp --+----------+----------+-- tn
         |  +----[acavco_core]------------------+
         |  |  [acavco_varactor]  pfet gates on vtune
+        |  |  [acavco_bank]      4 binary bits of switched MIM
         |  |  [acavco_pair]      merged 72-finger pair
         |  |  [acavco_mirror]    tail mirror, filter, switches
         |  +-------------+---------------------+
-        |                | nbias           on, byp, bypb, win
-        +-----> [acavco_buffer] --> outp, outn     ^
-   ibias ------> acavco_core           en --> [acavco_enable]
+        |                | nbias     ^ sw, hold      ^ on, byp, bypb, win
+        +-----> [acavco_buffer]      |               |
+                  --> outp, outn  [acavco_bankdrive] [acavco_enable]
+   ibias ------> acavco_core          ^ band[3:0]      ^ en
 ```
 
-The core (pair, varactors and tail mirror with its filter, bypass and power-down switches) is drawn by one klayout.db script, layout/acavco_core.py. The gates that make the bypass and window signals (acavco_enable), the CML buffer and the lumped inductor stay on the schematic.
+The core (pair, varactors, bank and tail mirror with its filter, bypass and power-down switches) is drawn by one klayout.db script, layout/acavco_core.py. The gates that make the bypass and window signals (acavco_enable), the bank's code inverters and hold gates (acavco_bankdrive), the CML buffer and the lumped inductor stay on the schematic.
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | supply and tank centre tap |
+| vss | ground | 0 V | |
+| en | input | 1.8 V CMOS | high runs the oscillator |
+| vtune | input | 0.2 to 1.6 V | frequency control, gate load only |
+| band0 to band3 | input | 1.8 V CMOS, static | coarse band code from the PLL's band selection, band3 the most significant bit |
+| ibias | input | 100 uA into the pin | reference current from the PLL bias generator, present 100 us before en rises |
+| outp, outn | output | CML | to the divider, 30 fF per side |
+
+## Band selection
+
+Bit k of the bank switches 2^k units across the tank, each unit a 4.5 um MIM a side in series with a 16 um nfet switch, about 1% of frequency. An off switch's nodes are held at the reference diode's voltage through 100 kohm, so they swing about 1.1 to 1.24 V and never take its oxide past 1.95 V. Every testbench but the core's selects its code the way the PLL must: with en high it counts the frequency at codes 3 and 12 with vtune held at 0.2 V and then at 1.6 V, takes 1/f^2 as linear in the code, counts the code whose smaller margin to 2.40 and 2.60 GHz is largest, and counts one neighbour if those counts predict it better (benches/band_select.ctl, checked by acavco/band.py). No table of codes is kept. The core's own row runs with every unit on, where start-up is hardest.
 
 ![The drawn core](doc/layout.png)
 
