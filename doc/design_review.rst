@@ -338,8 +338,8 @@ loads; the benches named now run on the extracted core.
        from drain to gate, 1.91 to 2.32 V over the corners, all the time the oscillator runs.
      - serious
      - The off nodes are held through 100 kohm from the reference diode (ibias, 1.10 to
-       1.24 V), by a transmission gate that the code's complement opens, and at vss through
-       an nfet while the bit is on, so neither state has a path from vdd to vss. The hold is
+       1.24 V), by a pfet that the buffered code opens while the bit is off, and at vss
+       through an nfet while the bit is on, so neither state has a path from vdd to vss. The hold is
        not gated by en: held while en is low, the nodes need no charge from the reference at
        wake-up (design notes).
      - Row bank_oxide (band bench, every corner, peak over the selection's counts) and its
@@ -349,7 +349,8 @@ loads; the benches named now run on the extracted core.
      - A search over candidate codes in every run passes the 30 minute budget of CI.
      - serious
      - Each run counts two probe codes, computes the code, counts it and at most one
-       neighbour: six to eight counts of 19 ns from the operating point. The start-up noise
+       neighbour: six to eight counts of 13 ns from the operating point, each over eight
+       periods from 8 ns. The start-up noise
        steps every 100 ps instead of 20 ps. The core row runs at the all-on code with no
        search, and every code's curve and pushing are a make target outside CI.
      - The sign-off wall time in the CI log (README).

@@ -67,7 +67,7 @@ The bank adds 15 steps of about 1% of frequency to the varactor's range, and the
 3. Choose the code whose smaller margin (2.40 GHz less f(0.2 V), and f(1.6 V) less 2.60 GHz) is largest, and count it at both ends.
 4. From those two counts and the step per code of step 2, predict the neighbour on the side of the smaller margin. If its smaller margin is predicted larger, count it too, and keep whichever of the two has the larger counted smaller margin.
 
-The selection counts at most eight times. The band is judged at vtune 1.6 V and not at the curve's peak, because a loop that overshoots the band's top must not meet the falling side of the curve. Each count in our testbenches starts the oscillator from its operating point and measures twelve periods from 12 ns, so a selection takes under 150 ns of oscillation. A counter in the PLL may count longer for resolution, and its counts take the varactor's oxide to the stress stated below.
+The selection counts at most eight times. The band is judged at vtune 1.6 V and not at the curve's peak, because a loop that overshoots the band's top must not meet the falling side of the curve. Each count in our testbenches starts the oscillator from its operating point and measures eight periods from 8 ns, so a selection takes at most 104 ns of oscillation. A counter in the PLL may count longer for resolution, and its counts take the varactor's oxide to the stress stated below.
 
 ## Phase noise
 

@@ -92,13 +92,13 @@ The tail gate drops by about 0.5 V when en rises and recovers through the refere
 - Fix: every count sets its code and vtune by alterparam and a reset, so it starts from its own operating point. The reload costs under a second a count.
 
 ### Counts took most of a run's time
-- Failed: the first selection took 29 s a run at tt on the schematic core, and a plain reading of the R24 estimate said the selection would add more than 60 core-minutes to the sign-off.
-- Cause: the start-up noise source's 20 ps steps are breakpoints, so they set most of a short transient's time points (7,600 points in 19 ns).
-- Fix: the start-up noise steps every 100 ps in every deck but the pncheck decks, whose noise must be white well past the carrier. The density within 2.8 GHz is within 1.2 dB of flat, and it is sized from .noise as before. A count now takes 5,300 points, and the selection 23 s on the schematic core. Each count measures twelve periods from 12 ns, where the frequency agrees with a 60 ns run within 0.02% (tt, ss_hot, ff_hot and ss_cold on the schematic).
+- Failed: the first selection took 29 s a run at tt on the schematic core, and with the bank's drive the whole sign-off took 1,978 s on 8 cores (spec 1,658 s), over the 30 minutes that CI aims at.
+- Cause: the start-up noise source's 20 ps steps are breakpoints, so they set most of a short transient's time points (7,600 points in 19 ns). The bank's drive added 28 static transistors that every time step evaluates, a third of a step's cost. The rewake and wake references ran 360 and 305 ns, and the rewake runs step at 4 ps through idles of up to 3 us.
+- Fix: the start-up noise steps every 100 ps in every deck but the pncheck decks, whose noise must be white well past the carrier. Its density within 2.8 GHz is within 1.2 dB of flat, and it is sized from .noise as before. A count measures eight periods from 8 ns, where the frequency agrees with that of a 40 ns run within 0.01% at all four corners and both vtune ends (extracted core, code 4). The hold of each bit is one pfet instead of a transmission gate (24 transistors in the drive). The references run 100 ns, whose last 20 ns agree with those of the 360 ns runs within 1 ppm in frequency and 0.01% in swing at every corner.
 
 ### The stress figure took the start-up transient
 - Failed: the switches' peak drain-to-gate voltage over a whole count read up to 2.03 V where the steady swing gave 1.61 V.
-- Fix: the figure is taken over the counted span only, from 12 ns.
+- Fix: the figure is taken over the counted span only, from 8 ns.
 
 ### The disabled-current deck had no start-up noise
 - Failed: the off bench's selection stopped at its .noise ("noise simulation(s) aborted").
