@@ -38,38 +38,52 @@ The core (pair, varactors, bank and tail mirror with its filter, bypass and powe
 
 ## Band selection
 
-Bit k of the bank switches 2^k units across the tank, each unit a 4.5 um MIM a side in series with a 16 um nfet switch, about 1% of frequency. An off switch's nodes are held at the reference diode's voltage through 100 kohm, so they swing about 1.1 to 1.24 V and never take its oxide past 1.95 V. Every testbench but the core's selects its code the way the PLL must: with en high it counts the frequency at codes 3 and 12 with vtune held at 0.2 V and then at 1.6 V, takes 1/f^2 as linear in the code, counts the code whose smaller margin to 2.40 and 2.60 GHz is largest, and counts one neighbour if those counts predict it better (benches/band_select.ctl, checked by acavco/band.py). No table of codes is kept. The core's own row runs with every unit on, where start-up is hardest.
+Bit k of the bank switches 2^k units across the tank, each unit a 4.5 um MIM a side in series with a 16 um nfet switch, about 0.85% of frequency. An off switch's nodes are held at the reference diode's voltage through 100 kohm, so they swing about 1.1 to 1.24 V and never take its oxide past 1.95 V. Every testbench but the core's selects its code the way the PLL must: with en high it counts the frequency at codes 3 and 12 with vtune held at 0.2 V and then at 1.6 V, takes 1/f^2 as linear in the code, counts the code whose smaller margin to 2.40 and 2.60 GHz is largest, and counts one neighbour if those counts predict it better (benches/band_select.ctl, checked by acavco/band.py). No table of codes is kept. The core's own row runs with every unit on, where start-up is hardest.
 
 ![The drawn core](doc/layout.png)
 
 ## Results
 
-The table is build/signoff/acavco/spec/table.md of the CI run of commit 8813628 (.ci/run on a clean clone with an empty HOME, 2026-12-23; later commits change only documents, plots and the decks of `make pncheck`, which CI does not run), with the Source column added here. Every transistor row simulates the extracted core (Magic's extraction of the drawn pair, varactors and tail mirror, parasitic capacitance included) together with the schematic enable gates, buffer and lumped coupled inductor. signoff marks such a row "on the schematic", because part of its circuit has no layout. The phase-noise rows come from the Python model and are estimates from .noise of the whole circuit held over its cycle. The run ends SIGNOFF PASS. The stretch phase-noise row is missed (stretch rows gate nothing) and stays on the open list.
+The table is build/signoff/acavco/spec/table.md of the sign-off run RUNNAME, with the Source column added here. Every transistor row simulates the extracted core (Magic's extraction of the drawn pair, varactors, bank and tail mirror, parasitic capacitance included) together with the schematic enable gates, bank drive, buffer and lumped coupled inductor, at the band code that the run's own selection chose at that corner. signoff marks such a row "on the schematic", because part of its circuit has no layout. The phase-noise rows, the tail-noise row and the loop-gain row come from the Python model and are estimates from .noise of the whole circuit held over its cycle. Stretch rows and the bank's goal rows are printed and gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| frequency at Vtune = 0.2 V, whole circuit | at most 2.4 | 2.2823 | GHz | ss_cold | 2.2465 | 2.2823 | met on the schematic | extracted core |
-| frequency at Vtune = 1.6 V, whole circuit | at least 2.6 | 2.6608 | GHz | ff_hot | 2.6608 | 2.816 | met on the schematic | extracted core |
-| least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | at least 10 | 493.39 | MHz/V | ss_cold | 493.39 | 548.11 | met on the schematic | extracted core |
-| least differential buffer output over the Vtune sweep, 30 fF per side | at least 400 | 1138.7 | mVpp | ff_hot | 1138.7 | 1424.2 | met on the schematic | extracted core |
-| at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | at most -108 | -111.56 | dBc/Hz | ff_hot | -112.5 | -111.56 | met on the schematic | Python model on the extracted core's block runs |
-| enabled supply power, buffer and bias branch included | at most 14 | 6.5219 | mW | tt | 6.5219 | 6.5219 | met on the schematic | extracted core |
-| supply current with enable low, bench bias excluded, on transistors | at most 5 | 0.40493 | uA | ff_hot | 0.40493 | 0.40493 | met on the schematic | extracted core |
-| differential amplitude 250 ns after enable rises, over its final value | at least 0.9 | 0.99046 |  | ss_cold | 0.99046 | 0.99358 | met on the schematic | extracted core |
-| frequency error 250 ns after enable rises, against the final frequency | at most 0.5 | 0.092973 | % | ss_cold | 0.00022337 | 0.092973 | met on the schematic | extracted core |
+| frequency at Vtune = 0.2 V, whole circuit | at most 2.4 | 2.3739 | GHz | ff_hot | 2.3382 | 2.3739 | met on the schematic | extracted core |
+| frequency at Vtune = 1.6 V, whole circuit | at least 2.6 | 2.639 | GHz | ff_hot | 2.639 | 2.6767 | met on the schematic | extracted core |
+| least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | at least 10 | 95.687 | MHz/V | ff_hot | 95.687 | 255.59 | met on the schematic | extracted core |
+| least differential buffer output over the Vtune sweep, 30 fF per side | at least 400 | 1139.5 | mVpp | ff_hot | 1139.5 | 1430.5 | met on the schematic | extracted core |
+| at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | at most -108 | -112.29 | dBc/Hz | ff_hot | -114.25 | -112.29 | met on the schematic | Python model on the extracted core's block runs |
+| enabled supply power, buffer and bias branch included | at most 14 | 6.4828 | mW | tt | 6.4828 | 6.4828 | met on the schematic | extracted core |
+| supply current with enable low, bench bias excluded, on transistors | at most 5 | 0.94068 | uA | ff_hot | 0.94068 | 0.94068 | met on the schematic | extracted core |
+| differential amplitude 250 ns after enable rises, over its final value | at least 0.9 | 0.98809 |  | ss_hot | 0.98809 | 0.99318 | met on the schematic | extracted core |
+| frequency error 250 ns after enable rises, against the final frequency | at most 0.5 | 0.10912 | % | ss_cold | 0.018631 | 0.10912 | met on the schematic | extracted core |
 | 1 when the sample oscillates with full output after enable rises, at every corner | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | extracted core |
-| duty cycle of the differential output, at every corner | at least 47, at most 53 | 50.444 | % | ff_hot sample 11 | 49.64 | 50.444 | met on the schematic | extracted core |
-| woken by its enable at the nominal Vtune, the whole circuit runs inside the band | at least 2.4, at most 2.6 | 2.4638 | GHz | tt | 2.4638 | 2.4638 | met on the schematic | extracted core |
-| woken by its enable, the whole circuit delivers its buffered clock | at least 400 | 1148.8 | mVpp | ff_hot | 1148.8 | 1465.1 | met on the schematic | extracted core |
-| model frequency against the transistors at five Vtune points, worst error | at most 2 | 1.3507 | % | ss_hot | 1.0116 | 1.3507 | met on the schematic | Python model against the extracted core |
-| at 1 MHz offset, typical; an estimate from .noise | at most -115 | -112.36 | dBc/Hz | tt | -112.36 | -112.36 | missed on the schematic (stretch) | Python model on the extracted core's block runs |
-| tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | at least 143 | 608.75 | MHz/V | tt | 608.75 | 650.76 | met on the schematic (stretch) | extracted core |
-| tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | at most 1000 | 650.76 | MHz/V | ss_cold | 608.75 | 650.76 | met on the schematic (stretch) | extracted core |
-| differential amplitude 250 ns after enable rises again after a short idle, over its final value | at least 0.9 | 0.99114 |  | ss_cold idle=3u | 0.99114 | 0.99449 | met on the schematic | extracted core |
-| frequency error 250 ns after enable rises again after a short idle | at most 0.5 | 0.087219 | % | ss_cold idle=3u | 0.00047013 | 0.087219 | met on the schematic | extracted core |
-| differential amplitude 250 ns after enable rises again after a 200 ns idle, over its final value | at least 0.9 | 0.99173 |  | ss_hot idle=200n | 0.99173 | 0.99408 | met on the schematic | extracted core |
+| duty cycle of the differential output, at every corner | at least 47, at most 53 | 50.444 | % | ss_hot sample 27 | 49.653 | 50.444 | met on the schematic | extracted core |
+| woken by its enable at the nominal Vtune, the whole circuit runs inside the band | at least 2.4, at most 2.6 | 2.4707 | GHz | tt | 2.4707 | 2.4707 | met on the schematic | extracted core |
+| woken by its enable, the whole circuit delivers its buffered clock | at least 400 | 1142.8 | mVpp | ff_hot | 1142.8 | 1451.7 | met on the schematic | extracted core |
+| model frequency against the transistors at five Vtune points, worst error | at most 2 | 0.93671 | % | ss_hot | 0.67476 | 0.93671 | met on the schematic | Python model against the extracted core |
+| at 1 MHz offset, typical; an estimate from .noise | at most -115 | -113.22 | dBc/Hz | tt | -113.22 | -113.22 | missed on the schematic (stretch) | Python model on the extracted core's block runs |
+| tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | at least 143 | 347.43 | MHz/V | ss_cold | 347.43 | 379.07 | met on the schematic (stretch) | extracted core |
+| tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | at most 1000 | 379.07 | MHz/V | ss_hot | 347.43 | 379.07 | met on the schematic (stretch) | extracted core |
+| differential amplitude 250 ns after enable rises again after a short idle, over its final value | at least 0.9 | 0.98855 |  | ss_hot idle=3u | 0.98855 | 0.99459 | met on the schematic | extracted core |
+| frequency error 250 ns after enable rises again after a short idle | at most 0.5 | 0.099454 | % | ss_cold idle=3u | 0.017087 | 0.099454 | met on the schematic | extracted core |
+| differential amplitude 250 ns after enable rises again after a 200 ns idle, over its final value | at least 0.9 | 0.98953 |  | ss_hot idle=200n | 0.98953 | 0.99364 | met on the schematic | extracted core |
+| selected code: 2.40 GHz less the counted frequency at Vtune = 0.2 V | at least 0 | 26.06 | MHz | ff_hot | 26.06 | 61.76 | met on the schematic | extracted core |
+| selected code: the counted frequency at Vtune = 1.6 V less 2.60 GHz | at least 0 | 39.27 | MHz | ff_hot | 39.27 | 76.82 | met on the schematic | extracted core |
+| selected code: peak of the tuning curve at the cold slow corner | at least 2.65 | 2.6577 | GHz | ss_cold | 2.6577 | 2.6577 | met on the schematic | extracted core |
+| peak drain-to-gate voltage of the off bank switches over the band selection's counts | at most 1.95 | 1.7262 | V | ss_cold | 1.5072 | 1.7262 | met on the schematic | extracted core |
+| tail noise current at 1 MHz, flicker included, at the model's 2.50 GHz point; from .noise | at most 20 | 17.753 | pA/rtHz | ff_hot | 13.826 | 17.753 | met on the schematic | Python model on the extracted core's block runs |
+| model's small-signal start-up loop gain at the hot slow corner with every bank unit on, vtune 0.2 V | at least 3 | 2.7668 |  | ss_hot | 2.7668 | 2.7668 | missed on the schematic | Python model on the extracted core's block runs |
+| goal: tuning gain at the 2.50 GHz crossing at the selected code | at most 350 | 379.07 | MHz/V | ss_hot | 347.43 | 379.07 | missed on the schematic (stretch) | extracted core |
+| goal: at 1 MHz offset, worst of the model's Vtune points at the selected code; an estimate from .noise | at most -113 | -112.29 | dBc/Hz | ff_hot | -114.25 | -112.29 | missed on the schematic (stretch) | Python model on the extracted core's block runs |
+| goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz | at least 2.5 | 1.4707 | nV/rtHz | ss_cold | 1.4707 | 3.0809 | missed on the schematic (stretch) | Python model on the extracted core's block runs |
 
-The drawn core passes its own configuration, signoff/acavco_core.toml, in the same run: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row core_oscillates at all four corners. That row runs Magic's own extraction of the core, finger by finger, inside the macro at the nominal vtune, and needs at least 1.0 Vpp of differential tank swing; the least is 1.72 Vpp, at ff_hot. Its planted layout fault, drain straps of the pair landing on their own half's gates, is caught by LVS. In signoff/acavco.toml two planted circuit faults are caught in the same run (172 s for both): a window reset switch with its gate on vss, caught by the own row rewake_short_amplitude (0.754 at ff_hot after a 200 ns idle), and a window delay resistor with its top on vss, which leaves the tail filter bypassed for good and raises the tail's noise at 1 MHz from 14 to 52 pA/rtHz at ss_cold, caught by the model's phase-noise row (-107.5 dBc/Hz at ss_cold, and above -108 at two of the four corners).
+Every locked row is met at every corner. The own row loop_gain_all_on is missed (2.77 at ss_hot against 3) and stands on the open list, signoff/pending, with the three widths of the pair that were tried (doc/design_notes.md), so the run ends SIGNOFF OPEN. Of the bank's goals, the tuning gain at 2.50 GHz is 347 to 379 MHz/V (goal 350, met at ss_cold only), the worst phase noise is -112.3 dBc/Hz at ff_hot (goal -113, met at the other three corners), and the supply density for a term 6 dB under the tank's is 1.47 to 3.08 nV/rtHz (goal 2.5, met at ff_hot only). The stretch row (-115 dBc/Hz at tt) is missed at -113.2.
+
+The drawn core passes its own configuration, signoff/acavco_core.toml, in the same run: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row core_oscillates at all four corners. That row runs Magic's own extraction of the core, finger by finger, inside the macro at the nominal vtune with every bank unit on (code 15, the hardest start-up, with no selection), and needs at least 1.0 Vpp of differential tank swing; the least is 1.57 Vpp, at ss_hot. Its planted layout fault, drain straps of the pair landing on their own half's gates, is caught by LVS. In signoff/acavco.toml three planted circuit faults are caught in the same run (206 s for all three):
+- a window reset switch with its gate on vss, caught by the own row rewake_short_amplitude (0.789 at ff_hot after a 200 ns idle);
+- a window delay resistor with its top on vss, which leaves the tail filter bypassed for good and raises the tail's noise current at 1 MHz from 13.8 to 17.8 pA/rtHz to 51 to 62 pA/rtHz, caught by the own row tail_noise (20 pA/rtHz at most). With the bank the pushing term is small, so the phase-noise row stays met with this fault (-108.7 to -110.3 dBc/Hz);
+- bit 3's hold pfet fed from vdd instead of the reference diode, caught by the own row bank_oxide (2.05 to 2.39 V against 1.95 V).
 
 ## Python model
 
@@ -77,19 +91,19 @@ acavco/model.py computes frequency against vtune and phase noise from block runs
 
 Phase noise is weighted over the cycle. At each point the bench forces the whole circuit's tank differential voltage to the model's amplitude and frequency, with the coupled coil in place and the common mode free, samples the tank and the tail node at 32 phases of the cycle, and takes .noise of the circuit held at each. The pair's noise weighted by sin^2 of the tank's phase feeds the tank term and by cos^2 the AM-to-PM term, and the tail's noise near 2 f0 enters through the pair's steering. The bench prints at every point the pair (phase and amplitude parts), tail near 2 f0, inductor, varactor resistance, substrate, tuning line, pushing, AM-to-PM and total terms, and beside them the figure with the noise taken at the balanced point.
 
-The model bench (`model`) prints model.pn_dbc, the worst of five vtune points and the points at 2.40, 2.50 and 2.60 GHz, and every figure that the datasheet quotes. The agreement bench (`agree`) runs the model as the kit's card and the extraction have it, with no varactor or substrate resistance, against the whole circuit's transient at the same points and at the band bottom. Outside CI, `make pncheck` runs 10.2 us transients at tt with seeded noise sources (stationary at the tank, following the pair's conduction, and at the tail) and extracts phase noise from their zero crossings (acavco/jitter.py); the datasheet records them against the model.
+Both benches first select the band as the decks do and run every deck at that code. The model bench (`model`) prints model.pn_dbc, the worst of five vtune points and the points at 2.40, 2.50 and 2.60 GHz, and every figure that the datasheet quotes, with the start-up loop gain at every bank unit on from one more drive run at code 15 (model.loop_gain_all_on). The agreement bench (`agree`) runs the model as the kit's card and the extraction have it, with no varactor or substrate resistance, against the whole circuit's transient at the same points and at the band bottom. Outside CI, `make pncheck` runs 10.2 us transients at tt with seeded noise sources (stationary at the tank, following the pair's conduction, and at the tail) and extracts phase noise from their zero crossings (acavco/jitter.py); the datasheet records them against the model.
 
 ## Schematic to extraction
 
-The command bench shift runs the tuning staircase twice at one corner, with the schematic core (its n-well diodes added) and with the extracted core, and prints the frequency shift at five vtune points. At tt (`signoff sim signoff/acavco.toml shift --corner tt`, run on commit e810cb4):
+The command bench shift runs the tuning staircase twice at one corner: first with the extracted core, which selects its band, and then with the schematic core (its n-well diodes added) at the same code, and prints the frequency shift at five vtune points. At tt (`signoff sim signoff/acavco.toml shift --corner tt`, run on commit 3675cb6, whose circuit is that of the sign-off run above), at code 5:
 
 | vtune (V) | 0.2 | 0.5 | 0.9 | 1.2 | 1.6 |
 |---|---|---|---|---|---|
-| Schematic (GHz) | 2.365 | 2.402 | 2.599 | 2.788 | 2.940 |
-| Extracted (GHz) | 2.270 | 2.302 | 2.474 | 2.645 | 2.782 |
-| Shift (%) | -4.00 | -4.16 | -4.80 | -5.11 | -5.37 |
+| Schematic (GHz) | 2.470 | 2.496 | 2.612 | 2.727 | 2.833 |
+| Extracted (GHz) | 2.338 | 2.359 | 2.456 | 2.559 | 2.652 |
+| Shift (%) | -5.34 | -5.50 | -5.98 | -6.16 | -6.39 |
 
-The worst shift is -5.37%. The core is 17,794 um2 (150 by 103.5 um, the 20 pF MIM included) and its extraction holds 1,978 fF of capacitance, most of it between the tank nodes and vtune (118 fF a side) and to the substrate (95 fF a side) in the varactor arrays.
+The worst shift is -6.39%. The core is 21,430 um2 (207.1 by 103.5 um, the 20 pF MIM and the bank included) and its extraction holds 2,118 fF of capacitance. The shift bench does not run in CI.
 
 ## Use
 
@@ -97,12 +111,12 @@ Two commands, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, runs the whole circuit and the model at the typical corner (tuning sweep, wake-up, disabled current, model, agreement) and prints its table |
+| `make typical` | installs the Python packages, runs the whole circuit and the model at the typical corner (tuning sweep, wake-up, disabled current, model, agreement, each with its own band selection) and prints its table |
 | `make test` | installs the Python packages and runs the tests of the model and the measurement code |
 
-The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and a Python with the klayout module (`$PYTHON_EXE`, or the klayout package that `make setup` installs). .ci/run runs the two configurations at once, and in the CI run quoted above both sign-offs together took 1715 s (28.6 minutes) of wall time on 8 cores, and the whole of .ci/run 1737 s. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. Both configurations ended SIGNOFF PASS in that run.
+The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and a Python with the klayout module (`$PYTHON_EXE`, or the klayout package that `make setup` installs). .ci/run runs the two configurations at once. In the run quoted above both sign-offs together took SIGNOFFSECONDS of wall time on 8 cores, and the whole of .ci/run CIRUNSECONDS. The band selection adds six to eight counts of 13 ns to every run but the core's. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. In that run signoff/acavco_core.toml ended SIGNOFF PASS and signoff/acavco.toml SIGNOFF OPEN, on the row loop_gain_all_on alone.
 
-Outside CI, `make crossings` runs the block benches, the whole circuit, the model and the mismatch bench at the crossings of the supply, temperature and passive ranges (doc/crossings.md), `make pncheck` runs the transient phase-noise checks, and `make plots` writes the datasheet's plots from a sign-off run.
+Outside CI, `make crossings` runs the block benches, the band selection, the whole circuit, the model and the mismatch bench at the crossings of the supply, temperature and passive ranges (doc/crossings.md), `make codes` runs the tuning staircase and the pushing runs at every code at the four corners (doc/codes_figures.md), `make pncheck` runs the transient phase-noise checks, and `make plots` writes the datasheet's plots from a sign-off run and the last `make codes`.
 
 ## Datasheet
 
@@ -112,18 +126,18 @@ Ports, operating conditions, figures at each corner, wake-up, device stress and 
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a file: acavco (top, with the wire-load estimates outside the core), acavco_core (the drawn core) with acavco_pair, acavco_varactor and acavco_mirror, acavco_enable, acavco_buffer, acavco_inductor, and acavco_well (the varactor wells, for schematic-only runs) |
+| cells/ | one SPICE subcircuit a file: acavco (top, with the wire-load estimates outside the core), acavco_core (the drawn core) with acavco_pair, acavco_varactor, acavco_bank and acavco_mirror, acavco_enable, acavco_bankdrive (the code's inverters and hold gates), acavco_buffer, acavco_inductor, and acavco_well (the varactor wells, for schematic-only runs) |
 | layout/ | acavco_core.py, the klayout.db script that draws the core |
-| benches/ | whole-circuit testbenches (tune, wake, rewake, off, mc, and pn_tran outside CI) around a shared fixture and start-up noise source, the core's own bench (core), the crossings configuration, and block benches in benches/blocks/ |
-| acavco/ | the Python model (model.py) and its command benches (modelbench.py), waveform measurements (measure.py), phase noise from a transient (jitter.py), the figures of each bench (post.py), the joined-finger extraction (extracted.py), the shift bench (shift.py), the crossings tables (crossings.py) and the datasheet plots (plots.py) |
+| benches/ | the band selection (band_select.ctl, sourced by every deck but the core's, and the deck band.sp that runs it alone), whole-circuit testbenches (tune, wake, rewake, off, mc, and codes and pn_tran outside CI) around a shared fixture and start-up noise source, the core's own bench (core), the crossings configuration, and block benches in benches/blocks/ |
+| acavco/ | the Python model (model.py) and its command benches (modelbench.py), waveform measurements (measure.py), the band selection's record and rule (band.py), phase noise from a transient (jitter.py), the figures of each bench (post.py), the joined-finger extraction (extracted.py), the shift bench (shift.py), the crossings tables (crossings.py), the per-code table (codes.py) and the datasheet plots (plots.py) |
 | signoff/ | the two configurations, the locked limits and the open list |
-| doc/ | datasheet, design review, design notes, crossings |
-| tests/ | tests of the model, the measurement code and extracted.py, with their inputs in tests/cases/, and planted faults in tests/faults/ |
+| doc/ | datasheet, design review, design notes, crossings, the per-code table |
+| tests/ | tests of the model, the measurement code, the band selection and extracted.py, with their inputs in tests/cases/, and planted faults in tests/faults/ |
 
 ## Extraction
 
-Magic writes each of the core's 625 transistor fingers as its own instance, which makes every transient about twenty times slower than the same circuit with multi-finger devices. `make extract` therefore takes Magic's extraction from `signoff extract` and joins parallel fingers (acavco/extracted.py): the varactor fingers with m, since the kit's model gives a multi-finger pfet a different depletion capacitance, and every other device with nf. All parasitic capacitors are kept, and signoff checks the joined netlist against the schematic and against Magic's capacitance. At tt the joined netlist and the finger-by-finger one gave the same tuning curve within 0.15%. The varactor's fingers then share one mismatch draw in the mismatch run, which overstates its mismatch.
+Magic writes each of the core's transistor fingers as its own instance, which makes every transient about twenty times slower than the same circuit with multi-finger devices. `make extract` therefore takes Magic's extraction from `signoff extract` and joins parallel fingers (acavco/extracted.py): the varactor fingers with m, since the kit's model gives a multi-finger pfet a different depletion capacitance, and every other device with nf. All parasitic capacitors are kept, and signoff checks the joined netlist against the schematic and against Magic's capacitance. At tt the joined netlist and the finger-by-finger one gave the same tuning curve within 0.15%. The varactor's fingers then share one mismatch draw in the mismatch run, which overstates its mismatch.
 
 ## Status
 
-The core is drawn and extracted, every locked transistor row is met on it at all four corners, and the Python model meets the phase-noise row (with the pair's and tail's noise weighted over the cycle) and the agreement row at all four. The stretch phase-noise row (-115 dBc/Hz at tt) is not met and stays on the open list with its best figure, -112.4 dBc/Hz, after three recorded attempts (doc/design_notes.md). Python 3 with numpy, scipy, klayout and pytest is used, and matplotlib only for `make plots`.
+The core with its bank is drawn and extracted, every locked row is met on it at all four corners at the code that each run selects, and so are the bank's own rows (both margins, the peak at ss_cold, the off switches' stress) and the tail-noise row. The own row loop_gain_all_on is missed (2.77 at ss_hot against 3) after three widths of the pair, and the stretch phase-noise row (-115 dBc/Hz at tt) is missed at -113.2 dBc/Hz after four recorded attempts, the bank being the last. Both stay on the open list with their best figures (doc/design_notes.md). Python 3 with numpy, scipy, klayout and pytest is used, and matplotlib only for `make plots`.

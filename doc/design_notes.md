@@ -105,8 +105,16 @@ The tail gate drops by about 0.5 V when en rises and recovers through the refere
 - Cause: the off deck did not include the start-up noise source, because it never needed one.
 - Fix: it includes benches/noise.inc. The source is differential and draws nothing from vdd.
 
-### Width buys little loop gain
-- The model bench's small-signal loop gain at ss_hot with every unit on (schematic core, least of its five vtune points, at vtune 0.9 V where the varactor's Q is about 10) was 2.63 with 100.8 um a half, 2.95 with 144 um, 2.98 with 151 um and 3.01 with 158 um. At 1 mA a half the pair is near weak inversion, so gm grows only as about W^0.3. The pair is 158.4 um a half (fingers of 4.4 um) and adds about 130 fF a side against 100.8 um.
+### Width buys little loop gain (open)
+- Failed: the model bench's small-signal start-up loop gain at ss_hot with every unit on is 2.77 on the extracted core (row loop_gain_all_on, sign-off run named in the README), against the 3 that the pair is sized for.
+- Cause: with every unit on the tank runs at 2.05 GHz at vtune 0.2 V, where the coil's parallel resistance is 24% below its value at the selected code's bottom (2.34 GHz). At 1 mA a half the pair is near weak inversion, so gm grows only as about W^0.3.
+- Attempts, each the model's least loop gain over its five vtune points at code 15 at ss_hot on the schematic core: 100.8 um a half gave 2.63, 144 um gave 2.95, 151 um gave 2.98 and 158 um gave 3.01. The pair is 158.4 um a half (fingers of 4.4 um), and on the extracted core the row's figure (vtune 0.2 V, with the loss at the all-on frequency) rose from 2.64 to 2.77. At the selected code the loop gain at ss_hot is 3.48, and every transistor bench starts at every corner, the core's own row at code 15 included.
+- Not fixed: more width gains about 1% of loop gain for 10% of width and adds its capacitance to the tank, and the tail current is fixed by design. The row stays on the open list with its best figure.
+
+### The window fault was no longer caught
+- Failed: the planted fault that keeps the bypass window open (tests/faults/window_never_closes.patch) raised the tail's noise at 1 MHz from 13.8 to 17.8 pA/rtHz to 51 to 62 pA/rtHz, but the phase-noise row stayed met at -108.7 to -110.3 dBc/Hz.
+- Cause: with the smaller varactor the pushing at 2.50 GHz fell to 1.3 to 32.8 MHz/mA, so the tail's low-frequency noise no longer carries the phase noise past its limit.
+- Fix: an own row, tail_noise, holds the tail's noise current at 1 MHz to the 20 pA/rtHz that the pushing term was budgeted on, and the fault is aimed at it. The circuit is unchanged.
 
 ## acavco_buffer
 
@@ -181,6 +189,8 @@ The stretch row asks -115 dBc/Hz at tt, at the worst of the model's points. At t
 Analysis: at the top of vtune the tank's troughs carry the varactor from depletion into inversion, so its capacitance depends steeply on the swing (df/d(ln A) of -400 MHz at tt and 1.6 V). Amplitude noise becomes phase noise at (K / f_sigma)^2 = (400/230)^2, 3 times the tank's own term. The inversion-mode varactor referred to vdd, its gate on vtune and the vtune range are fixed by the specification, and a larger swing makes it worse. The row stays open with its best figure, -110.2 dBc/Hz at tt, in signoff/pending.
 
 With the pair's and tail's noise weighted over the cycle, the coupled coil and the substrate's loss (model bench in the sign-off run named in the README), the row reads -112.4 dBc/Hz at tt, still at vtune 1.6 V, where AM-to-PM gives -114.8 with df/d(ln A) of -355 MHz and f_sigma of 216 MHz. At 2.50 GHz the model gives -114.1. The analysis above stands, and the row stays open with -112.4 dBc/Hz. The coarse-tuning bank, which cuts the varactor and its swing dependence, is the next attempt.
+
+4. The bank (sign-off run named in the README): with 145 varactor fingers a side, the 4-bit bank and the code that the run selects, the row reads -113.2 dBc/Hz at tt, at vtune 1.6 V above the band, where AM-to-PM gives -115.5 and the tail near 2 f0 -121.3. At 2.50 GHz the model gives -117.4. The bank gained 0.8 dB at the worst point and 3.3 dB at 2.50 GHz, and the row stays open with -113.2 dBc/Hz.
 
 
 ## Benches
