@@ -217,7 +217,11 @@ def run_figures(root, corner, code):
 
 def core_source(root, runs):
     """How the core was simulated, from the netlists signoff used."""
-    kinds = {path.name.split(".")[1] for run in runs for path in (root / run / "netlists").glob("acavco_core.*.spice")}
+    kinds = set()
+    for run in runs:
+        for path in (root / run / "netlists").glob("acavco_core*.spice"):
+            parts = path.name.split(".")
+            kinds.add("extracted" if len(parts) == 2 else parts[1])
     return " and ".join(sorted(kinds)) or "unknown"
 
 

@@ -67,7 +67,8 @@ def family(codes, out, corners=("tt", "ff_hot")):
     figure, panels = plt.subplots(1, len(corners), figsize=(7, 3.4), dpi=110, sharey=True)
     for axes, corner in zip(panels, corners):
         for code in range(16):
-            log = codes / f"{corner}_{code}" / "spec" / "codes" / corner / "post.log"
+            logs = sorted((codes / f"{corner}_{code}" / "spec" / "codes").glob("*/post.log"))
+            log = logs[0] if len(logs) == 1 else codes / f"{corner}_{code}" / "missing"
             if not log.is_file():
                 raise SystemExit(f"no codes run for code {code} at {corner}: {log}")
             values = printed(log)
@@ -211,7 +212,7 @@ def layout(gds, out):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("acavco_core: pair and varactors (left), mirror under the 20 pF MIM (right)", fontsize=7)
+    axes.set_title("acavco_core: bank (left), pair and varactors (centre), mirror under the 20 pF MIM (right)", fontsize=7)
 
     # PAIR UNITS
     diff = db.Region(pair.begin_shapes_rec(source.layer(65, 20))).merged()

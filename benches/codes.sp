@@ -46,7 +46,7 @@ while stair < 15
   meas tran first when tank=0 rise=1 td=$&start
   meas tran last when tank=0 rise=21 td=$&start
   let hz_now = 0
-  if first > start
+  if first > start - 1e-12
     if last > first
       if last < stop
         let hz_now = 20 / (last - first)

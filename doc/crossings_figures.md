@@ -4,150 +4,227 @@
 
 | Corner | Row | Value | Status |
 |---|---|---|---|
-| ff_low_hot | frequency at Vtune = 0.2 V, whole circuit | 2.2557 GHz (limit at most 2.4) | met on the schematic |
-| ff_low_hot | frequency at Vtune = 1.6 V, whole circuit | 2.7763 GHz (limit at least 2.6) | met on the schematic |
-| ff_low_hot | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 549.55 MHz/V (limit at least 10) | met on the schematic |
-| ff_low_hot | least differential buffer output over the Vtune sweep, 30 fF per side | 1125.7 mVpp (limit at least 400) | met on the schematic |
-| ff_low_hot | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -111.68 dBc/Hz (limit at most -108) | met on the schematic |
-| ff_low_hot | enabled supply power, buffer and bias branch included | 5.8401 mW (limit at most 14) | met on the schematic |
-| ff_low_hot | supply current with enable low, bench bias excluded, on transistors | 0.19949 uA (limit at most 5) | met on the schematic |
-| ff_low_hot | differential amplitude 250 ns after enable rises, over its final value | 0.99297  (limit at least 0.9) | met on the schematic |
-| ff_low_hot | frequency error 250 ns after enable rises, against the final frequency | 0.022523 % (limit at most 0.5) | met on the schematic |
+| ff_low_hot | frequency at Vtune = 0.2 V, whole circuit | 2.3429 GHz (limit at most 2.4) | met on the schematic |
+| ff_low_hot | frequency at Vtune = 1.6 V, whole circuit | 2.6646 GHz (limit at least 2.6) | met on the schematic |
+| ff_low_hot | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 229.87 MHz/V (limit at least 10) | met on the schematic |
+| ff_low_hot | least differential buffer output over the Vtune sweep, 30 fF per side | 1126.5 mVpp (limit at least 400) | met on the schematic |
+| ff_low_hot | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -113.7 dBc/Hz (limit at most -108) | met on the schematic |
+| ff_low_hot | enabled supply power, buffer and bias branch included | 5.8304 mW (limit at most 14) | met on the schematic |
+| ff_low_hot | supply current with enable low, bench bias excluded, on transistors | 0.4345 uA (limit at most 5) | met on the schematic |
+| ff_low_hot | differential amplitude 250 ns after enable rises, over its final value | 0.99215  (limit at least 0.9) | met on the schematic |
+| ff_low_hot | frequency error 250 ns after enable rises, against the final frequency | 0.038441 % (limit at most 0.5) | met on the schematic |
 | ff_low_hot | 1 when the sample oscillates with full output after enable rises, at every corner | 1  (limit at least 1) | met on the schematic |
-| ff_low_hot | duty cycle of the differential output, at every corner | 50.399 % (limit at least 47, at most 53) | met on the schematic |
-| ff_low_hot | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.4759 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
-| ff_low_hot | woken by its enable, the whole circuit delivers its buffered clock | 1165.3 mVpp (limit at least 400) | met on the schematic |
-| ff_low_hot | at 1 MHz offset, typical; an estimate from .noise | -111.68 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
-| ff_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 619.67 MHz/V (limit at least 143) | met on the schematic (stretch) |
-| ff_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 619.67 MHz/V (limit at most 1000) | met on the schematic (stretch) |
-| ss_high_cold | frequency at Vtune = 0.2 V, whole circuit | 2.2592 GHz (limit at most 2.4) | met on the schematic |
-| ss_high_cold | frequency at Vtune = 1.6 V, whole circuit | 2.7348 GHz (limit at least 2.6) | met on the schematic |
-| ss_high_cold | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 531.59 MHz/V (limit at least 10) | met on the schematic |
-| ss_high_cold | least differential buffer output over the Vtune sweep, 30 fF per side | 1433 mVpp (limit at least 400) | met on the schematic |
-| ss_high_cold | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -112.34 dBc/Hz (limit at most -108) | met on the schematic |
-| ss_high_cold | enabled supply power, buffer and bias branch included | 7.1353 mW (limit at most 14) | met on the schematic |
-| ss_high_cold | supply current with enable low, bench bias excluded, on transistors | 8.0142e-05 uA (limit at most 5) | met on the schematic |
-| ss_high_cold | differential amplitude 250 ns after enable rises, over its final value | 0.99347  (limit at least 0.9) | met on the schematic |
-| ss_high_cold | frequency error 250 ns after enable rises, against the final frequency | 0.0041142 % (limit at most 0.5) | met on the schematic |
+| ff_low_hot | duty cycle of the differential output, at every corner | 50.43 % (limit at least 47, at most 53) | met on the schematic |
+| ff_low_hot | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.4854 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
+| ff_low_hot | woken by its enable, the whole circuit delivers its buffered clock | 1147.4 mVpp (limit at least 400) | met on the schematic |
+| ff_low_hot | at 1 MHz offset, typical; an estimate from .noise | -113.7 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
+| ff_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 369.37 MHz/V (limit at least 143) | met on the schematic (stretch) |
+| ff_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 369.37 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| ff_low_hot | selected code: 2.40 GHz less the counted frequency at Vtune = 0.2 V | 57.1 MHz (limit at least 0) | met on the schematic |
+| ff_low_hot | selected code: the counted frequency at Vtune = 1.6 V less 2.60 GHz | 64.75 MHz (limit at least 0) | met on the schematic |
+| ff_low_hot | selected code: peak of the tuning curve at the cold slow corner | 2.6646 GHz (limit at least 2.65) | met on the schematic |
+| ff_low_hot | peak drain-to-gate voltage of the off bank switches over the band selection's counts | 1.5095 V (limit at most 1.95) | met on the schematic |
+| ff_low_hot | tail noise current at 1 MHz, flicker included, at the model's 2.50 GHz point; from .noise | 17.345 pA/rtHz (limit at most 20) | met on the schematic |
+| ff_low_hot | model's small-signal start-up loop gain at the hot slow corner with every bank unit on, vtune 0.2 V | 2.9544  (limit at least 3) | missed on the schematic |
+| ff_low_hot | goal: tuning gain at the 2.50 GHz crossing at the selected code | 369.37 MHz/V (limit at most 350) | missed on the schematic (stretch) |
+| ff_low_hot | goal: at 1 MHz offset, worst of the model's Vtune points at the selected code; an estimate from .noise | -113.7 dBc/Hz (limit at most -113) | met on the schematic (stretch) |
+| ff_low_hot | goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz | 2.5384 nV/rtHz (limit at least 2.5) | met on the schematic (stretch) |
+| ss_high_cold | frequency at Vtune = 0.2 V, whole circuit | 2.3605 GHz (limit at most 2.4) | met on the schematic |
+| ss_high_cold | frequency at Vtune = 1.6 V, whole circuit | 2.6662 GHz (limit at least 2.6) | met on the schematic |
+| ss_high_cold | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 177.04 MHz/V (limit at least 10) | met on the schematic |
+| ss_high_cold | least differential buffer output over the Vtune sweep, 30 fF per side | 1423.2 mVpp (limit at least 400) | met on the schematic |
+| ss_high_cold | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -113.98 dBc/Hz (limit at most -108) | met on the schematic |
+| ss_high_cold | enabled supply power, buffer and bias branch included | 7.1578 mW (limit at most 14) | met on the schematic |
+| ss_high_cold | supply current with enable low, bench bias excluded, on transistors | 0.00013375 uA (limit at most 5) | met on the schematic |
+| ss_high_cold | differential amplitude 250 ns after enable rises, over its final value | 0.99135  (limit at least 0.9) | met on the schematic |
+| ss_high_cold | frequency error 250 ns after enable rises, against the final frequency | 0.035642 % (limit at most 0.5) | met on the schematic |
 | ss_high_cold | 1 when the sample oscillates with full output after enable rises, at every corner | 1  (limit at least 1) | met on the schematic |
-| ss_high_cold | duty cycle of the differential output, at every corner | 50.362 % (limit at least 47, at most 53) | met on the schematic |
-| ss_high_cold | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.4184 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
-| ss_high_cold | woken by its enable, the whole circuit delivers its buffered clock | 1468.8 mVpp (limit at least 400) | met on the schematic |
-| ss_high_cold | at 1 MHz offset, typical; an estimate from .noise | -112.34 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
-| ss_high_cold | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 619.66 MHz/V (limit at least 143) | met on the schematic (stretch) |
-| ss_high_cold | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 619.66 MHz/V (limit at most 1000) | met on the schematic (stretch) |
-| sf | frequency at Vtune = 0.2 V, whole circuit | 2.2672 GHz (limit at most 2.4) | met on the schematic |
-| sf | frequency at Vtune = 1.6 V, whole circuit | 2.7909 GHz (limit at least 2.6) | met on the schematic |
-| sf | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 510.76 MHz/V (limit at least 10) | met on the schematic |
-| sf | least differential buffer output over the Vtune sweep, 30 fF per side | 1255 mVpp (limit at least 400) | met on the schematic |
-| sf | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -111.91 dBc/Hz (limit at most -108) | met on the schematic |
-| sf | enabled supply power, buffer and bias branch included | 6.4556 mW (limit at most 14) | met on the schematic |
-| sf | supply current with enable low, bench bias excluded, on transistors | 0.00046077 uA (limit at most 5) | met on the schematic |
-| sf | differential amplitude 250 ns after enable rises, over its final value | 0.99214  (limit at least 0.9) | met on the schematic |
-| sf | frequency error 250 ns after enable rises, against the final frequency | 0.027817 % (limit at most 0.5) | met on the schematic |
+| ss_high_cold | duty cycle of the differential output, at every corner | 50.312 % (limit at least 47, at most 53) | met on the schematic |
+| ss_high_cold | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.4716 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
+| ss_high_cold | woken by its enable, the whole circuit delivers its buffered clock | 1441.5 mVpp (limit at least 400) | met on the schematic |
+| ss_high_cold | at 1 MHz offset, typical; an estimate from .noise | -113.98 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
+| ss_high_cold | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 353.56 MHz/V (limit at least 143) | met on the schematic (stretch) |
+| ss_high_cold | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 353.56 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| ss_high_cold | selected code: 2.40 GHz less the counted frequency at Vtune = 0.2 V | 39.44 MHz (limit at least 0) | met on the schematic |
+| ss_high_cold | selected code: the counted frequency at Vtune = 1.6 V less 2.60 GHz | 66.4 MHz (limit at least 0) | met on the schematic |
+| ss_high_cold | selected code: peak of the tuning curve at the cold slow corner | 2.6662 GHz (limit at least 2.65) | met on the schematic |
+| ss_high_cold | peak drain-to-gate voltage of the off bank switches over the band selection's counts | 1.7624 V (limit at most 1.95) | met on the schematic |
+| ss_high_cold | tail noise current at 1 MHz, flicker included, at the model's 2.50 GHz point; from .noise | 14.481 pA/rtHz (limit at most 20) | met on the schematic |
+| ss_high_cold | model's small-signal start-up loop gain at the hot slow corner with every bank unit on, vtune 0.2 V | 4.2451  (limit at least 3) | met on the schematic |
+| ss_high_cold | goal: tuning gain at the 2.50 GHz crossing at the selected code | 353.56 MHz/V (limit at most 350) | missed on the schematic (stretch) |
+| ss_high_cold | goal: at 1 MHz offset, worst of the model's Vtune points at the selected code; an estimate from .noise | -113.98 dBc/Hz (limit at most -113) | met on the schematic (stretch) |
+| ss_high_cold | goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz | 1.6359 nV/rtHz (limit at least 2.5) | missed on the schematic (stretch) |
+| sf | frequency at Vtune = 0.2 V, whole circuit | 2.3482 GHz (limit at most 2.4) | met on the schematic |
+| sf | frequency at Vtune = 1.6 V, whole circuit | 2.6678 GHz (limit at least 2.6) | met on the schematic |
+| sf | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 264 MHz/V (limit at least 10) | met on the schematic |
+| sf | least differential buffer output over the Vtune sweep, 30 fF per side | 1250.6 mVpp (limit at least 400) | met on the schematic |
+| sf | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -112.86 dBc/Hz (limit at most -108) | met on the schematic |
+| sf | enabled supply power, buffer and bias branch included | 6.4802 mW (limit at most 14) | met on the schematic |
+| sf | supply current with enable low, bench bias excluded, on transistors | 0.00078508 uA (limit at most 5) | met on the schematic |
+| sf | differential amplitude 250 ns after enable rises, over its final value | 0.99131  (limit at least 0.9) | met on the schematic |
+| sf | frequency error 250 ns after enable rises, against the final frequency | 0.057296 % (limit at most 0.5) | met on the schematic |
 | sf | 1 when the sample oscillates with full output after enable rises, at every corner | 1  (limit at least 1) | met on the schematic |
-| sf | duty cycle of the differential output, at every corner | 50.328 % (limit at least 47, at most 53) | met on the schematic |
-| sf | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.5186 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
-| sf | woken by its enable, the whole circuit delivers its buffered clock | 1282.5 mVpp (limit at least 400) | met on the schematic |
-| sf | at 1 MHz offset, typical; an estimate from .noise | -111.91 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
-| sf | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 646.78 MHz/V (limit at least 143) | met on the schematic (stretch) |
-| sf | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 646.78 MHz/V (limit at most 1000) | met on the schematic (stretch) |
-| fs | frequency at Vtune = 0.2 V, whole circuit | 2.2537 GHz (limit at most 2.4) | met on the schematic |
-| fs | frequency at Vtune = 1.6 V, whole circuit | 2.7378 GHz (limit at least 2.6) | met on the schematic |
-| fs | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 535.72 MHz/V (limit at least 10) | met on the schematic |
-| fs | least differential buffer output over the Vtune sweep, 30 fF per side | 1305.9 mVpp (limit at least 400) | met on the schematic |
-| fs | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -112.12 dBc/Hz (limit at most -108) | met on the schematic |
-| fs | enabled supply power, buffer and bias branch included | 6.5385 mW (limit at most 14) | met on the schematic |
-| fs | supply current with enable low, bench bias excluded, on transistors | 0.0061848 uA (limit at most 5) | met on the schematic |
-| fs | differential amplitude 250 ns after enable rises, over its final value | 0.99342  (limit at least 0.9) | met on the schematic |
-| fs | frequency error 250 ns after enable rises, against the final frequency | 0.010564 % (limit at most 0.5) | met on the schematic |
+| sf | duty cycle of the differential output, at every corner | 50.359 % (limit at least 47, at most 53) | met on the schematic |
+| sf | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.5073 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
+| sf | woken by its enable, the whole circuit delivers its buffered clock | 1262.9 mVpp (limit at least 400) | met on the schematic |
+| sf | at 1 MHz offset, typical; an estimate from .noise | -112.86 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
+| sf | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 356.31 MHz/V (limit at least 143) | met on the schematic (stretch) |
+| sf | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 356.31 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| sf | selected code: 2.40 GHz less the counted frequency at Vtune = 0.2 V | 51.77 MHz (limit at least 0) | met on the schematic |
+| sf | selected code: the counted frequency at Vtune = 1.6 V less 2.60 GHz | 67.87 MHz (limit at least 0) | met on the schematic |
+| sf | selected code: peak of the tuning curve at the cold slow corner | 2.6678 GHz (limit at least 2.65) | met on the schematic |
+| sf | peak drain-to-gate voltage of the off bank switches over the band selection's counts | 1.6134 V (limit at most 1.95) | met on the schematic |
+| sf | tail noise current at 1 MHz, flicker included, at the model's 2.50 GHz point; from .noise | 16.487 pA/rtHz (limit at most 20) | met on the schematic |
+| sf | model's small-signal start-up loop gain at the hot slow corner with every bank unit on, vtune 0.2 V | 3.8266  (limit at least 3) | met on the schematic |
+| sf | goal: tuning gain at the 2.50 GHz crossing at the selected code | 356.31 MHz/V (limit at most 350) | missed on the schematic (stretch) |
+| sf | goal: at 1 MHz offset, worst of the model's Vtune points at the selected code; an estimate from .noise | -112.86 dBc/Hz (limit at most -113) | missed on the schematic (stretch) |
+| sf | goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz | 1.9287 nV/rtHz (limit at least 2.5) | missed on the schematic (stretch) |
+| fs | frequency at Vtune = 0.2 V, whole circuit | 2.3473 GHz (limit at most 2.4) | met on the schematic |
+| fs | frequency at Vtune = 1.6 V, whole circuit | 2.6549 GHz (limit at least 2.6) | met on the schematic |
+| fs | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 233.47 MHz/V (limit at least 10) | met on the schematic |
+| fs | least differential buffer output over the Vtune sweep, 30 fF per side | 1303.2 mVpp (limit at least 400) | met on the schematic |
+| fs | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -113.31 dBc/Hz (limit at most -108) | met on the schematic |
+| fs | enabled supply power, buffer and bias branch included | 6.5471 mW (limit at most 14) | met on the schematic |
+| fs | supply current with enable low, bench bias excluded, on transistors | 0.014234 uA (limit at most 5) | met on the schematic |
+| fs | differential amplitude 250 ns after enable rises, over its final value | 0.99213  (limit at least 0.9) | met on the schematic |
+| fs | frequency error 250 ns after enable rises, against the final frequency | 0.035087 % (limit at most 0.5) | met on the schematic |
 | fs | 1 when the sample oscillates with full output after enable rises, at every corner | 1  (limit at least 1) | met on the schematic |
-| fs | duty cycle of the differential output, at every corner | 50.38 % (limit at least 47, at most 53) | met on the schematic |
-| fs | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.4148 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
-| fs | woken by its enable, the whole circuit delivers its buffered clock | 1368.7 mVpp (limit at least 400) | met on the schematic |
-| fs | at 1 MHz offset, typical; an estimate from .noise | -112.12 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
-| fs | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 617.76 MHz/V (limit at least 143) | met on the schematic (stretch) |
-| fs | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 617.76 MHz/V (limit at most 1000) | met on the schematic (stretch) |
-| tt_low_hot | frequency at Vtune = 0.2 V, whole circuit | 2.2608 GHz (limit at most 2.4) | met on the schematic |
-| tt_low_hot | frequency at Vtune = 1.6 V, whole circuit | 2.7978 GHz (limit at least 2.6) | met on the schematic |
-| tt_low_hot | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 502.13 MHz/V (limit at least 10) | met on the schematic |
-| tt_low_hot | least differential buffer output over the Vtune sweep, 30 fF per side | 1285.2 mVpp (limit at least 400) | met on the schematic |
-| tt_low_hot | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -111.74 dBc/Hz (limit at most -108) | met on the schematic |
-| tt_low_hot | enabled supply power, buffer and bias branch included | 5.8297 mW (limit at most 14) | met on the schematic |
-| tt_low_hot | supply current with enable low, bench bias excluded, on transistors | 0.028791 uA (limit at most 5) | met on the schematic |
-| tt_low_hot | differential amplitude 250 ns after enable rises, over its final value | 0.99228  (limit at least 0.9) | met on the schematic |
-| tt_low_hot | frequency error 250 ns after enable rises, against the final frequency | 0.025472 % (limit at most 0.5) | met on the schematic |
+| fs | duty cycle of the differential output, at every corner | 50.35 % (limit at least 47, at most 53) | met on the schematic |
+| fs | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.4571 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
+| fs | woken by its enable, the whole circuit delivers its buffered clock | 1337.2 mVpp (limit at least 400) | met on the schematic |
+| fs | at 1 MHz offset, typical; an estimate from .noise | -113.31 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
+| fs | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 357.53 MHz/V (limit at least 143) | met on the schematic (stretch) |
+| fs | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 357.53 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| fs | selected code: 2.40 GHz less the counted frequency at Vtune = 0.2 V | 52.65 MHz (limit at least 0) | met on the schematic |
+| fs | selected code: the counted frequency at Vtune = 1.6 V less 2.60 GHz | 55.15 MHz (limit at least 0) | met on the schematic |
+| fs | selected code: peak of the tuning curve at the cold slow corner | 2.6549 GHz (limit at least 2.65) | met on the schematic |
+| fs | peak drain-to-gate voltage of the off bank switches over the band selection's counts | 1.6747 V (limit at most 1.95) | met on the schematic |
+| fs | tail noise current at 1 MHz, flicker included, at the model's 2.50 GHz point; from .noise | 15.348 pA/rtHz (limit at most 20) | met on the schematic |
+| fs | model's small-signal start-up loop gain at the hot slow corner with every bank unit on, vtune 0.2 V | 3.8157  (limit at least 3) | met on the schematic |
+| fs | goal: tuning gain at the 2.50 GHz crossing at the selected code | 357.53 MHz/V (limit at most 350) | missed on the schematic (stretch) |
+| fs | goal: at 1 MHz offset, worst of the model's Vtune points at the selected code; an estimate from .noise | -113.31 dBc/Hz (limit at most -113) | met on the schematic (stretch) |
+| fs | goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz | 1.7832 nV/rtHz (limit at least 2.5) | missed on the schematic (stretch) |
+| tt_low_hot | frequency at Vtune = 0.2 V, whole circuit | 2.3424 GHz (limit at most 2.4) | met on the schematic |
+| tt_low_hot | frequency at Vtune = 1.6 V, whole circuit | 2.6688 GHz (limit at least 2.6) | met on the schematic |
+| tt_low_hot | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 258.17 MHz/V (limit at least 10) | met on the schematic |
+| tt_low_hot | least differential buffer output over the Vtune sweep, 30 fF per side | 1287.2 mVpp (limit at least 400) | met on the schematic |
+| tt_low_hot | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -113.37 dBc/Hz (limit at most -108) | met on the schematic |
+| tt_low_hot | enabled supply power, buffer and bias branch included | 5.8339 mW (limit at most 14) | met on the schematic |
+| tt_low_hot | supply current with enable low, bench bias excluded, on transistors | 0.060509 uA (limit at most 5) | met on the schematic |
+| tt_low_hot | differential amplitude 250 ns after enable rises, over its final value | 0.99072  (limit at least 0.9) | met on the schematic |
+| tt_low_hot | frequency error 250 ns after enable rises, against the final frequency | 0.042368 % (limit at most 0.5) | met on the schematic |
 | tt_low_hot | 1 when the sample oscillates with full output after enable rises, at every corner | 1  (limit at least 1) | met on the schematic |
-| tt_low_hot | duty cycle of the differential output, at every corner | 50.395 % (limit at least 47, at most 53) | met on the schematic |
-| tt_low_hot | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.5088 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
-| tt_low_hot | woken by its enable, the whole circuit delivers its buffered clock | 1324.1 mVpp (limit at least 400) | met on the schematic |
-| tt_low_hot | at 1 MHz offset, typical; an estimate from .noise | -111.74 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
-| tt_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 652.59 MHz/V (limit at least 143) | met on the schematic (stretch) |
-| tt_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 652.59 MHz/V (limit at most 1000) | met on the schematic (stretch) |
-| ss_hot_rc_low | frequency at Vtune = 0.2 V, whole circuit | 2.2674 GHz (limit at most 2.4) | met on the schematic |
-| ss_hot_rc_low | frequency at Vtune = 1.6 V, whole circuit | 2.817 GHz (limit at least 2.6) | met on the schematic |
-| ss_hot_rc_low | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 547.5 MHz/V (limit at least 10) | met on the schematic |
-| ss_hot_rc_low | least differential buffer output over the Vtune sweep, 30 fF per side | 1165.3 mVpp (limit at least 400) | met on the schematic |
-| ss_hot_rc_low | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -111.7 dBc/Hz (limit at most -108) | met on the schematic |
-| ss_hot_rc_low | enabled supply power, buffer and bias branch included | 5.8417 mW (limit at most 14) | met on the schematic |
-| ss_hot_rc_low | supply current with enable low, bench bias excluded, on transistors | 0.0045468 uA (limit at most 5) | met on the schematic |
-| ss_hot_rc_low | differential amplitude 250 ns after enable rises, over its final value | 0.99126  (limit at least 0.9) | met on the schematic |
-| ss_hot_rc_low | frequency error 250 ns after enable rises, against the final frequency | 0.023999 % (limit at most 0.5) | met on the schematic |
+| tt_low_hot | duty cycle of the differential output, at every corner | 50.434 % (limit at least 47, at most 53) | met on the schematic |
+| tt_low_hot | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.5004 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
+| tt_low_hot | woken by its enable, the whole circuit delivers its buffered clock | 1307.2 mVpp (limit at least 400) | met on the schematic |
+| tt_low_hot | at 1 MHz offset, typical; an estimate from .noise | -113.37 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
+| tt_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 378.07 MHz/V (limit at least 143) | met on the schematic (stretch) |
+| tt_low_hot | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 378.07 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| tt_low_hot | selected code: 2.40 GHz less the counted frequency at Vtune = 0.2 V | 57.58 MHz (limit at least 0) | met on the schematic |
+| tt_low_hot | selected code: the counted frequency at Vtune = 1.6 V less 2.60 GHz | 68.87 MHz (limit at least 0) | met on the schematic |
+| tt_low_hot | selected code: peak of the tuning curve at the cold slow corner | 2.6688 GHz (limit at least 2.65) | met on the schematic |
+| tt_low_hot | peak drain-to-gate voltage of the off bank switches over the band selection's counts | 1.5897 V (limit at most 1.95) | met on the schematic |
+| tt_low_hot | tail noise current at 1 MHz, flicker included, at the model's 2.50 GHz point; from .noise | 15.666 pA/rtHz (limit at most 20) | met on the schematic |
+| tt_low_hot | model's small-signal start-up loop gain at the hot slow corner with every bank unit on, vtune 0.2 V | 2.8462  (limit at least 3) | missed on the schematic |
+| tt_low_hot | goal: tuning gain at the 2.50 GHz crossing at the selected code | 378.07 MHz/V (limit at most 350) | missed on the schematic (stretch) |
+| tt_low_hot | goal: at 1 MHz offset, worst of the model's Vtune points at the selected code; an estimate from .noise | -113.37 dBc/Hz (limit at most -113) | met on the schematic (stretch) |
+| tt_low_hot | goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz | 2.4205 nV/rtHz (limit at least 2.5) | missed on the schematic (stretch) |
+| ss_hot_rc_low | frequency at Vtune = 0.2 V, whole circuit | 2.3359 GHz (limit at most 2.4) | met on the schematic |
+| ss_hot_rc_low | frequency at Vtune = 1.6 V, whole circuit | 2.6627 GHz (limit at least 2.6) | met on the schematic |
+| ss_hot_rc_low | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 264.33 MHz/V (limit at least 10) | met on the schematic |
+| ss_hot_rc_low | least differential buffer output over the Vtune sweep, 30 fF per side | 1181.6 mVpp (limit at least 400) | met on the schematic |
+| ss_hot_rc_low | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -114.25 dBc/Hz (limit at most -108) | met on the schematic |
+| ss_hot_rc_low | enabled supply power, buffer and bias branch included | 5.8625 mW (limit at most 14) | met on the schematic |
+| ss_hot_rc_low | supply current with enable low, bench bias excluded, on transistors | 0.0083039 uA (limit at most 5) | met on the schematic |
+| ss_hot_rc_low | differential amplitude 250 ns after enable rises, over its final value | 0.98999  (limit at least 0.9) | met on the schematic |
+| ss_hot_rc_low | frequency error 250 ns after enable rises, against the final frequency | 0.039075 % (limit at most 0.5) | met on the schematic |
 | ss_hot_rc_low | 1 when the sample oscillates with full output after enable rises, at every corner | 1  (limit at least 1) | met on the schematic |
-| ss_hot_rc_low | duty cycle of the differential output, at every corner | 50.381 % (limit at least 47, at most 53) | met on the schematic |
-| ss_hot_rc_low | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.5425 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
-| ss_hot_rc_low | woken by its enable, the whole circuit delivers its buffered clock | 1241.7 mVpp (limit at least 400) | met on the schematic |
-| ss_hot_rc_low | at 1 MHz offset, typical; an estimate from .noise | -111.7 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
-| ss_hot_rc_low | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 634.52 MHz/V (limit at least 143) | met on the schematic (stretch) |
-| ss_hot_rc_low | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 634.52 MHz/V (limit at most 1000) | met on the schematic (stretch) |
-| ff_cold_rc_high | frequency at Vtune = 0.2 V, whole circuit | 2.2484 GHz (limit at most 2.4) | met on the schematic |
-| ff_cold_rc_high | frequency at Vtune = 1.6 V, whole circuit | 2.6859 GHz (limit at least 2.6) | met on the schematic |
-| ff_cold_rc_high | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 504.1 MHz/V (limit at least 10) | met on the schematic |
-| ff_cold_rc_high | least differential buffer output over the Vtune sweep, 30 fF per side | 1397.4 mVpp (limit at least 400) | met on the schematic |
-| ff_cold_rc_high | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -112.3 dBc/Hz (limit at most -108) | met on the schematic |
-| ff_cold_rc_high | enabled supply power, buffer and bias branch included | 7.0964 mW (limit at most 14) | met on the schematic |
-| ff_cold_rc_high | supply current with enable low, bench bias excluded, on transistors | 0.0068 uA (limit at most 5) | met on the schematic |
-| ff_cold_rc_high | differential amplitude 250 ns after enable rises, over its final value | 0.99478  (limit at least 0.9) | met on the schematic |
-| ff_cold_rc_high | frequency error 250 ns after enable rises, against the final frequency | 0.014676 % (limit at most 0.5) | met on the schematic |
+| ss_hot_rc_low | duty cycle of the differential output, at every corner | 50.43 % (limit at least 47, at most 53) | met on the schematic |
+| ss_hot_rc_low | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.5071 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
+| ss_hot_rc_low | woken by its enable, the whole circuit delivers its buffered clock | 1221.4 mVpp (limit at least 400) | met on the schematic |
+| ss_hot_rc_low | at 1 MHz offset, typical; an estimate from .noise | -114.25 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
+| ss_hot_rc_low | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 379.75 MHz/V (limit at least 143) | met on the schematic (stretch) |
+| ss_hot_rc_low | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 379.75 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| ss_hot_rc_low | selected code: 2.40 GHz less the counted frequency at Vtune = 0.2 V | 64.16 MHz (limit at least 0) | met on the schematic |
+| ss_hot_rc_low | selected code: the counted frequency at Vtune = 1.6 V less 2.60 GHz | 62.84 MHz (limit at least 0) | met on the schematic |
+| ss_hot_rc_low | selected code: peak of the tuning curve at the cold slow corner | 2.6627 GHz (limit at least 2.65) | met on the schematic |
+| ss_hot_rc_low | peak drain-to-gate voltage of the off bank switches over the band selection's counts | 1.5474 V (limit at most 1.95) | met on the schematic |
+| ss_hot_rc_low | tail noise current at 1 MHz, flicker included, at the model's 2.50 GHz point; from .noise | 17.674 pA/rtHz (limit at most 20) | met on the schematic |
+| ss_hot_rc_low | model's small-signal start-up loop gain at the hot slow corner with every bank unit on, vtune 0.2 V | 3.0081  (limit at least 3) | met on the schematic |
+| ss_hot_rc_low | goal: tuning gain at the 2.50 GHz crossing at the selected code | 379.75 MHz/V (limit at most 350) | missed on the schematic (stretch) |
+| ss_hot_rc_low | goal: at 1 MHz offset, worst of the model's Vtune points at the selected code; an estimate from .noise | -114.25 dBc/Hz (limit at most -113) | met on the schematic (stretch) |
+| ss_hot_rc_low | goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz | 2.3065 nV/rtHz (limit at least 2.5) | missed on the schematic (stretch) |
+| ff_cold_rc_high | frequency at Vtune = 0.2 V, whole circuit | 2.3539 GHz (limit at most 2.4) | met on the schematic |
+| ff_cold_rc_high | frequency at Vtune = 1.6 V, whole circuit | 2.6338 GHz (limit at least 2.6) | met on the schematic |
+| ff_cold_rc_high | least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | 243.03 MHz/V (limit at least 10) | met on the schematic |
+| ff_cold_rc_high | least differential buffer output over the Vtune sweep, 30 fF per side | 1394.7 mVpp (limit at least 400) | met on the schematic |
+| ff_cold_rc_high | at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | -112.34 dBc/Hz (limit at most -108) | met on the schematic |
+| ff_cold_rc_high | enabled supply power, buffer and bias branch included | 7.2016 mW (limit at most 14) | met on the schematic |
+| ff_cold_rc_high | supply current with enable low, bench bias excluded, on transistors | 0.015287 uA (limit at most 5) | met on the schematic |
+| ff_cold_rc_high | differential amplitude 250 ns after enable rises, over its final value | 0.99311  (limit at least 0.9) | met on the schematic |
+| ff_cold_rc_high | frequency error 250 ns after enable rises, against the final frequency | 0.037631 % (limit at most 0.5) | met on the schematic |
 | ff_cold_rc_high | 1 when the sample oscillates with full output after enable rises, at every corner | 1  (limit at least 1) | met on the schematic |
-| ff_cold_rc_high | duty cycle of the differential output, at every corner | 50.365 % (limit at least 47, at most 53) | met on the schematic |
-| ff_cold_rc_high | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.3665 GHz (limit at least 2.4, at most 2.6) | missed on the schematic |
-| ff_cold_rc_high | woken by its enable, the whole circuit delivers its buffered clock | 1412.6 mVpp (limit at least 400) | met on the schematic |
-| ff_cold_rc_high | at 1 MHz offset, typical; an estimate from .noise | -112.3 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
-| ff_cold_rc_high | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 603.94 MHz/V (limit at least 143) | met on the schematic (stretch) |
-| ff_cold_rc_high | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 603.94 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| ff_cold_rc_high | duty cycle of the differential output, at every corner | 50.324 % (limit at least 47, at most 53) | met on the schematic |
+| ff_cold_rc_high | woken by its enable at the nominal Vtune, the whole circuit runs inside the band | 2.4363 GHz (limit at least 2.4, at most 2.6) | met on the schematic |
+| ff_cold_rc_high | woken by its enable, the whole circuit delivers its buffered clock | 1399.7 mVpp (limit at least 400) | met on the schematic |
+| ff_cold_rc_high | at 1 MHz offset, typical; an estimate from .noise | -112.34 dBc/Hz (limit at most -115) | missed on the schematic (stretch) |
+| ff_cold_rc_high | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 340.5 MHz/V (limit at least 143) | met on the schematic (stretch) |
+| ff_cold_rc_high | tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | 340.5 MHz/V (limit at most 1000) | met on the schematic (stretch) |
+| ff_cold_rc_high | selected code: 2.40 GHz less the counted frequency at Vtune = 0.2 V | 46.06 MHz (limit at least 0) | met on the schematic |
+| ff_cold_rc_high | selected code: the counted frequency at Vtune = 1.6 V less 2.60 GHz | 34.15 MHz (limit at least 0) | met on the schematic |
+| ff_cold_rc_high | selected code: peak of the tuning curve at the cold slow corner | 2.6338 GHz (limit at least 2.65) | missed on the schematic |
+| ff_cold_rc_high | peak drain-to-gate voltage of the off bank switches over the band selection's counts | 1.7167 V (limit at most 1.95) | met on the schematic |
+| ff_cold_rc_high | tail noise current at 1 MHz, flicker included, at the model's 2.50 GHz point; from .noise | 14.055 pA/rtHz (limit at most 20) | met on the schematic |
+| ff_cold_rc_high | model's small-signal start-up loop gain at the hot slow corner with every bank unit on, vtune 0.2 V | 4.5754  (limit at least 3) | met on the schematic |
+| ff_cold_rc_high | goal: tuning gain at the 2.50 GHz crossing at the selected code | 340.5 MHz/V (limit at most 350) | met on the schematic (stretch) |
+| ff_cold_rc_high | goal: at 1 MHz offset, worst of the model's Vtune points at the selected code; an estimate from .noise | -112.34 dBc/Hz (limit at most -113) | missed on the schematic (stretch) |
+| ff_cold_rc_high | goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz | 1.8265 nV/rtHz (limit at least 2.5) | missed on the schematic (stretch) |
+
+## Band selection
+
+The band bench selects the code from the circuit's own counts at 0.2 and 1.6 V of vtune. The margins are 2.40 GHz less the count at 0.2 V and the count at 1.6 V less 2.60 GHz. The tune, wake and off benches select again before their own runs, and must reach the same code.
+
+| Crossing | Code | f at 0.2 V (GHz) | f at 1.6 V (GHz) | Margin at 0.2 V (MHz) | Margin at 1.6 V (MHz) | Counts | Bank switch peak Vdg (V) | Code in tune | Code in wake | Code in off |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_low_hot | 6 | 2.3429 | 2.66475 | 57.1 | 64.75 | 6 | 1.50955 | 6 | 6 | 6 |
+| ss_high_cold | 3 | 2.36056 | 2.6664 | 39.44 | 66.4 | 6 | 1.76235 | 3 | 3 | 3 |
+| sf | 5 | 2.34823 | 2.66787 | 51.77 | 67.87 | 6 | 1.61339 | 5 | 5 | 5 |
+| fs | 4 | 2.34735 | 2.65515 | 52.65 | 55.15 | 6 | 1.6747 | 4 | 4 | 4 |
+| tt_low_hot | 5 | 2.34242 | 2.66887 | 57.58 | 68.87 | 6 | 1.58969 | 5 | 5 | 5 |
+| ss_hot_rc_low | 7 | 2.33584 | 2.66284 | 64.16 | 62.84 | 6 | 1.5474 | 7 | 7 | 7 |
+| ff_cold_rc_high | 3 | 2.35394 | 2.63415 | 46.06 | 34.15 | 6 | 1.71666 | 3 | 3 | 3 |
 
 ## Bench varactor_cv
 
 | Figure | ff_low_hot | ss_high_cold | sf | fs | tt_low_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
-| c_v00_pf | 1.46488 | 1.46794 | 1.46438 | 1.46993 | 1.45725 | 1.44979 | 1.48054 |
+| c_v00_pf | 0.915551 | 0.917461 | 0.91524 | 0.918703 | 0.910783 | 0.906117 | 0.925339 |
 | q_v00 | 418.043 | 412.731 | 417.739 | 415.479 | 414.245 | 411.117 | 421.503 |
-| c_v02_pf | 1.45391 | 1.46149 | 1.45469 | 1.46298 | 1.44467 | 1.43542 | 1.47506 |
+| c_v02_pf | 0.908692 | 0.913431 | 0.909178 | 0.914363 | 0.902918 | 0.897136 | 0.921912 |
 | q_v02 | 423.149 | 415.468 | 422.082 | 418.519 | 420.053 | 417.706 | 423.912 |
-| c_v05_pf | 1.4128 | 1.44489 | 1.41702 | 1.44319 | 1.39526 | 1.37666 | 1.46218 |
+| c_v05_pf | 0.883003 | 0.903053 | 0.885637 | 0.901997 | 0.872039 | 0.860413 | 0.91386 |
 | q_v05 | 444.576 | 422.878 | 440.948 | 427.753 | 445.937 | 448.724 | 429.785 |
-| c_v09_pf | 1.1606 | 1.32124 | 1.11107 | 1.29694 | 1.10226 | 1.04436 | 1.38355 |
+| c_v09_pf | 0.725375 | 0.825772 | 0.694417 | 0.810588 | 0.68891 | 0.652725 | 0.864719 |
 | q_v09 | 653.051 | 494.443 | 705.052 | 518.789 | 708.818 | 774.536 | 473.255 |
-| c_v12_pf | 0.812319 | 0.894781 | 0.722702 | 0.895511 | 0.762999 | 0.721549 | 1.04663 |
-| q_v12 | 1357.13 | 1083.11 | 1558.62 | 1108.21 | 1470.04 | 1561.57 | 825.511 |
-| c_v16_pf | 0.677546 | 0.62439 | 0.657643 | 0.647219 | 0.665189 | 0.655269 | 0.660982 |
-| q_v16 | 1396.44 | 1524.38 | 1373.53 | 1489.02 | 1394.16 | 1390.75 | 1514.12 |
-| c_v18_pf | 0.699525 | 0.645788 | 0.695349 | 0.66378 | 0.694955 | 0.692207 | 0.663412 |
-| q_v18 | 1256.36 | 1372.52 | 1240.23 | 1340.18 | 1247.83 | 1237.12 | 1369.03 |
+| c_v12_pf | 0.5077 | 0.559238 | 0.451689 | 0.559694 | 0.476875 | 0.450968 | 0.654144 |
+| q_v12 | 1357.13 | 1083.11 | 1558.7 | 1108.21 | 1469.17 | 1561.57 | 825.511 |
+| c_v16_pf | 0.423466 | 0.390244 | 0.411027 | 0.404512 | 0.415743 | 0.409543 | 0.413114 |
+| q_v16 | 1396.44 | 1524.66 | 1373.53 | 1489.02 | 1394.16 | 1390.51 | 1514.12 |
+| c_v18_pf | 0.437203 | 0.403617 | 0.434593 | 0.414863 | 0.434347 | 0.432629 | 0.414633 |
+| q_v18 | 1256.45 | 1372.52 | 1240.23 | 1340.1 | 1247.83 | 1237.19 | 1369.03 |
 
 ## Bench pair_op
 
 | Figure | ff_low_hot | ss_high_cold | sf | fs | tt_low_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
-| gm_ms | 1.3111751285e+01 | 1.4544413805e+01 | 1.4267028261e+01 | 1.4262168790e+01 | 1.2882561725e+01 | 1.2595830982e+01 | 1.5530098571e+01 |
-| gm_b_ms | 1.3111751285e+01 | 1.4544413805e+01 | 1.4267028261e+01 | 1.4262168790e+01 | 1.2882561725e+01 | 1.2595830982e+01 | 1.5530098571e+01 |
-| gds_ms | 9.0807621332e-01 | 8.1256659209e-01 | 8.9308727776e-01 | 8.4922213965e-01 | 7.7343312752e-01 | 6.6274352753e-01 | 1.0939150103e+00 |
-| id_ma | 1.0000000755e+00 | 1.0000000023e+00 | 1.0000000044e+00 | 1.0000000021e+00 | 1.0000000342e+00 | 1.0000000463e+00 | 1.0000000041e+00 |
-| vgs_v | 7.9706481045e-01 | 9.3412511988e-01 | 8.3700732291e-01 | 9.0307524250e-01 | 8.3569656790e-01 | 8.7109168271e-01 | 8.4671355944e-01 |
-| cgg_ff | 6.7739700084e+01 | 7.0525526405e+01 | 6.9277236452e+01 | 6.9116174952e+01 | 6.8157006225e+01 | 6.8755482169e+01 | 6.9384318131e+01 |
-| pair_c_ff | 2.3499437713e+02 | 2.3551191311e+02 | 2.3039992970e+02 | 2.4021130327e+02 | 2.3511646871e+02 | 2.3531168507e+02 | 2.3542542767e+02 |
-| pair_g_ms | 1.2072389616e+01 | 1.3570292720e+01 | 1.3220011499e+01 | 1.3256360809e+01 | 1.1980114028e+01 | 1.1807440474e+01 | 1.4257401193e+01 |
+| gm_ms | 1.4941390432e+01 | 1.7348563926e+01 | 1.6605657453e+01 | 1.6617484756e+01 | 1.4666596919e+01 | 1.4706220302e+01 | 1.9241298796e+01 |
+| gm_b_ms | 1.4941390432e+01 | 1.7348563926e+01 | 1.6605657453e+01 | 1.6617484756e+01 | 1.4666596919e+01 | 1.4706220302e+01 | 1.9241298796e+01 |
+| gds_ms | 1.1723123760e+00 | 7.8561752890e-01 | 9.7924561076e-01 | 9.3082948426e-01 | 8.5050361996e-01 | 6.1869880096e-01 | 1.3574746782e+00 |
+| id_ma | 1.0000001589e+00 | 1.0000000231e+00 | 1.0000000405e+00 | 1.0000000262e+00 | 1.0000000669e+00 | 1.0000002027e+00 | 1.0000003279e+00 |
+| vgs_v | 7.5203902749e-01 | 9.0933038035e-01 | 8.0689570755e-01 | 8.7169900105e-01 | 8.0382043003e-01 | 8.4553669176e-01 | 7.9726628522e-01 |
+| cgg_ff | 9.9144554209e+01 | 1.0832610664e+02 | 1.0466383459e+02 | 1.0436166506e+02 | 1.0320347346e+02 | 1.0600154055e+02 | 9.9217619085e+01 |
+| pair_c_ff | 3.5904476014e+02 | 3.6599806716e+02 | 3.5595027466e+02 | 3.7115341511e+02 | 3.6358642309e+02 | 3.6619538558e+02 | 3.5654338490e+02 |
+| pair_g_ms | 1.3656667617e+01 | 1.6413348974e+01 | 1.5492024551e+01 | 1.5545759330e+01 | 1.3704871989e+01 | 1.3972897028e+01 | 1.7708544335e+01 |
 
 ## Bench inductor_ac
 
@@ -198,91 +275,112 @@
 
 | Figure | ff_low_hot | ss_high_cold | sf | fs | tt_low_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
-| tank_noise_pa | 1.4028312740e+01 | 1.2634621448e+01 | 1.3155861061e+01 | 1.3121757701e+01 | 1.4269287199e+01 | 1.4440299286e+01 | 1.2443413464e+01 |
-| f_v0p2_ghz | 2.25574 | 2.25922 | 2.26718 | 2.25373 | 2.26076 | 2.26742 | 2.24844 |
-| vout_v0p2_mvpp | 1135.5 | 1433.02 | 1260.91 | 1324.47 | 1295.2 | 1197.81 | 1397.39 |
-| tank_v0p2_vpp | 1.61054 | 2.21991 | 1.96123 | 2.02119 | 1.63853 | 1.67035 | 2.1122 |
-| f_v0p3_ghz | 2.26274 | 2.26273 | 2.27508 | 2.25761 | 2.26933 | 2.27785 | 2.25075 |
-| vout_v0p3_mvpp | 1136.91 | 1433.44 | 1262.37 | 1325.08 | 1297.23 | 1201.02 | 1397.53 |
-| tank_v0p3_vpp | 1.6261 | 2.23044 | 1.97911 | 2.0324 | 1.65674 | 1.69205 | 2.11934 |
-| f_v0p4_ghz | 2.27375 | 2.26871 | 2.28838 | 2.26397 | 2.28281 | 2.29409 | 2.25447 |
-| vout_v0p4_mvpp | 1139.41 | 1435.24 | 1265.36 | 1327.01 | 1300.71 | 1206.53 | 1398.15 |
-| tank_v0p4_vpp | 1.64616 | 2.244 | 2.00178 | 2.04626 | 1.68024 | 1.71879 | 2.12774 |
-| f_v0p5_ghz | 2.29066 | 2.27878 | 2.30946 | 2.27432 | 2.30329 | 2.31834 | 2.26049 |
-| vout_v0p5_mvpp | 1143.42 | 1438.93 | 1270.04 | 1330.82 | 1305.96 | 1214.71 | 1399.49 |
-| tank_v0p5_vpp | 1.67292 | 2.26402 | 2.02583 | 2.06625 | 1.70935 | 1.74848 | 2.1413 |
-| f_v0p6_ghz | 2.31579 | 2.29541 | 2.3402 | 2.29096 | 2.33288 | 2.35233 | 2.27072 |
-| vout_v0p6_mvpp | 1149.13 | 1445.25 | 1275.99 | 1337.35 | 1312.74 | 1224.99 | 1401.99 |
-| tank_v0p6_vpp | 1.70318 | 2.28631 | 2.03763 | 2.08969 | 1.73751 | 1.77173 | 2.16214 |
-| f_v0p7_ghz | 2.35078 | 2.3205 | 2.38115 | 2.31596 | 2.37274 | 2.39679 | 2.28777 |
-| vout_v0p7_mvpp | 1156.14 | 1454.03 | 1282.06 | 1346.89 | 1320.02 | 1235.56 | 1406.07 |
-| tank_v0p7_vpp | 1.72909 | 2.29505 | 2.02563 | 2.10497 | 1.75589 | 1.78146 | 2.18749 |
-| f_v0p8_ghz | 2.39612 | 2.35464 | 2.43222 | 2.35026 | 2.42295 | 2.45154 | 2.31374 |
-| vout_v0p8_mvpp | 1163.3 | 1463.82 | 1287.03 | 1358.42 | 1326.35 | 1244.03 | 1411.48 |
-| tank_v0p8_vpp | 1.74548 | 2.27175 | 1.99631 | 2.09719 | 1.76437 | 1.7846 | 2.20373 |
-| f_v0p9_ghz | 2.45108 | 2.3981 | 2.49226 | 2.39416 | 2.48243 | 2.51499 | 2.34924 |
-| vout_v0p9_mvpp | 1168.96 | 1472.71 | 1289.94 | 1369.67 | 1330.39 | 1248.23 | 1416.94 |
-| tank_v0p9_vpp | 1.75946 | 2.21334 | 1.97699 | 2.06328 | 1.77735 | 1.80121 | 2.1941 |
-| f_v1p0_ghz | 2.51304 | 2.45126 | 2.55693 | 2.44773 | 2.54769 | 2.58256 | 2.39423 |
-| vout_v1p0_mvpp | 1171.34 | 1479.1 | 1290.05 | 1377.74 | 1331.13 | 1246.64 | 1420.91 |
-| tank_v1p0_vpp | 1.78899 | 2.14187 | 2.00239 | 2.02201 | 1.81627 | 1.85365 | 2.15697 |
-| f_v1p1_ghz | 2.57659 | 2.51322 | 2.61778 | 2.50951 | 2.61216 | 2.64671 | 2.44824 |
-| vout_v1p1_mvpp | 1169.03 | 1481.63 | 1287.27 | 1379.94 | 1327.93 | 1238.23 | 1422.54 |
-| tank_v1p1_vpp | 1.85138 | 2.09914 | 2.09253 | 2.00837 | 1.89533 | 1.95135 | 2.11389 |
-| f_v1p2_ghz | 2.63462 | 2.579 | 2.66668 | 2.57412 | 2.66847 | 2.70026 | 2.50863 |
-| vout_v1p2_mvpp | 1161.55 | 1479.22 | 1282.67 | 1374.31 | 1321.05 | 1223.35 | 1422.31 |
-| tank_v1p2_vpp | 1.9499 | 2.12739 | 2.23918 | 2.05419 | 2.01119 | 2.08398 | 2.10356 |
-| f_v1p3_ghz | 2.68253 | 2.63835 | 2.70322 | 2.63233 | 2.71322 | 2.74148 | 2.56853 |
-| vout_v1p3_mvpp | 1150.83 | 1471.46 | 1277.74 | 1359.86 | 1312.22 | 1205.11 | 1421.57 |
-| tank_v1p3_vpp | 2.0701 | 2.24294 | 2.40785 | 2.16921 | 2.14269 | 2.22456 | 2.15987 |
-| f_v1p4_ghz | 2.72081 | 2.68171 | 2.73358 | 2.67684 | 2.74848 | 2.77383 | 2.61894 |
-| vout_v1p4_mvpp | 1140.86 | 1459.43 | 1272.76 | 1338.97 | 1303.25 | 1188.1 | 1421.11 |
-| tank_v1p4_vpp | 2.18548 | 2.43015 | 2.55372 | 2.33513 | 2.25944 | 2.33997 | 2.28877 |
-| f_v1p5_ghz | 2.75206 | 2.71046 | 2.76338 | 2.70946 | 2.77706 | 2.79987 | 2.65644 |
-| vout_v1p5_mvpp | 1132.74 | 1446.64 | 1265.69 | 1320.32 | 1294.38 | 1174.91 | 1420.97 |
-| tank_v1p5_vpp | 2.26908 | 2.64265 | 2.63558 | 2.51084 | 2.33456 | 2.40437 | 2.46259 |
-| f_v1p6_ghz | 2.77631 | 2.73478 | 2.79094 | 2.73784 | 2.79782 | 2.81704 | 2.6859 |
-| vout_v1p6_mvpp | 1125.69 | 1435.38 | 1255.02 | 1305.89 | 1285.2 | 1165.33 | 1420.63 |
-| tank_v1p6_vpp | 2.30479 | 2.82192 | 2.63077 | 2.64965 | 2.35666 | 2.41118 | 2.63504 |
-| f_lo_ghz | 2.25574 | 2.25922 | 2.26718 | 2.25373 | 2.26076 | 2.26742 | 2.24844 |
-| f_hi_ghz | 2.77631 | 2.73478 | 2.79094 | 2.73784 | 2.79782 | 2.81704 | 2.6859 |
-| f_peak_ghz | 2.77631 | 2.73478 | 2.79094 | 2.73784 | 2.79782 | 2.81704 | 2.6859 |
+| tank_noise_pa | 1.4748125234e+01 | 1.3946821243e+01 | 1.4183502675e+01 | 1.4097353482e+01 | 1.5067611461e+01 | 1.5619168471e+01 | 1.3693597413e+01 |
+| band_code | 6 | 3 | 5 | 4 | 5 | 7 | 3 |
+| band_f_lo_ghz | 2.3429 | 2.36056 | 2.34823 | 2.34735 | 2.34242 | 2.33584 | 2.35394 |
+| band_f_hi_ghz | 2.66475 | 2.6664 | 2.66787 | 2.65515 | 2.66887 | 2.66284 | 2.63415 |
+| band_margin_lo_mhz | 57.1 | 39.44 | 51.77 | 52.65 | 57.58 | 64.16 | 46.06 |
+| band_margin_hi_mhz | 64.75 | 66.4 | 67.87 | 55.15 | 68.87 | 62.84 | 34.15 |
+| band_counts | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| bank_vdg_peak_v | 1.50955 | 1.76235 | 1.61339 | 1.6747 | 1.58969 | 1.5474 | 1.71666 |
+| f_v0p2_ghz | 2.34286 | 2.3605 | 2.34816 | 2.34729 | 2.34241 | 2.33587 | 2.35386 |
+| vout_v0p2_mvpp | 1136.01 | 1427.68 | 1258.58 | 1319.3 | 1297.98 | 1202.22 | 1394.73 |
+| tank_v0p2_vpp | 1.73667 | 2.34562 | 2.05623 | 2.15121 | 1.78232 | 1.81258 | 2.20672 |
+| f_v0p3_ghz | 2.34783 | 2.36324 | 2.35375 | 2.35019 | 2.34844 | 2.34304 | 2.35565 |
+| vout_v0p3_mvpp | 1136.79 | 1427.84 | 1259.39 | 1319.59 | 1299.17 | 1204.26 | 1394.66 |
+| tank_v0p3_vpp | 1.74548 | 2.3516 | 2.06698 | 2.15694 | 1.79271 | 1.82494 | 2.21041 |
+| f_v0p4_ghz | 2.3554 | 2.36761 | 2.36284 | 2.35473 | 2.35763 | 2.35391 | 2.35832 |
+| vout_v0p4_mvpp | 1138.37 | 1429.12 | 1261.28 | 1320.88 | 1301.39 | 1207.86 | 1395.1 |
+| tank_v0p4_vpp | 1.75846 | 2.3612 | 2.08292 | 2.16586 | 1.80737 | 1.84163 | 2.21656 |
+| f_v0p5_ghz | 2.36687 | 2.37495 | 2.37705 | 2.36205 | 2.37136 | 2.36984 | 2.36263 |
+| vout_v0p5_mvpp | 1140.83 | 1431.74 | 1264.16 | 1323.38 | 1304.65 | 1213 | 1396.03 |
+| tank_v0p5_vpp | 1.77619 | 2.37611 | 2.10347 | 2.17937 | 1.82626 | 1.86186 | 2.22652 |
+| f_v0p6_ghz | 2.38361 | 2.38683 | 2.39755 | 2.37365 | 2.39084 | 2.39183 | 2.36991 |
+| vout_v0p6_mvpp | 1144.18 | 1435.99 | 1267.68 | 1327.39 | 1308.68 | 1219.14 | 1397.83 |
+| tank_v0p6_vpp | 1.79843 | 2.39607 | 2.12536 | 2.19705 | 1.84761 | 1.88253 | 2.24304 |
+| f_v0p7_ghz | 2.4066 | 2.40453 | 2.42441 | 2.39082 | 2.41666 | 2.42004 | 2.3819 |
+| vout_v0p7_mvpp | 1148.02 | 1441.52 | 1271.04 | 1332.72 | 1312.82 | 1225.1 | 1400.74 |
+| tank_v0p7_vpp | 1.82254 | 2.41604 | 2.14495 | 2.21594 | 1.869 | 1.90171 | 2.26619 |
+| f_v0p8_ghz | 2.43577 | 2.42837 | 2.45658 | 2.41416 | 2.44834 | 2.45374 | 2.39992 |
+| vout_v0p8_mvpp | 1151.54 | 1447.21 | 1273.38 | 1338.47 | 1316.08 | 1229.31 | 1404.59 |
+| tank_v0p8_vpp | 1.84705 | 2.4297 | 2.16241 | 2.2307 | 1.88976 | 1.92177 | 2.29223 |
+| f_v0p9_ghz | 2.46994 | 2.45781 | 2.49188 | 2.4433 | 2.48437 | 2.49099 | 2.42422 |
+| vout_v0p9_mvpp | 1153.73 | 1451.61 | 1274.17 | 1343.18 | 1317.59 | 1230.42 | 1408.59 |
+| tank_v0p9_vpp | 1.87331 | 2.43477 | 2.18464 | 2.23992 | 1.91466 | 1.94847 | 2.31515 |
+| f_v1p0_ghz | 2.50687 | 2.49152 | 2.52751 | 2.47693 | 2.52217 | 2.52896 | 2.45392 |
+| vout_v1p0_mvpp | 1153.73 | 1453.65 | 1273.36 | 1345.26 | 1316.85 | 1227.76 | 1411.72 |
+| tank_v1p0_vpp | 1.90568 | 2.438 | 2.21854 | 2.24903 | 1.94886 | 1.98763 | 2.33276 |
+| f_v1p1_ghz | 2.54368 | 2.52687 | 2.56079 | 2.51269 | 2.55871 | 2.56464 | 2.48702 |
+| vout_v1p1_mvpp | 1151.23 | 1452.84 | 1271.24 | 1343.5 | 1313.89 | 1221.61 | 1413.33 |
+| tank_v1p1_vpp | 1.94721 | 2.45308 | 2.26579 | 2.26892 | 1.99434 | 2.0387 | 2.35142 |
+| f_v1p2_ghz | 2.57797 | 2.56114 | 2.59069 | 2.54776 | 2.59183 | 2.5962 | 2.52107 |
+| vout_v1p2_mvpp | 1146.72 | 1449.33 | 1268.23 | 1337.76 | 1309.24 | 1213.07 | 1413.44 |
+| tank_v1p2_vpp | 1.99473 | 2.48917 | 2.3186 | 2.3067 | 2.04549 | 2.09354 | 2.3787 |
+| f_v1p3_ghz | 2.60817 | 2.59205 | 2.61709 | 2.57982 | 2.62027 | 2.62263 | 2.55347 |
+| vout_v1p3_mvpp | 1141.24 | 1443.88 | 1264.6 | 1329.38 | 1303.65 | 1203.66 | 1412.54 |
+| tank_v1p3_vpp | 2.04117 | 2.54578 | 2.36642 | 2.36069 | 2.09342 | 2.1423 | 2.42038 |
+| f_v1p4_ghz | 2.6334 | 2.61919 | 2.6399 | 2.60818 | 2.64329 | 2.64324 | 2.58286 |
+| vout_v1p4_mvpp | 1135.71 | 1437.43 | 1260.33 | 1320.22 | 1297.79 | 1194.76 | 1411.03 |
+| tank_v1p4_vpp | 2.0782 | 2.6108 | 2.39899 | 2.41993 | 2.12964 | 2.17688 | 2.47262 |
+| f_v1p5_ghz | 2.65263 | 2.6436 | 2.65766 | 2.63324 | 2.65983 | 2.65692 | 2.60938 |
+| vout_v1p5_mvpp | 1130.7 | 1430.61 | 1255.44 | 1311.34 | 1292.19 | 1187.29 | 1409.03 |
+| tank_v1p5_vpp | 2.10053 | 2.6687 | 2.41111 | 2.47088 | 2.14948 | 2.19423 | 2.5247 |
+| f_v1p6_ghz | 2.66463 | 2.66615 | 2.66777 | 2.65492 | 2.66877 | 2.66272 | 2.63384 |
+| vout_v1p6_mvpp | 1126.54 | 1423.25 | 1250.59 | 1303.22 | 1287.24 | 1181.62 | 1405.78 |
+| tank_v1p6_vpp | 2.10793 | 2.70585 | 2.40546 | 2.50301 | 2.15496 | 2.1963 | 2.56429 |
+| f_lo_ghz | 2.34286 | 2.3605 | 2.34816 | 2.34729 | 2.34241 | 2.33587 | 2.35386 |
+| f_hi_ghz | 2.66463 | 2.66615 | 2.66777 | 2.65492 | 2.66877 | 2.66272 | 2.63384 |
+| f_peak_ghz | 2.66463 | 2.66615 | 2.66777 | 2.65492 | 2.66877 | 2.66272 | 2.63384 |
 | vtune_peak_v | 1.6 | 1.6 | 1.6 | 1.6 | 1.6 | 1.6 | 1.6 |
-| kvco_band_least_mhz_v | 549.547 | 531.589 | 510.759 | 535.723 | 502.131 | 547.499 | 504.098 |
-| kvco_mhz_v | 619.667 | 619.664 | 646.78 | 617.756 | 652.593 | 634.517 | 603.943 |
-| vout_least_mvpp | 1125.69 | 1433.02 | 1255.02 | 1305.89 | 1285.2 | 1165.33 | 1397.39 |
-| vtune_band_lo_v | 0.807054 | 0.903577 | 0.736914 | 0.910904 | 0.754294 | 0.705864 | 1.01069 |
-| vtune_band_hi_v | 1.14035 | 1.23539 | 1.07078 | 1.24446 | 1.08114 | 1.02719 | 1.36242 |
-| vtune_2f0_v | 1 | 1.1 | 0.9 | 1.1 | 0.9 | 0.9 | 1.2 |
-| tail_2f0_mv | 138.716 | 181.155 | 171.684 | 161.054 | 134.018 | 132.852 | 180.855 |
-| cm_2f0_mv | 108.544 | 166.226 | 138.631 | 146.052 | 105.271 | 112.463 | 158.289 |
-| varactor_vgc_peak_v | 1.82868 | 2.35317 | 2.1077 | 2.11777 | 1.83511 | 1.84322 | 2.32519 |
-| varactor_vgc_v0p2_v | 1.82868 | 2.35317 | 2.1077 | 2.11777 | 1.83511 | 1.84322 | 2.32519 |
-| pair_vgs_peak_v | 1.19018 | 1.44798 | 1.34604 | 1.36413 | 1.2192 | 1.25301 | 1.35074 |
-| pair_vds_peak_v | 1.19018 | 1.44798 | 1.34604 | 1.36413 | 1.2192 | 1.25301 | 1.35074 |
-| varactor_rated_from_v | 0.2 | 0.7 | 0.4 | 0.4 | 0.2 | 0.2 | 0.7 |
+| kvco_band_least_mhz_v | 229.872 | 177.043 | 264.003 | 233.465 | 258.168 | 264.33 | 243.025 |
+| kvco_mhz_v | 369.366 | 353.565 | 356.314 | 357.53 | 378.068 | 379.753 | 340.5 |
+| vout_least_mvpp | 1126.54 | 1423.25 | 1250.59 | 1303.22 | 1287.24 | 1181.62 | 1394.66 |
+| vtune_band_lo_v | 0.671291 | 0.67439 | 0.609119 | 0.739332 | 0.635484 | 0.628955 | 0.800321 |
+| vtune_band_hi_v | 1.27295 | 1.3293 | 1.23525 | 1.37115 | 1.22872 | 1.21437 | 1.46463 |
+| vtune_2f0_v | 1 | 1 | 0.9 | 1.1 | 0.9 | 0.9 | 1.1 |
+| tail_2f0_mv | 112.191 | 129.283 | 122.17 | 124.8 | 119.839 | 122.466 | 109.015 |
+| cm_2f0_mv | 67.9254 | 100.157 | 82.0408 | 95.0256 | 72.013 | 76.6833 | 85.5874 |
+| varactor_vgc_peak_v | 1.86163 | 2.38256 | 2.13084 | 2.15057 | 1.8735 | 1.88118 | 2.34588 |
+| varactor_vgc_v0p2_v | 1.86163 | 2.38256 | 2.13084 | 2.15057 | 1.8735 | 1.88118 | 2.34588 |
+| pair_vgs_peak_v | 1.08733 | 1.37348 | 1.22598 | 1.27651 | 1.11364 | 1.14089 | 1.29754 |
+| pair_vds_peak_v | 1.08733 | 1.37348 | 1.22598 | 1.27651 | 1.11364 | 1.14089 | 1.29754 |
+| varactor_rated_from_v | 0.2 | 0.7 | 0.4 | 0.5 | 0.2 | 0.2 | 0.7 |
 
 ## Bench wake
 
 | Figure | ff_low_hot | ss_high_cold | sf | fs | tt_low_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
-| tank_noise_pa | 1.4024382034e+01 | 1.2631335704e+01 | 1.3151524229e+01 | 1.3118303318e+01 | 1.4265111829e+01 | 1.4435843621e+01 | 1.2440578901e+01 |
-| amp_ratio | 0.992971 | 0.993466 | 0.992142 | 0.993424 | 0.992285 | 0.99126 | 0.994783 |
-| f_err_pct | 0.0225234 | 0.00411421 | 0.0278166 | 0.0105636 | 0.0254725 | 0.0239986 | 0.0146757 |
-| f_ghz | 2.47588 | 2.41842 | 2.51859 | 2.41482 | 2.50881 | 2.5425 | 2.36652 |
-| vout_mvpp | 1165.29 | 1468.79 | 1282.47 | 1368.71 | 1324.07 | 1241.67 | 1412.64 |
-| f_ref_ghz | 2.47535 | 2.41827 | 2.51805 | 2.41452 | 2.50822 | 2.54198 | 2.36616 |
-| tank_vpp | 1.76823 | 2.18385 | 1.98004 | 2.04565 | 1.78868 | 1.81697 | 2.18166 |
-| tail_step_mv | -3.58209 | -4.49442 | -4.84501 | -3.93231 | -4.49432 | -4.821 | -3.31645 |
-| tail_tau_ns | 37.476 | 33.596 | 34.524 | 36.212 | 41.468 | 49.86 | 27.544 |
-| i_supply_ma | 3.50496 | 3.50359 | 3.4864 | 3.53241 | 3.49857 | 3.50595 | 3.48395 |
-| p_mw | 5.84011 | 7.13526 | 6.45564 | 6.53845 | 5.82975 | 5.84172 | 7.09637 |
+| tank_noise_pa | 1.4745788510e+01 | 1.3944960936e+01 | 1.4180988667e+01 | 1.4095343903e+01 | 1.5065140194e+01 | 1.5616594018e+01 | 1.3691987622e+01 |
+| band_code | 6 | 3 | 5 | 4 | 5 | 7 | 3 |
+| band_f_lo_ghz | 2.3429 | 2.36056 | 2.34823 | 2.34735 | 2.34242 | 2.33584 | 2.35394 |
+| band_f_hi_ghz | 2.66475 | 2.6664 | 2.66787 | 2.65515 | 2.66887 | 2.66284 | 2.63415 |
+| band_margin_lo_mhz | 57.1 | 39.44 | 51.77 | 52.65 | 57.58 | 64.16 | 46.06 |
+| band_margin_hi_mhz | 64.75 | 66.4 | 67.87 | 55.15 | 68.87 | 62.84 | 34.15 |
+| band_counts | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| bank_vdg_peak_v | 1.50955 | 1.76235 | 1.61339 | 1.6747 | 1.58969 | 1.5474 | 1.71666 |
+| amp_ratio | 0.992145 | 0.991347 | 0.991309 | 0.992127 | 0.99072 | 0.989986 | 0.993109 |
+| f_err_pct | 0.0384405 | 0.0356419 | 0.0572964 | 0.0350871 | 0.0423683 | 0.0390751 | 0.0376307 |
+| f_ghz | 2.48537 | 2.47162 | 2.50732 | 2.4571 | 2.50037 | 2.50707 | 2.43632 |
+| vout_mvpp | 1147.37 | 1441.54 | 1262.94 | 1337.17 | 1307.21 | 1221.39 | 1399.74 |
+| f_ref_ghz | 2.48456 | 2.47091 | 2.5063 | 2.45636 | 2.4995 | 2.50627 | 2.43558 |
+| tank_vpp | 1.88534 | 2.43586 | 2.1965 | 2.24297 | 1.92687 | 1.96274 | 2.3226 |
+| tail_step_mv | -4.71255 | -6.38689 | -6.25713 | -5.36801 | -6.55134 | -6.41448 | -5.24532 |
+| tail_tau_ns | 36.864 | 31.416 | 33.396 | 34.714 | 39.7792 | 49.66 | 25.36 |
+| i_supply_ma | 3.49898 | 3.51495 | 3.50002 | 3.53721 | 3.50115 | 3.51878 | 3.53707 |
+| p_mw | 5.83044 | 7.15776 | 6.48015 | 6.54709 | 5.83393 | 5.8625 | 7.20155 |
 
 ## Bench off
 
 | Figure | ff_low_hot | ss_high_cold | sf | fs | tt_low_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
-| i_ua | 1.9949310000e-01 | 8.0142490000e-05 | 4.6076800000e-04 | 6.1847580000e-03 | 2.8791210000e-02 | 4.5467670000e-03 | 6.8000320000e-03 |
+| i_ua | 4.3450090000e-01 | 1.3375130000e-04 | 7.8507550000e-04 | 1.4233870000e-02 | 6.0509340000e-02 | 8.3039070000e-03 | 1.5287000000e-02 |
+| band_code | 6 | 3 | 5 | 4 | 5 | 7 | 3 |
+| band_f_lo_ghz | 2.3429 | 2.36056 | 2.34823 | 2.34735 | 2.34242 | 2.33584 | 2.35394 |
+| band_f_hi_ghz | 2.66475 | 2.6664 | 2.66787 | 2.65515 | 2.66887 | 2.66284 | 2.63415 |
+| band_margin_lo_mhz | 57.1 | 39.44 | 51.77 | 52.65 | 57.58 | 64.16 | 46.06 |
+| band_margin_hi_mhz | 64.75 | 66.4 | 67.87 | 55.15 | 68.87 | 62.84 | 34.15 |
+| band_counts | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| bank_vdg_peak_v | 1.50955 | 1.76235 | 1.61339 | 1.6747 | 1.58969 | 1.5474 | 1.71666 |
 
 ## Model
 
@@ -291,44 +389,61 @@ The loop gain is the model's small-signal loop gain at each vtune point and the 
 
 | Figure | ff_low_hot | ss_high_cold | sf | fs | tt_low_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
-| pn_dbc | -111.678 | -112.344 | -111.907 | -112.121 | -111.737 | -111.7 | -112.296 |
-| pn_worst_vtune_v | 1.057 | 1.6 | 1.25 | 1.6 | 1.01 | 0.962 | 1.6 |
-| pn_balanced_dbc | -110.74 | -109.539 | -109.762 | -109.359 | -110.556 | -109.879 | -110.118 |
-| pn_low_dbc | -113.777 | -116.592 | -115.438 | -115.469 | -114.019 | -114.033 | -116.547 |
-| pn_centre_dbc | -112.479 | -114.901 | -113.949 | -114.288 | -112.613 | -112.762 | -114.941 |
-| pn_high_dbc | -111.678 | -114.508 | -113.362 | -113.777 | -111.737 | -111.7 | -114.57 |
-| vtune_centre_v | 0.938 | 0.999 | 0.846 | 1.007 | 0.887 | 0.821 | 1.087 |
-| loop_gain_v0p2 | 2.70799 | 3.87217 | 3.48027 | 3.48092 | 2.68539 | 2.65199 | 4.06429 |
-| loop_gain_v0p55 | 2.73293 | 3.85213 | 3.47053 | 3.47298 | 2.71034 | 2.67256 | 4.05563 |
-| loop_gain_v0p9 | 2.64278 | 3.55541 | 3.16899 | 3.27631 | 2.56488 | 2.47734 | 3.90563 |
-| loop_gain_v1p25 | 2.79912 | 3.6128 | 3.73907 | 3.28781 | 2.88531 | 2.95909 | 3.69702 |
-| loop_gain_v1p6 | 3.73865 | 4.72516 | 4.88045 | 4.33967 | 3.83133 | 3.8861 | 4.68035 |
-| loop_gain_low | 2.72725 | 3.61766 | 3.40241 | 3.31157 | 2.69832 | 2.65615 | 3.83366 |
-| loop_gain_centre | 2.61133 | 3.42833 | 3.20868 | 3.15121 | 2.57613 | 2.54558 | 3.6597 |
-| loop_gain_high | 2.54366 | 3.40991 | 3.17146 | 3.12041 | 2.50301 | 2.44972 | 3.66685 |
-| loop_gain_least | 2.544 | 3.41 | 3.169 | 3.12 | 2.503 | 2.45 | 3.66 |
+| pn_dbc | -113.697 | -113.98 | -112.863 | -113.314 | -113.366 | -114.245 | -112.337 |
+| pn_worst_vtune_v | 1.25 | 1.6 | 1.6 | 1.6 | 1.25 | 1.25 | 1.6 |
+| pn_balanced_dbc | -111.755 | -110.72 | -109.895 | -110.334 | -110.817 | -111.307 | -109.396 |
+| pn_low_dbc | -116.033 | -118.821 | -118.413 | -119.603 | -116.477 | -116.603 | -119.127 |
+| pn_centre_dbc | -114.902 | -119.452 | -116.998 | -117.979 | -115.269 | -115.348 | -118.212 |
+| pn_high_dbc | -114.521 | -117.196 | -115.14 | -117.023 | -114.972 | -115.148 | -116.674 |
+| vtune_centre_v | 0.904 | 0.896 | 0.796 | 0.947 | 0.848 | 0.826 | 0.997 |
+| loop_gain_all_on | 2.95443 | 4.24515 | 3.82658 | 3.81573 | 2.84624 | 3.00809 | 4.57539 |
+| loop_gain_v0p2 | 3.44123 | 5.36516 | 4.58658 | 4.62917 | 3.43679 | 3.47765 | 5.76114 |
+| loop_gain_v0p55 | 3.46056 | 5.33295 | 4.55905 | 4.61552 | 3.45425 | 3.48966 | 5.74765 |
+| loop_gain_v0p9 | 3.37581 | 5.03034 | 4.39261 | 4.40527 | 3.34357 | 3.37197 | 5.52868 |
+| loop_gain_v1p25 | 3.61471 | 5.34049 | 4.93147 | 4.63233 | 3.69075 | 3.81684 | 5.58515 |
+| loop_gain_v1p6 | 4.27691 | 6.18947 | 5.76964 | 5.40577 | 4.36191 | 4.49227 | 6.40751 |
+| loop_gain_low | 3.46259 | 5.3517 | 4.57342 | 4.60886 | 3.45415 | 3.48817 | 5.74239 |
+| loop_gain_centre | 3.37408 | 5.03252 | 4.39077 | 4.37978 | 3.3615 | 3.38173 | 5.43392 |
+| loop_gain_high | 3.42697 | 5.12052 | 4.53086 | 4.49005 | 3.43117 | 3.50684 | 5.53981 |
+| loop_gain_least | 2.954 | 4.245 | 3.827 | 3.816 | 2.846 | 3.008 | 4.575 |
 
 ## Mismatch
 
 30 samples at each crossing, with the sign-off's seeds (sample n has seed n).
 
-| Crossing | Samples with figures | Started | Output (mVpp) | Frequency (GHz) | Duty cycle (%) |
-|---|---|---|---|---|---|
-| ff_low_hot | 30 of 30 | 30 | 1097.3 to 1118.8 | 2.4682 to 2.4838 | 49.688 to 50.399 |
-| ss_high_cold | 30 of 30 | 30 | 1382.9 to 1410.2 | 2.4109 to 2.424 | 49.697 to 50.362 |
-| sf | 30 of 30 | 30 | 1193.8 to 1220.8 | 2.5122 to 2.5288 | 49.731 to 50.328 |
-| fs | 30 of 30 | 30 | 1302.8 to 1326 | 2.4073 to 2.4206 | 49.685 to 50.38 |
-| tt_low_hot | 30 of 30 | 30 | 1229.3 to 1254.1 | 2.5011 to 2.5177 | 49.684 to 50.395 |
-| ss_hot_rc_low | 30 of 30 | 30 | 1153.2 to 1178.3 | 2.5349 to 2.5524 | 49.687 to 50.381 |
-| ff_cold_rc_high | 30 of 30 | 30 | 1322.5 to 1352.9 | 2.3609 to 2.3717 | 49.689 to 50.365 |
+| Crossing | Samples with figures | Started | Band code | Output (mVpp) | Frequency (GHz) | Duty cycle (%) |
+|---|---|---|---|---|---|---|
+| ff_low_hot | 30 of 30 | 30 | 6 to 6 | 1077.9 to 1092.2 | 2.4833 to 2.4923 | 49.668 to 50.43 |
+| ss_high_cold | 30 of 30 | 30 | 3 to 3 | 1346.3 to 1367.5 | 2.4703 to 2.4784 | 49.739 to 50.312 |
+| sf | 30 of 30 | 30 | 5 to 5 | 1160.1 to 1181 | 2.5084 to 2.5172 | 49.726 to 50.359 |
+| fs | 30 of 30 | 30 | 4 to 4 | 1270 to 1284.8 | 2.4551 to 2.4632 | 49.715 to 50.35 |
+| tt_low_hot | 30 of 30 | 30 | 5 to 5 | 1210.8 to 1227.6 | 2.4984 to 2.5077 | 49.671 to 50.434 |
+| ss_hot_rc_low | 30 of 30 | 30 | 7 to 7 | 1135.8 to 1152.2 | 2.5052 to 2.5148 | 49.676 to 50.43 |
+| ff_cold_rc_high | 30 of 30 | 30 | 3 to 3 | 1302.1 to 1327.7 | 2.4354 to 2.4422 | 49.726 to 50.324 |
 
 ## Misses
 
-- ff_low_hot: at 1 MHz offset, typical; an estimate from .noise: -111.68 dBc/Hz (limit at most -115), missed on the schematic (stretch)
-- ss_high_cold: at 1 MHz offset, typical; an estimate from .noise: -112.34 dBc/Hz (limit at most -115), missed on the schematic (stretch)
-- sf: at 1 MHz offset, typical; an estimate from .noise: -111.91 dBc/Hz (limit at most -115), missed on the schematic (stretch)
-- fs: at 1 MHz offset, typical; an estimate from .noise: -112.12 dBc/Hz (limit at most -115), missed on the schematic (stretch)
-- tt_low_hot: at 1 MHz offset, typical; an estimate from .noise: -111.74 dBc/Hz (limit at most -115), missed on the schematic (stretch)
-- ss_hot_rc_low: at 1 MHz offset, typical; an estimate from .noise: -111.7 dBc/Hz (limit at most -115), missed on the schematic (stretch)
-- ff_cold_rc_high: woken by its enable at the nominal Vtune, the whole circuit runs inside the band: 2.3665 GHz (limit at least 2.4, at most 2.6), missed on the schematic
-- ff_cold_rc_high: at 1 MHz offset, typical; an estimate from .noise: -112.3 dBc/Hz (limit at most -115), missed on the schematic (stretch)
+- ff_low_hot: at 1 MHz offset, typical; an estimate from .noise: -113.7 dBc/Hz (limit at most -115), missed on the schematic (stretch)
+- ff_low_hot: model's small-signal start-up loop gain at the hot slow corner with every bank unit on, vtune 0.2 V: 2.9544  (limit at least 3), missed on the schematic
+- ff_low_hot: goal: tuning gain at the 2.50 GHz crossing at the selected code: 369.37 MHz/V (limit at most 350), missed on the schematic (stretch)
+- ss_high_cold: at 1 MHz offset, typical; an estimate from .noise: -113.98 dBc/Hz (limit at most -115), missed on the schematic (stretch)
+- ss_high_cold: goal: tuning gain at the 2.50 GHz crossing at the selected code: 353.56 MHz/V (limit at most 350), missed on the schematic (stretch)
+- ss_high_cold: goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz: 1.6359 nV/rtHz (limit at least 2.5), missed on the schematic (stretch)
+- sf: at 1 MHz offset, typical; an estimate from .noise: -112.86 dBc/Hz (limit at most -115), missed on the schematic (stretch)
+- sf: goal: tuning gain at the 2.50 GHz crossing at the selected code: 356.31 MHz/V (limit at most 350), missed on the schematic (stretch)
+- sf: goal: at 1 MHz offset, worst of the model's Vtune points at the selected code; an estimate from .noise: -112.86 dBc/Hz (limit at most -113), missed on the schematic (stretch)
+- sf: goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz: 1.9287 nV/rtHz (limit at least 2.5), missed on the schematic (stretch)
+- fs: at 1 MHz offset, typical; an estimate from .noise: -113.31 dBc/Hz (limit at most -115), missed on the schematic (stretch)
+- fs: goal: tuning gain at the 2.50 GHz crossing at the selected code: 357.53 MHz/V (limit at most 350), missed on the schematic (stretch)
+- fs: goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz: 1.7832 nV/rtHz (limit at least 2.5), missed on the schematic (stretch)
+- tt_low_hot: at 1 MHz offset, typical; an estimate from .noise: -113.37 dBc/Hz (limit at most -115), missed on the schematic (stretch)
+- tt_low_hot: model's small-signal start-up loop gain at the hot slow corner with every bank unit on, vtune 0.2 V: 2.8462  (limit at least 3), missed on the schematic
+- tt_low_hot: goal: tuning gain at the 2.50 GHz crossing at the selected code: 378.07 MHz/V (limit at most 350), missed on the schematic (stretch)
+- tt_low_hot: goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz: 2.4205 nV/rtHz (limit at least 2.5), missed on the schematic (stretch)
+- ss_hot_rc_low: at 1 MHz offset, typical; an estimate from .noise: -114.25 dBc/Hz (limit at most -115), missed on the schematic (stretch)
+- ss_hot_rc_low: goal: tuning gain at the 2.50 GHz crossing at the selected code: 379.75 MHz/V (limit at most 350), missed on the schematic (stretch)
+- ss_hot_rc_low: goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz: 2.3065 nV/rtHz (limit at least 2.5), missed on the schematic (stretch)
+- ff_cold_rc_high: at 1 MHz offset, typical; an estimate from .noise: -112.34 dBc/Hz (limit at most -115), missed on the schematic (stretch)
+- ff_cold_rc_high: selected code: peak of the tuning curve at the cold slow corner: 2.6338 GHz (limit at least 2.65), missed on the schematic
+- ff_cold_rc_high: goal: at 1 MHz offset, worst of the model's Vtune points at the selected code; an estimate from .noise: -112.34 dBc/Hz (limit at most -113), missed on the schematic (stretch)
+- ff_cold_rc_high: goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz: 1.8265 nV/rtHz (limit at least 2.5), missed on the schematic (stretch)

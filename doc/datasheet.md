@@ -86,7 +86,7 @@ Every mismatch sample and every run of the other benches selected the same code 
 
 ![Tuning curves of every code at tt and ff_hot](tuning_family.png)
 
-The curves of every code at every corner, with the tuning gain and the pushing by the bias current and by vdd at 2.50 GHz, are in doc/codes_figures.md (`make codes`, outside CI).
+The curves of every code at every corner, with the tuning gain and the pushing by the bias current and by vdd at 2.50 GHz, are in doc/codes_figures.md, from `make codes` outside CI on the circuit of commit 3675cb6 (64 runs, 87 core-minutes; tt at code 4 was run again after the fix of its deck's count, design notes). At 2.50 GHz the gain over every code that crosses it and every corner lies between 121 and 386 MHz/V.
 
 ## What the bank bought
 

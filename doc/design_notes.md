@@ -105,6 +105,11 @@ The tail gate drops by about 0.5 V when en rises and recovers through the refere
 - Cause: the off deck did not include the start-up noise source, because it never needed one.
 - Fix: it includes benches/noise.inc. The source is differential and draws nothing from vdd.
 
+### A stair's count that started on its own crossing
+- Failed: `make codes` refused tt at code 4, because its deck read 0 Hz at vtune 0.8 V.
+- Cause: the stair's first rising crossing fell on the start of its measured span (198.01 ns), where meas interpolates it to a time a hair before the start, and the deck accepted only a crossing after the start, to tell a fresh meas from a stale one.
+- Fix: a crossing within 1 ps of the start is accepted. A stale result is still caught, since each is preset to -1.
+
 ### Width buys little loop gain (open)
 - Failed: the model bench's small-signal start-up loop gain at ss_hot with every unit on is 2.77 on the extracted core (row loop_gain_all_on, sign-off run named in the README), against the 3 that the pair is sized for.
 - Cause: with every unit on the tank runs at 2.05 GHz at vtune 0.2 V, where the coil's parallel resistance is 24% below its value at the selected code's bottom (2.34 GHz). At 1 mA a half the pair is near weak inversion, so gm grows only as about W^0.3.
