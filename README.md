@@ -44,7 +44,7 @@ Bit k of the bank switches 2^k units across the tank, each unit a 4.5 um MIM a s
 
 ## Results
 
-The table is build/signoff/acavco/spec/table.md of the sign-off run RUNNAME, with the Source column added here. Every transistor row simulates the extracted core (Magic's extraction of the drawn pair, varactors, bank and tail mirror, parasitic capacitance included) together with the schematic enable gates, bank drive, buffer and lumped coupled inductor, at the band code that the run's own selection chose at that corner. signoff marks such a row "on the schematic", because part of its circuit has no layout. The phase-noise rows, the tail-noise row and the loop-gain row come from the Python model and are estimates from .noise of the whole circuit held over its cycle. Stretch rows and the bank's goal rows are printed and gate nothing.
+The table is build/signoff/acavco/spec/table.md of the CI run of commit 9f1e31e (.ci/run on a clean clone with an empty HOME and shared/ beside it, 2026-12-24; later commits change only documents), with the Source column added here. Every transistor row simulates the extracted core (Magic's extraction of the drawn pair, varactors, bank and tail mirror, parasitic capacitance included) together with the schematic enable gates, bank drive, buffer and lumped coupled inductor, at the band code that the run's own selection chose at that corner. signoff marks such a row "on the schematic", because part of its circuit has no layout. The phase-noise rows, the tail-noise row and the loop-gain row come from the Python model and are estimates from .noise of the whole circuit held over its cycle. Stretch rows and the bank's goal rows are printed and gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The table is build/signoff/acavco/spec/table.md of the sign-off run RUNNAME, wit
 
 Every locked row is met at every corner. The own row loop_gain_all_on is missed (2.77 at ss_hot against 3) and stands on the open list, signoff/pending, with the three widths of the pair that were tried (doc/design_notes.md), so the run ends SIGNOFF OPEN. Of the bank's goals, the tuning gain at 2.50 GHz is 347 to 379 MHz/V (goal 350, met at ss_cold only), the worst phase noise is -112.3 dBc/Hz at ff_hot (goal -113, met at the other three corners), and the supply density for a term 6 dB under the tank's is 1.47 to 3.08 nV/rtHz (goal 2.5, met at ff_hot only). The stretch row (-115 dBc/Hz at tt) is missed at -113.2.
 
-The drawn core passes its own configuration, signoff/acavco_core.toml, in the same run: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row core_oscillates at all four corners. That row runs Magic's own extraction of the core, finger by finger, inside the macro at the nominal vtune with every bank unit on (code 15, the hardest start-up, with no selection), and needs at least 1.0 Vpp of differential tank swing; the least is 1.57 Vpp, at ss_hot. Its planted layout fault, drain straps of the pair landing on their own half's gates, is caught by LVS. In signoff/acavco.toml three planted circuit faults are caught in the same run (206 s for all three):
+The drawn core passes its own configuration, signoff/acavco_core.toml, in the same run: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row core_oscillates at all four corners. That row runs Magic's own extraction of the core, finger by finger, inside the macro at the nominal vtune with every bank unit on (code 15, the hardest start-up, with no selection), and needs at least 1.0 Vpp of differential tank swing; the least is 1.57 Vpp, at ss_hot. Its planted layout fault, drain straps of the pair landing on their own half's gates, is caught by LVS. In signoff/acavco.toml three planted circuit faults are caught in the same run (271 s for all three):
 - a window reset switch with its gate on vss, caught by the own row rewake_short_amplitude (0.789 at ff_hot after a 200 ns idle);
 - a window delay resistor with its top on vss, which leaves the tail filter bypassed for good and raises the tail's noise current at 1 MHz from 13.8 to 17.8 pA/rtHz to 51 to 62 pA/rtHz, caught by the own row tail_noise (20 pA/rtHz at most). With the bank the pushing term is small, so the phase-noise row stays met with this fault (-108.7 to -110.3 dBc/Hz);
 - bit 3's hold pfet fed from vdd instead of the reference diode, caught by the own row bank_oxide (2.05 to 2.39 V against 1.95 V).
@@ -114,7 +114,7 @@ Two commands, from the project's root:
 | `make typical` | installs the Python packages, runs the whole circuit and the model at the typical corner (tuning sweep, wake-up, disabled current, model, agreement, each with its own band selection) and prints its table |
 | `make test` | installs the Python packages and runs the tests of the model and the measurement code |
 
-The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and a Python with the klayout module (`$PYTHON_EXE`, or the klayout package that `make setup` installs). .ci/run runs the two configurations at once. In the run quoted above both sign-offs together took SIGNOFFSECONDS of wall time on 8 cores, and the whole of .ci/run CIRUNSECONDS. The band selection adds six to eight counts of 13 ns to every run but the core's. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. In that run signoff/acavco_core.toml ended SIGNOFF PASS and signoff/acavco.toml SIGNOFF OPEN, on the row loop_gain_all_on alone.
+The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and a Python with the klayout module (`$PYTHON_EXE`, or the klayout package that `make setup` installs). .ci/run runs the two configurations at once. In the run quoted above both sign-offs together took 1707 s (28.5 minutes) of wall time on 8 cores, and the whole of .ci/run 1734 s. An earlier run of the same circuit (commit ed822b5) took 1568 s and 1601 s. The spec stage takes about 1,400 s and the planted faults 200 to 270 s, so the 30 minutes that CI aims at hold with little to spare. The band selection adds six to eight counts of 13 ns to every run but the core's. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. In that run signoff/acavco_core.toml ended SIGNOFF PASS and signoff/acavco.toml SIGNOFF OPEN, on the row loop_gain_all_on alone.
 
 Outside CI, `make crossings` runs the block benches, the band selection, the whole circuit, the model and the mismatch bench at the crossings of the supply, temperature and passive ranges (doc/crossings.md), `make codes` runs the tuning staircase and the pushing runs at every code at the four corners (doc/codes_figures.md), `make pncheck` runs the transient phase-noise checks, and `make plots` writes the datasheet's plots from a sign-off run and the last `make codes`.
 

@@ -60,7 +60,7 @@ With the code selected, the band lies at vtune 0.47 V (ss_cold, 2.40 GHz) to 1.4
 
 ![Tuning curves at the selected codes](tuning.png)
 
-The inductor is a centre-tapped coil whose halves couple with k = 0.6, so its common-mode inductance is 0.31 nH (block bench inductor_ac, 26 GHz self-resonance with its own 60 fF a side) and the tank's common mode rings near 2 f0 with the pair's second harmonic. The tail node and the common mode then swing by 67 to 125 mV at 2 f0 (tune bench, at the vtune step nearest 2.50 GHz). Before the bank, on the single-varactor core, the transistors' frequency at a given vtune is 1.4% lower and the tank swing 11% smaller than with uncoupled halves. At tt and vtune 0.94 V the wake bench gives 2.464 GHz and 2.00 Vpp with k = 0.6 (sign-off run), and 2.498 GHz and 2.24 Vpp on a copy of commit 2cc6d55 with the coupling removed and each half at 2.5 nH (`signoff sim signoff/acavco.toml wake --corner tt`).
+The inductor is a centre-tapped coil whose halves couple with k = 0.6, so its common-mode inductance is 0.31 nH (block bench inductor_ac, 26 GHz self-resonance with its own 60 fF a side) and the tank's common mode rings near 2 f0 with the pair's second harmonic. The tail node and the common mode then swing by 67 to 125 mV at 2 f0 (tune bench, at the vtune step nearest 2.50 GHz). On the single-varactor core the coupling made the transistors' frequency at a given vtune 1.4% lower and the tank swing 11% smaller than with uncoupled halves: at tt and vtune 0.94 V the wake bench gave 2.464 GHz and 2.00 Vpp with k = 0.6 (CI run of commit 8813628), and 2.498 GHz and 2.24 Vpp on a copy of commit 2cc6d55 with the coupling removed and each half at 2.5 nH (`signoff sim signoff/acavco.toml wake --corner tt`).
 
 ## Band selection
 
