@@ -1,17 +1,18 @@
 .subckt acavco_bank tp tn bank_a0 bank_b0 bank_a1 bank_b1 bank_a2 bank_b2 bank_a3 bank_b3 sw0 sw1 sw2 sw3 hold0 hold1 hold2 hold3 vss
 
-* Bit k has 2^k units. A unit is one 4.5 um MIM a side (about 38 fF, 1.1% of frequency at
-* 2.50 GHz) from the tank node to its switch node, top plate on the tank so that the bottom
-* plate's substrate capacitance stays in series with the MIM while the bit is off. The switch
-* joins the two switch nodes across the tank's virtual ground.
+* Bit k has 2^k units. A unit is one 4.5 um MIM a side (about 38 fF) from the tank node to its
+* switch node, top plate on the tank so that the bottom plate's substrate capacitance stays in
+* series with the MIM while the bit is off. The switch joins the two switch nodes across the
+* tank's virtual ground. A unit moves the frequency by about 1% on this schematic and 0.85% as
+* drawn, where each switch's node strips add about 2.6 fF across it.
 *
-* The switch is 16 um a unit (four 4 um fingers): about 60 ohm with its gate at vdd, an on-state
-* Q of 40 at ss_hot and 2.5 GHz, and about 5 fF a side left in series with the MIM when off
-* (AC runs of one unit). Each switch node is held through 100 kohm (four 0.35 by 25 um strips)
-* from its bit's hold line: at vss while the bit is on, at the reference diode's voltage (1.1 to
-* 1.24 V) while it is off, so the node's swing of about 0.84 of the tank's never takes an off
-* switch's gate-to-drain voltage past 1.95 V nor its junction below vss. 100 kohm costs the
-* tank under 1% of its loss with every bit off.
+* The switch is 16 um a unit (four 4 um fingers), for an on-state Q of about 45 at ss_hot and
+* 2.5 GHz with its gate at vdd, and it leaves about 5 fF a side in series with the MIM when off
+* (AC runs of one unit; 12 um gave a Q of 41). Each switch node is held through 100 kohm (four
+* 0.35 by 25 um strips) from its bit's hold line: at vss while the bit is on, at the reference
+* diode's voltage (1.10 to 1.24 V) while it is off, so the node's swing of about 0.84 of the
+* tank's takes an off switch's drain-to-gate voltage to 1.73 V at most and never takes its
+* junction below vss.
 
 * BIT 0, 1 unit
 XC0P0 tp bank_a0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5

@@ -2,7 +2,8 @@
 
 * Source, drain and well sit on the tank node, so only the gate capacitance
 * tunes the tank. Each array has 145 fingers of 4 um in five columns of 29,
-* contacted at both ends, in its own n-well with an n-tap ring on the tank
+* sized at ff_hot for the band, one bank step and margin. The fingers are
+* contacted at both ends, in their own n-well with an n-tap ring on the tank
 * node and a p-tap ring on vss.
 *
 * The fingers are written with m, as Magic extracts them one by one: written

@@ -44,7 +44,7 @@ Bit k of the bank switches 2^k units across the tank, each unit a 4.5 um MIM a s
 
 ## Results
 
-The table is build/signoff/acavco/spec/table.md of the CI run of commit 9f1e31e (.ci/run on a clean clone with an empty HOME and shared/ beside it, 2026-12-24; later commits change only documents), with the Source column added here. Every transistor row simulates the extracted core (Magic's extraction of the drawn pair, varactors, bank and tail mirror, parasitic capacitance included) together with the schematic enable gates, bank drive, buffer and lumped coupled inductor, at the band code that the run's own selection chose at that corner. signoff marks such a row "on the schematic", because part of its circuit has no layout. The phase-noise rows, the tail-noise row and the loop-gain row come from the Python model and are estimates from .noise of the whole circuit held over its cycle. Stretch rows and the bank's goal rows are printed and gate nothing.
+The table is build/signoff/acavco/spec/table.md of the CI run of commit 9f1e31e (.ci/run on a clean clone with an empty HOME and shared/ beside it, 2026-12-24; later commits change only documents and comments), with the Source column added here. Every transistor row simulates the extracted core (Magic's extraction of the drawn pair, varactors, bank and tail mirror, parasitic capacitance included) together with the schematic enable gates, bank drive, buffer and lumped coupled inductor, at the band code that the run's own selection chose at that corner. signoff marks such a row "on the schematic", because part of its circuit has no layout. The phase-noise rows, the tail-noise row and the loop-gain row come from the Python model and are estimates from .noise of the whole circuit held over its cycle. Stretch rows and the bank's goal rows are printed and gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|

@@ -81,7 +81,7 @@ The tail gate drops by about 0.5 V when en rises and recovers through the refere
 - Departure: the hold is not gated by en. Gating it would leave the switch nodes floating while en is low, and at each wake-up they would recharge through 100 kohm from the reference, up to 80 uA out of its 100 uA while the bypass window sets the tail gate. Held throughout, they draw nothing at wake-up.
 
 ### The off state's capacitance
-- AC runs of one unit at ss_hot (4.5 um MIM a side, switch 16 um) gave 37.8 fF a side with the switch on, at an on-state Q of 50, and about 5 fF left in series with the MIM with the switch off. A 12 um switch gave a Q of 41 and 9 um only 26.
+- AC runs of one unit at ss_hot (4.5 um MIM a side) gave 37.8 fF a side with the switch on, and an on-state Q of 26 with a 9 um switch, 41 with 12 um and 50 with 18 um. The 16 um switch lies between the last two, and leaves about 5 fF in series with the MIM with the switch off.
 - The drawn bank adds about 2.6 fF a unit straight across each switch, because the switch's two node strips run side by side in li1 and met1, and about 2 fF a unit from the tank to the bottom plate. Both shrink a unit's step by roughly 15 to 20% against the schematic. Halving the met1 on each strip would remove most of it at about 20% more switch resistance. We left it as drawn, because the selection measures the steps it uses.
 
 ### The bank could not sit between the pair and the varactors
