@@ -95,7 +95,7 @@ The tail gate drops by about 0.5 V when en rises and recovers through the refere
 - Failed: the first selection took 29 s a run at tt on the schematic core, and with the bank's drive the whole sign-off took 1,978 s on 8 cores (spec 1,658 s), over the 30 minutes that CI aims at.
 - Cause: the start-up noise source's 20 ps steps are breakpoints, so they set most of a short transient's time points (7,600 points in 19 ns). The bank's drive added 28 static transistors that every time step evaluates, a third of a step's cost. The rewake and wake references ran 360 and 305 ns, and the rewake runs step at 4 ps through idles of up to 3 us.
 - Fix: the start-up noise steps every 100 ps in every deck but the pncheck decks, whose noise must be white well past the carrier. Its density within 2.8 GHz is within 1.2 dB of flat, and it is sized from .noise as before. A count measures eight periods from 8 ns, where the frequency agrees with that of a 40 ns run within 0.01% at all four corners and both vtune ends (extracted core, code 4). The hold of each bit is one pfet instead of a transmission gate (24 transistors in the drive). The references run 100 ns, whose last 20 ns agree with those of the 360 ns runs within 1 ppm in frequency and 0.01% in swing at every corner.
-- Still open: .ci/run on clean clones took 1601 s (ed822b5), 1734 s (9f1e31e) and 1936 s (160f63b) on this machine with the same figures, so the 30 minute aim is met with little to spare or passed. The largest costs are the mismatch bench (120 runs, each with its own selection), the rewake runs, which step at 4 ps through idles of up to 3 us, and the 28 static transistors of the bank's drive and enable gates that every step evaluates.
+- Still open: .ci/run on clean clones took 1601 s (ed822b5), 1734 s (9f1e31e) and 1936 s (160f63b) on this machine with the same figures, so the 30 minute aim is met with little to spare or passed. The largest costs are the mismatch bench (120 runs, each with its own selection), the rewake runs, which step at 4 ps through idles of up to 3 us, and the 40 static transistors of the bank's drive (24) and the enable gates (16) that every step evaluates.
 
 ### The stress figure took the start-up transient
 - Failed: the switches' peak drain-to-gate voltage over a whole count read up to 2.03 V where the steady swing gave 1.61 V.
