@@ -204,7 +204,7 @@ Long transients check the weighting at tt, outside CI (`make pncheck`, decks ben
 | Pair and tail, vtune 1.6 V | no figure | no figure | -120.7 | -113.2 |
 | Stationary tank noise from .noise at the balanced point, vtune 0.94 V, uncoupled coil (commit 4ca33ac) | -116.9 | -116.8 | | -117.5 |
 
-The runs were made by `make pncheck` on the decks of commit 21b5e31, with the circuit of commit def8c1e (the coupled coil, with the pair and the buffer switch before their repairs), one thread each: 1994 s (pair, 0.94 V), 2314 s (pair, 1.6 V) and about 4160 s (pair and tail). Both pair-and-tail runs ended with records whose time did not rise strictly, which acavco.jitter refuses. The one at 0.94 V was read after dropping those points; the one at 1.6 V then gave ten times the expected number of cycles, so no figure is given for it. The stationary runs of the same commit, with the coupled coil, did not finish in this session; the stationary row above is the earlier run on the uncoupled coil. At 0.94 V the transients agree with the model's weighted figure with AM-to-PM within 0.1 dB (pair) and 1.2 dB (pair and tail, the transient lower). At 1.6 V, where AM-to-PM leads, the pair run is 4.8 dB under the model's figure with AM-to-PM, so the model's AM-to-PM term at the top of vtune, which sets the row's worst point at tt, looks pessimistic. Flicker, pushing and the tuning line are in none of these runs. All of these runs predate the bank and were made on the single-varactor core. The pncheck decks now select their band as every deck does, but no pncheck run has been made on the core with the bank.
+The runs were made by `make pncheck` on the decks of commit 21b5e31, with the circuit of commit def8c1e (the coupled coil, with the pair and the buffer switch before their repairs), one thread each: 1994 s (pair, 0.94 V), 2314 s (pair, 1.6 V) and about 4160 s (pair and tail). Both pair-and-tail runs ended with records whose time did not rise strictly, which acavco.jitter refuses. The one at 0.94 V was read after dropping those points; the one at 1.6 V then gave ten times the expected number of cycles, so no figure is given for it. The stationary runs on that circuit with the coupled coil were started but did not finish, so the stationary row above is the earlier run on the uncoupled coil. At 0.94 V the transients agree with the model's weighted figure with AM-to-PM within 0.1 dB (pair) and 1.2 dB (pair and tail, the transient lower). At 1.6 V, where AM-to-PM leads, the pair run is 4.8 dB under the model's figure with AM-to-PM, so the model's AM-to-PM term at the top of vtune, which sets the row's worst point at tt, looks pessimistic. Flicker, pushing and the tuning line are in none of these runs. All of these runs predate the bank and were made on the single-varactor core. The pncheck decks now select their band as every deck does, but no pncheck run has been made on the core with the bank.
 
 ## Schematic to extraction
 
