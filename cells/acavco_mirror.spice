@@ -6,7 +6,7 @@ XRref ref_src ref_sw vss sky130_fd_pr__res_high_po w=1.41 l=11.2 $ 2.8 kohm unit
 XMrsw ref_sw vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ always on, one finger of the tail switch
 
 * TAIL
-XMtail tail nbias tail_src vss sky130_fd_pr__nfet_01v8 w=500 l=2 nf=40 ad=72.5 as=76.12 pd=511.6 ps=537.2 $ 20 units, 2 mA
+XMtail drain nbias tail_src vss sky130_fd_pr__nfet_01v8 w=500 l=2 nf=40 ad=72.5 as=76.12 pd=511.6 ps=537.2 $ 20 units, 2 mA
 XRtail1 tail_src tail_sw vss sky130_fd_pr__res_high_po w=1.41 l=11.2 $ 20 copies of the reference strip, about 140 ohm in parallel
 XRtail2 tail_src tail_sw vss sky130_fd_pr__res_high_po w=1.41 l=11.2
 XRtail3 tail_src tail_sw vss sky130_fd_pr__res_high_po w=1.41 l=11.2
@@ -28,6 +28,20 @@ XRtail18 tail_src tail_sw vss sky130_fd_pr__res_high_po w=1.41 l=11.2
 XRtail19 tail_src tail_sw vss sky130_fd_pr__res_high_po w=1.41 l=11.2
 XRtail20 tail_src tail_sw vss sky130_fd_pr__res_high_po w=1.41 l=11.2
 XMtsw tail_sw on vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ power-down switch, 21 mV drop at ss_hot
+
+* TAIL FILTER
+* The mirror's gate-to-source capacitance bypasses its degeneration near 2 f0, so its noise
+* there is shorted to vss at its drain and reaches the pair only through Rf.
+XRt1 drain tail vss sky130_fd_pr__res_high_po w=5.73 l=2.3 $ eight 200 ohm strips, 25 ohm: 50 mV of headroom, and its own noise into the tail under a third of the unfiltered mirror
+XRt2 drain tail vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+XRt3 drain tail vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+XRt4 drain tail vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+XRt5 drain tail vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+XRt6 drain tail vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+XRt7 drain tail vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+XRt8 drain tail vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+XCt1 drain vss sky130_fd_pr__cap_mim_m3_1 w=66 l=48 $ two units, 12.7 pF: pole with Rf at 490 MHz, f0 / 5
+XCt2 drain vss sky130_fd_pr__cap_mim_m3_1 w=66 l=48
 
 * FILTER
 * The filter cap is cut off from nbias while the bypass is on, and from the diode during the
