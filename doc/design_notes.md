@@ -122,6 +122,23 @@ The tail gate drops by about 0.5 V when en rises and recovers through the refere
 - Cause: with the smaller varactor the pushing at 2.50 GHz fell to 1.3 to 32.8 MHz/mA, so the tail's low-frequency noise no longer carries the phase noise past its limit.
 - Fix: an own row, tail_noise, holds the tail's noise current at 1 MHz to the 20 pA/rtHz that the pushing term was budgeted on, and the fault is aimed at it. The circuit is unchanged.
 
+### The tail's noise near 2 f0 led the tank's terms
+- Failed: with the noise weighted over the cycle, the tail's term at 2.50 GHz was the largest of the tank's terms at every corner (model bench on the schematic core at the last sign-off's commit: -117.8 dBc/Hz at tt, -116.7 at ss_hot, -115.8 at ff_hot, against -124.9, -121.3 and -121.8 for the pair).
+- Cause: the output device's gate-to-source capacitance, about 6 pF, bypasses its 140 ohm degeneration near 2 f0, so about 33 pA/rtHz of its channel noise reaches the pair's sources.
+- Compared, each by the model bench on the schematic core (a development configuration without the drawn core, since the filter was not drawn yet), figures at 2.50 GHz and then the worst of the model's points:
+
+| Option | tt | ss_cold | ss_hot | ff_hot | Tail at 1 MHz, tt |
+|---|---|---|---|---|---|
+| Unfiltered | -115.5 / -112.7 | | -113.5 / -113.4 | -113.5 / -112.7 | 15.8 pA/rtHz |
+| 8 pF from the tail node to vss | -119.3 / -116.7 | -120.0 / -116.1 | -116.7 / -115.7 | -117.5 / -115.3 | 15.8 pA/rtHz |
+| 50 ohm and 8 pF, degeneration cut to 94 ohm | -119.0 / -117.5 | | -116.0 / -115.8 | | 21.0 pA/rtHz |
+| 25 ohm and 12 pF, degeneration kept | -119.3 / -117.1 | -120.1 / -117.9 | -116.2 / -116.1 | -117.3 / -115.5 | 15.8 pA/rtHz |
+
+- The capacitor at the tail node removes the tail's term (-140 dBc/Hz at tt), but the half in triode then loads the tank at the peaks: the pair's term rises by 2 to 2.5 dB, the swing by 15 to 25%, and the worst point is 0.3 to 1.8 dB worse than with the low-pass.
+- The plan's 50 ohm low-pass paid for its drop by cutting the degeneration by a third, which raised the tail's noise at 1 MHz to 21.0 pA/rtHz at tt and 18.2 at ss_hot, past the 20 pA/rtHz of the tail_noise row at tt. The buffer's tail shares nbias, so its strips had to be cut too to keep its 1.49 mA.
+- Near 2 f0 the drain is held by the capacitor, so Rf's own noise current is what reaches the tail node, shared with the tail node's own 76 ohm. A smaller Rf puts less of it there (about 8 pA/rtHz at 25 ohm against 10 at 50 ohm), and its 50 mV drop needs no cut in the degeneration.
+- Fix: 25 ohm (eight res_high_po strips of 200 ohm) from the mirror's drain to the pair's sources, and 12.7 pF of MIM from the drain to vss, whose pole with Rf is at 490 MHz. The tail's term falls by 9.7 to 10.5 dB, and the tail's noise at 1 MHz is unchanged. At ss_hot the tail sits at 0.771 V at the balanced point, and the block bench tail_dc gives the mirror a saturation margin of 72 mV with its drain pin at 0.75 V.
+
 ## acavco_buffer
 
 ### The enable switch cost tail current
