@@ -129,9 +129,9 @@ The tail gate drops by about 0.5 V when en rises and recovers through the refere
 
 | Option | tt | ss_cold | ss_hot | ff_hot | Tail at 1 MHz, tt |
 |---|---|---|---|---|---|
-| Unfiltered | -115.5 / -112.7 | | -113.5 / -113.4 | -113.5 / -112.7 | 15.8 pA/rtHz |
+| Unfiltered | -115.5 / -112.7 | not run | -113.5 / -113.4 | -113.5 / -112.7 | 15.8 pA/rtHz |
 | 8 pF from the tail node to vss | -119.3 / -116.7 | -120.0 / -116.1 | -116.7 / -115.7 | -117.5 / -115.3 | 15.8 pA/rtHz |
-| 50 ohm and 8 pF, degeneration cut to 94 ohm | -119.0 / -117.5 | | -116.0 / -115.8 | | 21.0 pA/rtHz |
+| 50 ohm and 8 pF, degeneration cut to 94 ohm | -119.0 / -117.5 | not run | -116.0 / -115.8 | not run | 21.0 pA/rtHz |
 | 25 ohm and 12 pF, degeneration kept | -119.3 / -117.1 | -120.1 / -117.9 | -116.2 / -116.1 | -117.3 / -115.5 | 15.8 pA/rtHz |
 
 - The capacitor at the tail node removes the tail's term (-140 dBc/Hz at tt), but the half in triode then loads the tank at the peaks: the pair's term rises by 2 to 2.5 dB, the swing by 15 to 25%, and the worst point is 0.3 to 1.8 dB worse than with the low-pass.
