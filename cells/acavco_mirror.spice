@@ -40,8 +40,10 @@ XRt5 drain tail vss sky130_fd_pr__res_high_po w=5.73 l=2.3
 XRt6 drain tail vss sky130_fd_pr__res_high_po w=5.73 l=2.3
 XRt7 drain tail vss sky130_fd_pr__res_high_po w=5.73 l=2.3
 XRt8 drain tail vss sky130_fd_pr__res_high_po w=5.73 l=2.3
-XCt1 drain vss sky130_fd_pr__cap_mim_m3_1 w=66 l=48 $ two units, 12.7 pF: pole with Rf at 490 MHz, f0 / 5
-XCt2 drain vss sky130_fd_pr__cap_mim_m3_1 w=66 l=48
+XCt1 drain vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ four units, 12.8 pF: pole with Rf at 490 MHz, f0 / 5
+XCt2 drain vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCt3 drain vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCt4 drain vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * FILTER
 * The filter cap is cut off from nbias while the bypass is on, and from the diode during the

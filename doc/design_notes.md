@@ -137,7 +137,7 @@ The tail gate drops by about 0.5 V when en rises and recovers through the refere
 - The capacitor at the tail node removes the tail's term (-140 dBc/Hz at tt), but the half in triode then loads the tank at the peaks: the pair's term rises by 2 to 2.5 dB, the swing by 15 to 25%, and the worst point is 0.3 to 1.8 dB worse than with the low-pass.
 - The plan's 50 ohm low-pass paid for its drop by cutting the degeneration by a third, which raised the tail's noise at 1 MHz to 21.0 pA/rtHz at tt and 18.2 at ss_hot, past the 20 pA/rtHz of the tail_noise row at tt. The buffer's tail shares nbias, so its strips had to be cut too to keep its 1.49 mA.
 - Near 2 f0 the drain is held by the capacitor, so Rf's own noise current is what reaches the tail node, shared with the tail node's own 76 ohm. A smaller Rf puts less of it there (about 8 pA/rtHz at 25 ohm against 10 at 50 ohm), and its 50 mV drop needs no cut in the degeneration.
-- Fix: 25 ohm (eight res_high_po strips of 200 ohm) from the mirror's drain to the pair's sources, and 12.7 pF of MIM from the drain to vss, whose pole with Rf is at 490 MHz. The tail's term falls by 9.7 to 10.5 dB, and the tail's noise at 1 MHz is unchanged. At ss_hot the tail sits at 0.771 V at the balanced point, and the block bench tail_dc gives the mirror a saturation margin of 72 mV with its drain pin at 0.75 V.
+- Fix: 25 ohm (eight res_high_po strips of 200 ohm) from the mirror's drain to the pair's sources, and 12.8 pF of MIM (four 40 um units) from the drain to vss, whose pole with Rf is at 490 MHz. The tail's term falls by 9.7 to 10.5 dB, and the tail's noise at 1 MHz is unchanged. At ss_hot the tail sits at 0.771 V at the balanced point, and the block bench tail_dc gives the mirror a saturation margin of 72 mV with its drain pin at 0.75 V.
 
 ## acavco_buffer
 
