@@ -364,6 +364,9 @@ def poly_resistor(rect, xc, yc, width, length, horizontal, heads):
     put("npc", -half - 0.095, -end - 0.095, half + 0.095, end + 0.095)
     slots = [(-0.095, 0.095)] if width < 1 else [(-0.45, -0.26), (0.26, 0.45)]
     columns = [-0.085] if width < 1 else [-0.625, -0.265, 0.095, 0.455]
+    if width > 5:
+        slots = [(-half + 0.3 + 0.52 * k, -half + 0.49 + 0.52 * k) for k in range(int((width - 0.79) / 0.52) + 1)]
+        columns = [-half + 0.25 + 0.36 * k for k in range(int((width - 0.67) / 0.36) + 1)]
     for sign in (1, -1):
         inner = sign * length / 2
         for v1, v2 in slots:
@@ -893,8 +896,39 @@ def draw(layout):
         for sign in (1, -1):
             vias("via2", a, sign * low, a + 3.0, sign * top, 0.2, 0.2)
 
-    # TAIL
-    box("met2", 17.0, -0.75, MIRROR_X + 0.5, 0.75)
+    # TAIL FILTER
+    # Eight strips stacked symmetrically about the pair's axis, west heads on the pair's
+    # tail and east heads on the mirror's drain bars.
+    pitch, length, middle = 6.21, 2.3, 21.7
+    reach = 3.5 * pitch + 5.73 / 2
+    for k in range(8):
+        y = (k - 3.5) * pitch
+        poly_resistor(box, middle, y, 5.73, length, True, "+-")
+        vias("via1", 18.6, y - 2.7, 20.4, y + 2.7, 0.15, 0.17)
+        vias("via1", 23.0, y - 2.7, 24.8, y + 2.7, 0.15, 0.17)
+    end = length / 2 + 2.08
+    box("rpm", middle - end - 0.2, -reach - 0.2, middle + end + 0.2, reach + 0.2)
+    box("psdm", middle - end - 0.11, -reach - 0.11, middle + end + 0.11, reach + 0.11)
+    box("met2", 18.6, -reach + 0.1, 20.4, reach - 0.1)
+    box("met2", 23.0, -reach + 0.1, 24.8, reach - 0.1)
+    box("met2", 17.0, -0.75, 20.4, 0.75)
+    box("met2", 23.0, -0.75, MIRROR_X + 0.5, 0.75)
+
+    # Four 40 um MIM units east of the mirror, top plates on the drain, on two vss plates
+    # that join the mirror's. The drain rises between the plates, on the axis.
+    for x0 in (137.0, 178.5):
+        for y0 in (2.2, -42.2):
+            box("capm", x0, y0, x0 + 40.0, y0 + 40.0)
+            box("met4", x0 + 0.2, y0 + 0.2, x0 + 39.8, y0 + 39.8)
+            vias("via3", x0 + 0.4, y0 + 0.4, x0 + 39.6, y0 + 39.6, 0.2, 1.8)
+    for sign in (1, -1):
+        box("met3", 136.5, sign * 1.7, 219.0, sign * 42.7)
+    box("met3", 128.0, 30.0, 136.6, 42.7)
+    box("met3", 128.0, -42.7, 136.6, -1.7)
+    box("met3", 137.5, -0.5, 139.0, 0.5)
+    vias("via2", 137.5, -0.5, 139.0, 0.5, 0.2, 0.2)
+    vias("via3", 137.5, -0.5, 139.0, 0.5, 0.2, 0.2)
+    box("met4", 137.2, -3.0, 218.8, 3.0)
 
     # VSS
     # Rings of the pair and both varactor arrays, joined at the corners of the gap, the
@@ -916,9 +950,12 @@ def draw(layout):
     label("met2_label", "tn", 0, -tank[0] - 0.8)
     label("met2_label", "vtune", 0, (outer + rail_bottom) / 2 + shift)
     label("met1_label", "vss", 0, sum(ring) / 2)
-    east = MIRROR_X + 123.5
-    for name, y in (("nbias", 46.4), ("ibias", 47.4), ("byp", 49.6), ("bypb", 50.3), ("win", 51.0), ("vdd", 51.7), ("on", 4.0)):
-        label("met2_label", name, east, y - MIRROR_TAIL_Y)
+    # the mirror's pins, brought past the filter's MIM to the east edge
+    east = 219.0
+    pins = (("nbias", 46.4), ("ibias", 47.4), ("byp", 49.6), ("bypb", 50.3), ("win", 51.0), ("vdd", 51.7), ("on", 4.0))
+    for name, y in pins:
+        box("met2", MIRROR_X + 123.0, y - MIRROR_TAIL_Y - 0.2, east, y - MIRROR_TAIL_Y + 0.2)
+        label("met2_label", name, east - 0.5, y - MIRROR_TAIL_Y)
     for k, (x, y) in enumerate(buses):
         label("met2_label", f"bank_a{k}", BANK_X + x, y)
         label("met2_label", f"bank_b{k}", BANK_X + x, -y)
