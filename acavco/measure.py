@@ -100,6 +100,56 @@ def periods(time, value, start, stop, level=0.0):
     return np.diff(crossings(time, value, level))
 
 
+# SPECTRA
+
+def span(time, value, start, stop):
+    """The samples from start to stop, with a sample interpolated at each end."""
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, value)
+    return np.concatenate(([start], time[inside], [stop])), np.concatenate(([ends[0]], value[inside], [ends[1]]))
+
+
+def mean(time, value, start, stop):
+    """Mean of the linear interpolant of the samples from start to stop, which must lie inside the record."""
+    time, value = check(time, value)
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
+        raise WaveformError(f"span {start:g} to {stop:g} s lies outside the record, {time[0]:g} to {time[-1]:g} s")
+    moments, samples = span(time, value, start, stop)
+    return float(np.trapezoid(samples, moments) / (stop - start))
+
+
+def harmonic(time, value, start, stop, frequency):
+    """Complex amplitude c of value at frequency, so that value holds Re(c exp(j w t)), over whole periods.
+
+    The sum runs over the whole periods that end at stop, and a part period at the start of the
+    span is left out, so the mean and the other harmonics of frequency do not leak in. The linear
+    interpolant of the samples is integrated exactly, segment by segment, whatever their spacing.
+    """
+    time, value = check(time, value)
+    if not frequency > 0:
+        raise WaveformError(f"no harmonic at {frequency:g} Hz")
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
+        raise WaveformError(f"span {start:g} to {stop:g} s lies outside the record, {time[0]:g} to {time[-1]:g} s")
+    count = int(np.floor((stop - start) * frequency + 1e-6))
+    if count < 1:
+        raise WaveformError(f"span {start:g} to {stop:g} s holds no whole period of {frequency:g} Hz")
+    start = stop - count / frequency
+    moments, samples = span(time, value, start, stop)
+
+    # each segment is its mean plus a slope about its centre
+    omega = 2 * np.pi * frequency
+    width = np.diff(moments)
+    theta = 0.5 * omega * width
+    middle = 0.5 * (samples[1:] + samples[:-1])
+    slope = np.diff(samples) / width
+    # (sin t - t cos t) / 2 t^2 loses its digits for a short segment, so its series is used there.
+    small = theta < 1e-3
+    safe = np.where(small, 1.0, theta)
+    odd = np.where(small, theta / 6 * (1 - theta ** 2 / 10), (np.sin(safe) - safe * np.cos(safe)) / (2 * safe ** 2))
+    parts = np.exp(-0.5j * omega * (moments[1:] + moments[:-1])) * (middle * width * np.sinc(theta / np.pi) - 1j * slope * width ** 2 * odd)
+    return 2 * np.sum(parts) / (stop - start)
+
+
 # LEVELS
 
 def amplitude(time, value, start, stop):

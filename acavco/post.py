@@ -139,21 +139,6 @@ def tune(folder):
     say("varactor_rated_from_v", rated_from(volts, peaks["vgc"]))
 
 
-def harmonic(time, value, start, stop, frequency):
-    """Complex amplitude of value at frequency, by a Fourier sum on a uniform grid from start to stop.
-
-    The span must hold whole periods of frequency, or the mean and the other harmonics leak in.
-    """
-    time, value = measure.check(time, value)
-    if not time[0] <= start < stop <= time[-1]:
-        raise measure.WaveformError(f"span {start:g} to {stop:g} s lies outside the record")
-    cycles = max(1, int(round((stop - start) * frequency)))
-    grid = np.linspace(start, stop, 128 * cycles + 1)
-    sample = np.interp(grid, time, value)
-    phasor = np.exp(-2j * np.pi * frequency * grid)
-    return 2 * np.trapezoid(sample * phasor, grid) / (stop - start)
-
-
 def second_harmonic(time, value, reference, start, stop):
     """Peak amplitude of value at twice the frequency of reference, over its whole periods in the window.
 
@@ -164,7 +149,7 @@ def second_harmonic(time, value, reference, start, stop):
     if len(edges) < 3:
         raise measure.WaveformError(f"{len(edges)} rising crossings from {start:g} to {stop:g} s, 3 needed")
     fundamental = (len(edges) - 1) / (edges[-1] - edges[0])
-    return float(abs(harmonic(time, value, edges[0], edges[-1], 2 * fundamental)))
+    return float(abs(measure.harmonic(time, value, edges[0], edges[-1], 2 * fundamental)))
 
 
 def rated_from(volts, stress, rating=OXIDE_RATING):

@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from acavco import model, modelbench
+from acavco import model, modelbench, modelruns
 from acavco.model import ModelError
-from acavco.modelbench import BenchError
+from acavco.modelruns import BenchError
 from acavco.measure import WaveformError
 from test_model import KELVIN, drive, tank
 
@@ -154,7 +154,7 @@ def write_weighting(path, frequency=2.5e9, amplitude=0.8, drift=0.0, periods=8):
 
 
 def test_samples_of_a_known_cycle(tmp_path):
-    phases, tp, tn, tail = modelbench.sample_cycle(write_weighting(tmp_path / "weight.dat"), 2.5e9)
+    phases, tp, tn, tail = modelruns.sample_cycle(write_weighting(tmp_path / "weight.dat"), 2.5e9)
     assert np.allclose(phases, PHASES)
     assert np.allclose(tp - tn, 0.8 * np.cos(PHASES), atol=2e-4)
     assert np.allclose(tail, 1.1 - 0.1 * np.cos(2 * PHASES), atol=2e-4)
@@ -162,17 +162,17 @@ def test_samples_of_a_known_cycle(tmp_path):
 
 def test_unsettled_weighting_run_fails(tmp_path):
     with pytest.raises(BenchError, match="from one period to the next"):
-        modelbench.sample_cycle(write_weighting(tmp_path / "weight.dat", drift=0.02), 2.5e9)
+        modelruns.sample_cycle(write_weighting(tmp_path / "weight.dat", drift=0.02), 2.5e9)
 
 
 def test_short_weighting_run_fails(tmp_path):
     with pytest.raises(BenchError, match="fewer than three periods"):
-        modelbench.sample_cycle(write_weighting(tmp_path / "weight.dat", periods=2), 2.5e9)
+        modelruns.sample_cycle(write_weighting(tmp_path / "weight.dat", periods=2), 2.5e9)
 
 
 def test_missing_weighting_run_fails(tmp_path):
     with pytest.raises(WaveformError):
-        modelbench.sample_cycle(tmp_path / "weight.dat", 2.5e9)
+        modelruns.sample_cycle(tmp_path / "weight.dat", 2.5e9)
 
 
 def test_garbled_weighting_run_fails(tmp_path):
@@ -181,7 +181,7 @@ def test_garbled_weighting_run_fails(tmp_path):
     lines[300] = lines[300].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(WaveformError):
-        modelbench.sample_cycle(path, 2.5e9)
+        modelruns.sample_cycle(path, 2.5e9)
 
 
 # THE HELD RUNS

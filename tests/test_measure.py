@@ -95,6 +95,67 @@ def test_duty_sign_follows_the_level():
     assert high + low == pytest.approx(1.0, abs=1e-3)
 
 
+# HARMONIC
+# Each record holds a mean, a fundamental and a second harmonic, sampled unevenly as ngspice
+# writes it. Linear interpolation of samples at most 3 ps apart reads 2.5 GHz 1e-4 low and
+# 5 GHz 4e-4 low, hence the tolerances.
+
+F0 = 2.5e9
+
+
+def uneven(length=8e-9, seed=5):
+    rng = np.random.default_rng(seed)
+    return np.cumsum(rng.uniform(0.5e-12, 3e-12, int(length / 1.6e-12)))
+
+
+def record(time, first=0.3 * np.exp(-0.4j), second=0.05 * np.exp(1.0j), mean=0.9):
+    phase = 2 * np.pi * F0 * time
+    return mean + (first * np.exp(1j * phase)).real + (second * np.exp(2j * phase)).real
+
+
+@pytest.mark.parametrize("start, stop", [(2e-9, 6e-9), (2.4e-9, 7.6e-9), (0.4e-9, 1.2e-9)])
+def test_harmonic_of_whole_periods(start, stop):
+    time = uneven()
+    value = record(time)
+    assert measure.harmonic(time, value, start, stop, F0) == pytest.approx(0.3 * np.exp(-0.4j), abs=1e-4)
+    assert measure.harmonic(time, value, start, stop, 2 * F0) == pytest.approx(0.05 * np.exp(1.0j), abs=1e-4)
+
+
+@pytest.mark.parametrize("start", [2.13e-9, 2.39e-9, 1.61e-9])
+def test_harmonic_of_a_span_of_part_periods_takes_the_whole_ones_before_its_end(start):
+    time = uneven()
+    value = record(time)
+    stop = 6e-9
+    whole = measure.harmonic(time, value, stop - np.floor((stop - start) * F0) / F0, stop, F0)
+    assert measure.harmonic(time, value, start, stop, F0) == whole
+    assert whole == pytest.approx(0.3 * np.exp(-0.4j), abs=1e-4)
+
+
+def test_harmonic_is_exact_on_a_linear_record():
+    # A triangle wave sampled at its corners is its own interpolant: fundamental 8/pi^2.
+    time = np.arange(41) / (4 * F0)
+    value = np.array([0.0, 1.0, 0.0, -1.0] * 10 + [0.0]) + 0.7
+    assert measure.harmonic(time, value, 0.0, time[-1], F0) == pytest.approx(-8j / np.pi ** 2, rel=1e-12, abs=1e-15)
+    assert abs(measure.harmonic(time, value, 0.0, time[-1], 2 * F0)) < 1e-14
+
+
+def test_harmonic_of_short_steps_near_a_breakpoint():
+    time = np.sort(np.concatenate((uneven(), 3e-9 + np.logspace(-18, -13, 30))))
+    assert measure.harmonic(time, record(time), 2e-9, 6e-9, F0) == pytest.approx(0.3 * np.exp(-0.4j), abs=1e-4)
+
+
+def test_mean_of_whole_periods_with_its_ends_interpolated():
+    time = uneven()
+    assert measure.mean(time, record(time), 2.0003e-9, 6.0003e-9) == pytest.approx(0.9, abs=1e-6)
+
+
+@pytest.mark.parametrize("start, stop", [(2e-9, 2.3e-9), (-1e-9, 4e-9), (2e-9, 9e-9)])
+def test_harmonic_of_no_whole_period_or_outside_the_record_fails(start, stop):
+    time = uneven()
+    with pytest.raises(measure.WaveformError):
+        measure.harmonic(time, record(time), start, stop, F0)
+
+
 # SETTLING AND PLATEAUS
 
 def test_settle_time_of_an_exponential():

@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from acavco import band, model, modelbench
+from acavco import band, model, modelbench, modelruns
 from acavco.model import Drive, ModelError, Tank, Varactor
-from acavco.modelbench import BenchError
+from acavco.modelruns import BenchError
 
 CASES = Path(__file__).parent / "cases"
 KELVIN = 300.0
@@ -349,39 +349,6 @@ def test_phase_noise_terms_add_up():
     assert np.allclose(terms["total"], terms["tank"] + terms["tune"] + terms["push"] + terms["ampm"], rtol=1e-12, atol=0)
 
 
-# FUNDAMENTAL OF A DRIVE RUN
-
-def uneven_time(length=5e-9, seed=5):
-    rng = np.random.default_rng(seed)
-    return np.cumsum(rng.uniform(0.5e-12, 3e-12, int(length / 1.5e-12)))
-
-
-@pytest.mark.parametrize("cosine, sine", [(0.3, 0.2), (0.3, -0.2), (-0.1, 0.4)])
-def test_harmonic_of_cos_and_sin_parts(cosine, sine):
-    time = uneven_time()
-    phase = 2 * np.pi * 2.5e9 * time
-    value = 0.9 + cosine * np.cos(phase) + sine * np.sin(phase) + 0.05 * np.cos(2 * phase)
-    found = modelbench.harmonic(time, value, 2e-9, 4e-9)
-    assert found.real == pytest.approx(cosine, abs=2e-3)
-    assert found.imag == pytest.approx(-sine, abs=2e-3)
-
-
-@pytest.mark.parametrize("delay", [0.4, -0.4, 1.2])
-def test_harmonic_amplitude_and_phase_sign(delay):
-    time = uneven_time()
-    value = 0.6 * np.cos(2 * np.pi * 2.5e9 * time - delay)
-    found = modelbench.harmonic(time, value, 2e-9, 4e-9)
-    assert abs(found) == pytest.approx(0.6, rel=5e-3, abs=0)
-    assert np.angle(found) == pytest.approx(-delay, abs=5e-3)
-
-
-def test_harmonic_at_another_frequency():
-    time = uneven_time()
-    value = 0.5 * np.sin(2 * np.pi * 2.0e9 * time)
-    found = modelbench.harmonic(time, value, 1e-9, 4e-9, frequency=2.0e9)
-    assert found == pytest.approx(-0.5j, abs=3e-3)
-
-
 # RAW FILES
 
 REAL_RAW = """Title: acavco model, blocks
@@ -438,7 +405,7 @@ def write_raw(folder, text, name="run.raw"):
 
 
 def test_read_real_raw(tmp_path):
-    vectors = modelbench.read_raw(write_raw(tmp_path, REAL_RAW))
+    vectors = modelruns.read_raw(write_raw(tmp_path, REAL_RAW))
     assert list(vectors) == ["v(v-sweep)", "@m.xfinger.msky130_fd_pr__pfet_01v8[cgg]", "@m.xfinger.msky130_fd_pr__pfet_01v8[gds]"]
     assert np.allclose(vectors["v(v-sweep)"], [-1.40, -1.39, -1.38], rtol=0, atol=1e-15)
     assert vectors["@m.xfinger.msky130_fd_pr__pfet_01v8[cgg]"][2] == pytest.approx(5.843682198101270e-15, rel=1e-15, abs=0)
@@ -447,7 +414,7 @@ def test_read_real_raw(tmp_path):
 
 
 def test_read_complex_raw(tmp_path):
-    vectors = modelbench.read_raw(write_raw(tmp_path, COMPLEX_RAW))
+    vectors = modelruns.read_raw(write_raw(tmp_path, COMPLEX_RAW))
     assert np.iscomplexobj(vectors["v(ltp)"])
     assert vectors["frequency"].real.tolist() == [1e7, 2.5e9]
     assert vectors["v(ltp)"][0] == pytest.approx(3.927004650095820 + 0.1570215885544313j, rel=1e-15, abs=0)
@@ -456,61 +423,61 @@ def test_read_complex_raw(tmp_path):
 
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(BenchError, match="not written"):
-        modelbench.read_raw(tmp_path / "absent.raw")
+        modelruns.read_raw(tmp_path / "absent.raw")
 
 
 @pytest.mark.parametrize("text", [REAL_RAW, COMPLEX_RAW])
 def test_truncated_raw_fails(tmp_path, text):
     cut = text[: text.rindex("\n\t")]
     with pytest.raises(BenchError, match="values where"):
-        modelbench.read_raw(write_raw(tmp_path, cut))
+        modelruns.read_raw(write_raw(tmp_path, cut))
     with pytest.raises(BenchError, match="not an ngspice raw file"):
-        modelbench.read_raw(write_raw(tmp_path, text[: text.index("Variables:\n")]))
+        modelruns.read_raw(write_raw(tmp_path, text[: text.index("Variables:\n")]))
 
 
 @pytest.mark.parametrize("points", [2, 4])
 def test_raw_with_another_number_of_points_than_its_header_fails(tmp_path, points):
     text = REAL_RAW.replace("No. Points: 3", f"No. Points: {points}")
     with pytest.raises(BenchError, match="values where"):
-        modelbench.read_raw(write_raw(tmp_path, text))
+        modelruns.read_raw(write_raw(tmp_path, text))
 
 
 @pytest.mark.parametrize("old, new", [("1.528327223707413e-03", "1.528327223707413x-03"),
                                       ("5.844675297430258e-15", "5.844675297430258e-15,0.0")])
 def test_garbled_real_raw_fails(tmp_path, old, new):
     with pytest.raises(BenchError, match="not a number"):
-        modelbench.read_raw(write_raw(tmp_path, REAL_RAW.replace(old, new)))
+        modelruns.read_raw(write_raw(tmp_path, REAL_RAW.replace(old, new)))
 
 
 @pytest.mark.parametrize("old, new", [("4.076291228724993e+01\n\t-4", "4.0762912287x4993e+01\n\t-4"),
                                       ("-4.076291228724993e+01\n\n", "-4.076291228724993e+01,\n\n")])
 def test_garbled_complex_raw_fails(tmp_path, old, new):
     with pytest.raises(BenchError, match="not a number|two parts"):
-        modelbench.read_raw(write_raw(tmp_path, COMPLEX_RAW.replace(old, new)))
+        modelruns.read_raw(write_raw(tmp_path, COMPLEX_RAW.replace(old, new)))
 
 
 def test_complex_value_without_its_imaginary_part_fails(tmp_path):
     text = COMPLEX_RAW.replace("-4.234594688645646e+00,-4.076291228724993e+01", "-4.234594688645646e+00")
     with pytest.raises(BenchError):
-        modelbench.read_raw(write_raw(tmp_path, text))
+        modelruns.read_raw(write_raw(tmp_path, text))
 
 
 def test_complex_value_of_three_parts_fails(tmp_path):
     text = COMPLEX_RAW.replace("-4.234594688645646e+00,-4.076291228724993e+01", "-4.234594688645646e+00,-4.07e+01,1.0")
     with pytest.raises(BenchError):
-        modelbench.read_raw(write_raw(tmp_path, text))
+        modelruns.read_raw(write_raw(tmp_path, text))
 
 
 def test_raw_with_a_vector_missing_from_its_header_fails(tmp_path):
     text = COMPLEX_RAW.replace("\t2\tv(ltn)\tvoltage\n", "")
     with pytest.raises(BenchError):
-        modelbench.read_raw(write_raw(tmp_path, text))
+        modelruns.read_raw(write_raw(tmp_path, text))
 
 
 @pytest.mark.parametrize("word", ["nan", "inf"])
 def test_raw_value_that_is_not_finite_fails(tmp_path, word):
     with pytest.raises(BenchError, match="not finite"):
-        modelbench.read_raw(write_raw(tmp_path, REAL_RAW.replace("1.528327223707413e-03", word)))
+        modelruns.read_raw(write_raw(tmp_path, REAL_RAW.replace("1.528327223707413e-03", word)))
 
 
 # NOISE BLOCKS
@@ -547,7 +514,7 @@ CORE = {"x10": "pair", "x11": "pair", "x0": "varactor"}
     ("onoise_rtune", "bench"),
 ])
 def test_group_of_each_noise_vector(name, block):
-    assert modelbench.group(name, CORE) == block
+    assert modelruns.group(name, CORE) == block
 
 
 def noise_raw(bench=0.0):
@@ -579,7 +546,7 @@ def noise_raw(bench=0.0):
 
 def test_split_of_a_known_noise_block():
     raw, scale = noise_raw()
-    blocks = modelbench.split(raw, CORE)
+    blocks = modelruns.split(raw, CORE)
     assert set(blocks) == {"pair", "mirror", "buffer", "inductor"}
     assert np.allclose(blocks["pair"], 25.0 * scale ** 2, rtol=1e-12, atol=0)
     assert np.allclose(blocks["mirror"], 1.0 * scale ** 2, rtol=1e-12, atol=0)
@@ -592,19 +559,19 @@ def test_split_that_does_not_add_up_fails(name):
     raw, _ = noise_raw()
     del raw[name]
     with pytest.raises(BenchError, match="does not add up"):
-        modelbench.split(raw, CORE)
+        modelruns.split(raw, CORE)
 
 
 def test_split_with_a_sub_generator_counted_twice_fails():
     raw, scale = noise_raw()
     raw["onoise.m.xdut.xcore.x7.msky130_fd_pr__nfet_01v8"] = 2.0 * scale
     with pytest.raises(BenchError, match="does not add up"):
-        modelbench.split(raw, CORE)
+        modelruns.split(raw, CORE)
 
 
 def test_split_keeps_a_bench_element():
     raw, scale = noise_raw(bench=2.0)
-    blocks = modelbench.split(raw, CORE)
+    blocks = modelruns.split(raw, CORE)
     assert np.allclose(blocks["bench"], 4.0 * scale ** 2, rtol=1e-12, atol=0)
 
 
@@ -631,31 +598,31 @@ X20 tp tn tp vss sky130_fd_pr__nfet_01v8 l=0.15 w=2
 
 
 def test_core_groups_of_an_extracted_core():
-    blocks = modelbench.core_groups(CORE_NETLIST)
+    blocks = modelruns.core_groups(CORE_NETLIST)
     assert blocks == {"x0": "varactor", "x1": "varactor", "x4": "varactor", "x10": "pair", "x11": "pair", "x12": "pair"}
-    assert modelbench.group("onoise.m.xdut.xcore.x9.msky130_fd_pr__nfet_01v8", blocks) == "mirror"
-    assert modelbench.group("onoise.m.xdut.xcore.x12.msky130_fd_pr__nfet_01v8", blocks) == "pair"
+    assert modelruns.group("onoise.m.xdut.xcore.x9.msky130_fd_pr__nfet_01v8", blocks) == "mirror"
+    assert modelruns.group("onoise.m.xdut.xcore.x12.msky130_fd_pr__nfet_01v8", blocks) == "pair"
 
 
 def test_core_groups_without_a_core_fails():
     with pytest.raises(BenchError, match="no acavco_core"):
-        modelbench.core_groups(CORE_NETLIST.replace("acavco_core", "nokit_core"))
+        modelruns.core_groups(CORE_NETLIST.replace("acavco_core", "nokit_core"))
 
 
 def test_device_of_a_transistor_line():
-    found = modelbench.device("X0 tp vtune tp tp sky130_fd_pr__pfet_01v8 L=0.18 w=4 ad=0.5p m=232 $ varactor")
+    found = modelruns.device("X0 tp vtune tp tp sky130_fd_pr__pfet_01v8 L=0.18 w=4 ad=0.5p m=232 $ varactor")
     assert found == ("X0", "tp", "vtune", "tp", "tp", "sky130_fd_pr__pfet_01v8", {"l": 0.18, "w": 4.0, "ad": 0.5e-12, "m": 232.0})
-    assert modelbench.device("X13 a b vss sky130_fd_pr__res_high_po_0p35 l=25") is None
-    assert modelbench.device("C0 tp vss 1.5f") is None
-    assert modelbench.device("* X0 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=4") is None
+    assert modelruns.device("X13 a b vss sky130_fd_pr__res_high_po_0p35 l=25") is None
+    assert modelruns.device("C0 tp vss 1.5f") is None
+    assert modelruns.device("* X0 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=4") is None
 
 
 def test_parameter_without_a_value_fails():
     line = "X7 tail nbias src vss sky130_fd_pr__nfet_01v8 l=1 w"
     with pytest.raises(BenchError, match="unparsed parameter"):
-        modelbench.device(line)
+        modelruns.device(line)
     with pytest.raises(BenchError, match="unparsed parameter"):
-        modelbench.core_groups(CORE_NETLIST.replace("X7 tail nbias src vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=8", line))
+        modelruns.core_groups(CORE_NETLIST.replace("X7 tail nbias src vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=8", line))
 
 
 def bank_core():
@@ -677,17 +644,17 @@ def bank_core():
 
 
 def test_core_groups_of_an_extracted_bank():
-    blocks = modelbench.core_groups(bank_core())
+    blocks = modelruns.core_groups(bank_core())
     bank = {f"x{number}" for start in range(200, 270, 10) for number in range(start, start + 4)}
     assert blocks == {"x0": "varactor", "x10": "pair", **{name: "bank" for name in bank}}
-    assert modelbench.group("onoise_r.xdut.xcore.x240.x0.rbody", blocks) == "bank"
-    assert modelbench.group("onoise.m.xdut.xcore.x203.msky130_fd_pr__nfet_01v8", blocks) == "bank"
-    assert modelbench.group("onoise_r.xdut.xcore.x13.x0.rbody", blocks) == "mirror"
+    assert modelruns.group("onoise_r.xdut.xcore.x240.x0.rbody", blocks) == "bank"
+    assert modelruns.group("onoise.m.xdut.xcore.x203.msky130_fd_pr__nfet_01v8", blocks) == "bank"
+    assert modelruns.group("onoise_r.xdut.xcore.x13.x0.rbody", blocks) == "mirror"
 
 
 def test_core_groups_of_the_schematic_core():
-    text = (Path(modelbench.ROOT) / "cells" / "acavco_core.spice").read_text()
-    assert modelbench.core_groups(text) == {}
+    text = (Path(modelruns.ROOT) / "cells" / "acavco_core.spice").read_text()
+    assert modelruns.core_groups(text) == {}
 
 
 @pytest.mark.parametrize("label", ["sw3", "hold1", "bank_b2"])
@@ -696,30 +663,80 @@ def test_core_groups_of_a_bank_without_a_label_fails(label):
     lost = [re.sub(rf"\b{label}\b", "net_lost", line) if line.startswith("X") else line for line in lines]
     assert lost != lines
     with pytest.raises(BenchError, match=f"not whole.*{label}"):
-        modelbench.core_groups("\n".join(lost))
+        modelruns.core_groups("\n".join(lost))
 
 
 # BAND CODE
 
 @pytest.mark.parametrize("code", [0, 6, 15])
 def test_band_param_follows_the_code(code):
-    assert modelbench.band_param({"band": code}) == f".param band={code} band_counting=0"
+    assert modelruns.band_param({"band": code}) == f".param band={code} band_counting=0"
 
 
 @pytest.mark.parametrize("env", [{}, {"band": 16}, {"band": -1}, {"band": "7"}, {"band": 7.0}, {"band": None}])
 def test_band_param_without_a_code_fails(env):
     with pytest.raises(BenchError, match="band code"):
-        modelbench.band_param(env)
+        modelruns.band_param(env)
 
 
-def test_driven_fixture_ends_at_the_code():
-    text = modelbench.driven_fixture({"band": 9}, 1.05)
+def test_fixture_ends_at_the_code():
+    text = modelruns.fixture({"band": 9}, 1.05)
     assert re.search(r"(?m)^\.param band=15 ", text)
     assert text.rstrip().splitlines()[-1] == ".param band=9 band_counting=0"
     assert re.search(r"(?m)^ibias vbias ibias 0\.000105$", text)
-    assert re.search(r"(?m)^xdut .* tp tn acavco_driven$", text)
+    assert re.search(r"(?m)^xdut .* band3 acavco$", text)
+    assert re.search(r"(?m)^xdut .* tp tn acavco_driven$", modelruns.fixture({"band": 9}, driven=True))
     with pytest.raises(BenchError):
-        modelbench.driven_fixture({}, 1.0)
+        modelruns.fixture({}, 1.0)
+
+
+# DRIVE RUNS
+
+def test_sensed_top_keeps_the_coil_behind_its_sources():
+    lines = modelruns.sensed_top().splitlines()
+    assert "vcoil_tp tp coil_tp 0" in lines and "vcoil_tn tn coil_tn 0" in lines
+    assert [line for line in lines if line.startswith("xinductor")] == ["xinductor coil_tp coil_tn vdd vss acavco_inductor"]
+    assert lines[[line.startswith(".subckt") for line in lines].index(True)].split()[:2] == [".subckt", "acavco"]
+
+
+def drive_record(admittance=-1.5e-3 + 13.9e-3j, amplitude=1.0, tail=2.0e-3, growth=0.0, frequency=2.5e9):
+    """A drive run's vectors: the coil's own currents and a common mode at 2 f0 ride on the rest's current."""
+    time = np.cumsum(np.random.default_rng(3).uniform(1e-12, 4e-12, 3600))
+    time = time[time <= 20 / frequency]
+    time = np.append(time, 20 / frequency)
+    phasor = np.exp(2j * np.pi * frequency * time)
+    voltage = -1j * amplitude * phasor
+    rest = ((admittance * (1 + growth * time * frequency)) * voltage).real
+    coil = (voltage / (2j * np.pi * frequency * 5e-9)).real
+    ring = 0.03 * np.cos(4 * np.pi * frequency * time)
+    common = 1.79 + ring
+    return {"time": time, "v(xdut.tp)": common + voltage.real / 2, "v(xdut.tn)": common - voltage.real / 2,
+            "i(vdrive)": -(rest + coil), "i(v.xdut.vcoil_tp)": coil - tail / 2 + 1e-3 * ring,
+            "i(v.xdut.vcoil_tn)": -coil - tail / 2 + 1e-3 * ring}
+
+
+def test_drive_spans_take_the_coil_off():
+    kept, before = modelruns.drive_spans(drive_record(), 2.5e9)
+    for found in (kept, before):
+        assert found["admittance"] == pytest.approx(-1.5e-3 + 13.9e-3j, abs=1e-6)
+        assert found["amplitude"] == pytest.approx(1.0, rel=1e-3)
+        assert found["tail"] == pytest.approx(2.0e-3, rel=1e-6)
+        assert found["common"] == pytest.approx(1.79, abs=1e-6)
+    modelruns.settled("drive_1.dat", (kept, before), 2.5e9)
+
+
+def test_unsettled_drive_run_fails():
+    # a pair whose conductance still grows by 1e-4 of it a period moves 5e-4 from one five to the next
+    modelruns.settled("drive_1.dat", modelruns.drive_spans(drive_record(growth=1e-4), 2.5e9), 2.5e9)
+    found = modelruns.drive_spans(drive_record(growth=4e-4), 2.5e9)
+    with pytest.raises(BenchError, match="drive_1.dat: the drive run has not settled"):
+        modelruns.settled("drive_1.dat", found, 2.5e9)
+
+
+def test_short_drive_run_fails():
+    data = {name: values[-1000:] for name, values in drive_record().items()}
+    with pytest.raises(BenchError, match="fewer than 10 periods"):
+        modelruns.drive_spans(data, 2.5e9)
 
 
 def record_counts():
@@ -753,46 +770,46 @@ def pins(code, vdd=1.62, middle=None):
 
 @pytest.mark.parametrize("code", [0, 5, 10, 15])
 def test_code_of_the_band_pins(code):
-    assert modelbench.code_of(pins(code), 1.62) == code
+    assert modelruns.code_of(pins(code), 1.62) == code
 
 
 def test_code_of_a_pin_between_the_rails_fails():
     with pytest.raises(BenchError, match="band2"):
-        modelbench.code_of(pins(15, middle=2), 1.62)
+        modelruns.code_of(pins(15, middle=2), 1.62)
     with pytest.raises(KeyError):
-        modelbench.code_of({"v(band0)": np.array([0.0])}, 1.8)
+        modelruns.code_of({"v(band0)": np.array([0.0])}, 1.8)
 
 
 # VARACTOR FINGER
 
 def test_varactor_finger_and_count():
-    shape, fingers = modelbench.varactor_finger(CORE_NETLIST)
+    shape, fingers = modelruns.varactor_finger(CORE_NETLIST)
     assert fingers == 232
     assert shape == "ad=0.57931 as=1.15862 l=0.18 pd=4.42759 ps=8.85517 w=4"
 
 
 def test_varactor_finger_counts_lines_without_m():
     netlist = "\n".join(["X0 tp vtune tp tp sky130_fd_pr__pfet_01v8 l=0.18 w=4"] * 3)
-    assert modelbench.varactor_finger(netlist) == ("l=0.18 w=4", 3)
+    assert modelruns.varactor_finger(netlist) == ("l=0.18 w=4", 3)
 
 
 def test_varactor_fingers_of_two_shapes_fail():
     netlist = CORE_NETLIST.replace("l=0.18 w=4 ad=0.57931 as=1.15862 pd=4.42759 ps=8.85517 m=112",
                                    "l=0.18 w=2 ad=0.57931 as=1.15862 pd=4.42759 ps=8.85517 m=112")
     with pytest.raises(BenchError, match="2 shapes"):
-        modelbench.varactor_finger(netlist)
+        modelruns.varactor_finger(netlist)
 
 
 def test_varactor_line_with_nf_fails():
     netlist = CORE_NETLIST.replace("ps=8.85517 m=120", "ps=8.85517 nf=2 m=60")
     with pytest.raises(BenchError, match="nf"):
-        modelbench.varactor_finger(netlist)
+        modelruns.varactor_finger(netlist)
 
 
 def test_netlist_without_varactor_fails():
     netlist = "\n".join(line for line in CORE_NETLIST.splitlines() if "vtune tp tp" not in line)
     with pytest.raises(BenchError, match="found 0 varactor fingers"):
-        modelbench.varactor_finger(netlist)
+        modelruns.varactor_finger(netlist)
 
 
 # WORST PICK
@@ -818,7 +835,7 @@ def pwl(text):
 
 @pytest.mark.parametrize("points", [(0.2, 0.55, 0.9, 1.25, 1.6), (1.6, 0.2, 0.9), (0.94,)])
 def test_staircase_spans_and_edges(points):
-    text, spans, stop = modelbench.staircase(list(points))
+    text, spans, stop = modelruns.staircase(list(points))
     times, volts = pwl(text)
     seconds = np.array([float(time) for time in times]) * 1e-9
 

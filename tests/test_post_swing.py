@@ -18,26 +18,6 @@ def record(length=40e-9):
     return time, 2 * np.pi * F0 * time
 
 
-# HARMONIC
-# Linear interpolation of 4 ps samples reads a 4.9 GHz tone about 0.13% low, hence 0.3%.
-
-@pytest.mark.parametrize("amplitude", [0.0, 5e-3, 0.04])
-def test_harmonic_reads_its_own_frequency(amplitude):
-    time, phase = record()
-    value = 0.35 + amplitude * np.cos(2 * phase + 0.7) + 0.1 * np.sin(phase) + 0.02 * np.sin(4 * phase)
-    start, stop = 3 / F0, 43 / F0
-    found = post.harmonic(time, value, start, stop, 2 * F0)
-    assert abs(found) == pytest.approx(amplitude, rel=3e-3, abs=2e-5)
-    if amplitude:
-        assert np.angle(found) == pytest.approx(0.7, abs=1e-3)
-
-
-def test_harmonic_refuses_a_span_outside_the_record():
-    time, phase = record(10e-9)
-    with pytest.raises(measure.WaveformError):
-        post.harmonic(time, np.sin(phase), 5e-9, 12e-9, F0)
-
-
 # SECOND HARMONIC OF THE TAIL AND THE COMMON MODE
 
 def tank(phase, swing=0.6, common=0.03, tail=0.08):
