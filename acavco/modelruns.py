@@ -16,7 +16,11 @@ DRIVE_CYCLES = 20  # periods a drive run
 DRIVE_KEPT = 5  # periods at its end that are measured
 DRIVE_STEP = 4e-12  # s, the transient's step and largest step
 DRIVE_VTUNE = 0.2  # V, strong inversion, where the varactor's C-V is flattest
-DRIVE_SETTLED = 1e-3  # largest change of the admittance, relative, from the kept periods to those before
+# Each drive run's admittance and tail current over its kept periods must agree with those of the
+# periods before to 1e-3. The susceptance is most of the admittance, so 1e-3 of it moves the
+# model's frequency by about 0.05%, a tenth of the 0.5% that the agreement bench aims at. Of the
+# tail current it is 2 uA, 2% of the raised run's step, from which pushing is taken.
+DRIVE_SETTLED = 1e-3
 STAIR_START = 60e-9  # s of start-up on the first stair
 STAIR_LENGTH = 25e-9  # s a stair
 STAIR_KEPT = 12e-9  # s measured at the end of each stair

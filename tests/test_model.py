@@ -699,7 +699,7 @@ def test_sensed_top_keeps_the_coil_behind_its_sources():
     assert lines[[line.startswith(".subckt") for line in lines].index(True)].split()[:2] == [".subckt", "acavco"]
 
 
-def drive_record(admittance=-1.5e-3 + 13.9e-3j, amplitude=1.0, tail=2.0e-3, growth=0.0, frequency=2.5e9):
+def drive_record(admittance=-1.5e-3 + 13.9e-3j, amplitude=1.0, tail=2.0e-3, growth=0.0, drift=0.0, frequency=2.5e9):
     """A drive run's vectors: the coil's own currents and a common mode at 2 f0 ride on the rest's current."""
     time = np.cumsum(np.random.default_rng(3).uniform(1e-12, 4e-12, 3600))
     time = time[time <= 20 / frequency]
@@ -710,6 +710,7 @@ def drive_record(admittance=-1.5e-3 + 13.9e-3j, amplitude=1.0, tail=2.0e-3, grow
     coil = (voltage / (2j * np.pi * frequency * 5e-9)).real
     ring = 0.03 * np.cos(4 * np.pi * frequency * time)
     common = 1.79 + ring
+    tail = tail * (1 + drift * time * frequency)
     return {"time": time, "v(xdut.tp)": common + voltage.real / 2, "v(xdut.tn)": common - voltage.real / 2,
             "i(vdrive)": -(rest + coil), "i(v.xdut.vcoil_tp)": coil - tail / 2 + 1e-3 * ring,
             "i(v.xdut.vcoil_tn)": -coil - tail / 2 + 1e-3 * ring}
@@ -728,9 +729,9 @@ def test_drive_spans_take_the_coil_off():
 def test_unsettled_drive_run_fails():
     # a pair whose conductance still grows by 1e-4 of it a period moves 5e-4 from one five to the next
     modelruns.settled("drive_1.dat", modelruns.drive_spans(drive_record(growth=1e-4), 2.5e9), 2.5e9)
-    found = modelruns.drive_spans(drive_record(growth=4e-4), 2.5e9)
-    with pytest.raises(BenchError, match="drive_1.dat: the drive run has not settled"):
-        modelruns.settled("drive_1.dat", found, 2.5e9)
+    for record in (drive_record(growth=4e-4), drive_record(drift=4e-4)):
+        with pytest.raises(BenchError, match="drive_1.dat: the drive run has not settled"):
+            modelruns.settled("drive_1.dat", modelruns.drive_spans(record, 2.5e9), 2.5e9)
 
 
 def test_short_drive_run_fails():

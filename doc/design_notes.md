@@ -199,6 +199,15 @@ With the pair's and tail's noise weighted over the cycle, the coupled coil and t
 4. The bank (sign-off run named in the README): with 145 varactor fingers a side, the 4-bit bank and the code that the run selects, the row reads -113.2 dBc/Hz at tt, at vtune 1.6 V above the band, where AM-to-PM gives -115.5 and the tail near 2 f0 -121.3. At 2.50 GHz the model gives -117.4. The bank gained 0.8 dB at the worst point and 3.3 dB at 2.50 GHz, and the row stays open with -113.2 dBc/Hz.
 
 
+### The drive runs pinned the common mode
+- Failed: the model's frequency ran 0.08 to 0.94% above the transistors' at every corner and point (agree bench, worst 0.71% at tt, 0.94% at ss_hot, 0.79% at ff_hot and 0.67% at ss_cold). This is the shift that the coupled coil made in the transistors and not in the model.
+- Cause: the drive runs took out the coil and forced each tank node from a sine through 1 ohm, so the common mode was held at every frequency. Its ring near 2 f0 reached neither the capacitance nor the pair's current that the model takes from these runs. At 1 V and tt the drive sees 878 fF with the common mode held and 888 fF with it free.
+- Fix: the drive runs force only the tank's differential voltage, by an ideal source across the whole circuit's tank with the coil in place, as the weighting runs do. The coil's own current is taken off the source's, read from zero-volt sources in series with the coil's two ports (acavco/modelruns.py). The worst error is now 0.32% at tt, 0.38% at ss_hot, 0.37% at ff_hot and 0.56% at ss_cold. At tt the worst phase noise moved from -113.2 to -114.9 dBc/Hz (1.6 V), where df/d(ln A) fell from -348 to -277 MHz.
+- Left open: two errors of about 0.3 to 0.6% remain.
+  - The drive runs at 2.5 GHz, and with the common mode free their capacitance depends on the frequency at which the ring is driven (886, 891 and 896 fF at 2.34, 2.50 and 2.65 GHz, 1.05 V, tt). This alone puts the model 0.29% low at vtune 0.2 V and tt, where it reads -0.30%. At 0.2 V it is -0.27 to -0.38% at every corner.
+  - At 1.25 and 1.6 V the model's amplitude is 0.9 to 5.3% above the transistors', while at 0.2 V, where the drive runs, it is within 0.6% at every corner but ss_hot (2.1% low). With the amplitude held at the transistors' (the card's state solved again from the agree bench's own runs), the worst point (ss_cold, 1.6 V, -0.56%) reads +0.05%, because df/d(ln A) is steep there. The model adds the varactor back at each vtune with a purely differential swing, while running the ring swings it too, which is the likely cause.
+  - Drive runs at each point's own vtune and frequency would remove both, at the cost of a set of drive runs for every point.
+
 ## Benches
 
 ### Timestep too small at the en edge
@@ -229,3 +238,8 @@ With the pair's and tail's noise weighted over the cycle, the coupled coil and t
 - Failed: the first cycle-weighted transients of `make pncheck` showed the stationary part of the tank noise missing, and their records ended with a repeated time point that acavco.jitter refuses.
 - Cause: ngspice holds a trrandom current source at one value when trrandom voltage sources are in the same deck, and its breakpoints at the last point repeat that point.
 - Fix: the stationary part comes from a seeded voltage source through a behavioural current, and the record is written without its closing cluster of points.
+
+### The drive runs' tail current took a part period
+- Failed: the new check of the drive runs, that the admittance and tail current of the last five periods agree with those of the five before to 1e-3, failed at 1 V (tt) with the tail current moving by 3e-3.
+- Cause: the mean was the trapezoid over the samples inside the span, divided by their own length. The first and last samples sit up to one 4 ps step inside the span's ends, so up to 1% of a period at each end was left out of a current that swings by several mA at 2 f0 about its 2 mA mean. One period's mean wandered by up to 1.5%, and the five-period means of the earlier drive runs by 0.1%.
+- Fix: acavco.measure.mean and acavco.measure.harmonic integrate the linear interpolant of the samples exactly, from the span's own ends. Between the two spans the drive runs now move by at most 5e-5 in admittance and 1.5e-4 in tail current (tt and ss_hot).
