@@ -1,15 +1,28 @@
-PYTHON ?= python3
+# PYTHON ENVIRONMENT
+# The packages go into a virtual environment of our own, because a system Python can be
+# externally managed and refuse pip. Its bin comes first on PATH for every recipe, so the bare
+# python3 of the benches' posts and commands is this one too.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 # the Python that has the klayout module
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIG := signoff/acavco.toml
 
 .PHONY: setup typical test signoff cases clean plots crossings gds extract pncheck codes
 
-setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+setup: $(VENV)/installed
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+
+# The environment is made anew whenever requirements.txt changes. Once the old one is removed,
+# python3 is the first one on PATH behind it.
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # whole circuit and the model at the typical corner, with its table of figures
 typical: setup extract
@@ -23,7 +36,7 @@ signoff: setup extract
 	$(SIGNOFF) run signoff/acavco_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
-cases:
+cases: setup
 	$(PYTHON) tests/cases/make_cases.py
 
 clean:
@@ -32,12 +45,11 @@ clean:
 # datasheet plots from a run folder (default: the last sign-off run) and the codes' curves of the
 # last `make codes`
 RUN ?= build/signoff/acavco
-plots: gds
-	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+plots: setup gds
 	$(PYTHON) -m acavco.plots $(RUN) doc build/gds/acavco_core.gds build/codes
 
 # the drawn core, from its script
-gds:
+gds: setup
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/acavco_core.py build/gds/acavco_core.gds
 

@@ -114,7 +114,9 @@ Two commands, from the project's root:
 | `make typical` | installs the Python packages, runs the whole circuit and the model at the typical corner (tuning sweep, wake-up, disabled current, model, agreement, each with its own band selection) and prints its table |
 | `make test` | installs the Python packages and runs the tests of the model and the measurement code |
 
-The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and a Python with the klayout module (`$PYTHON_EXE`, or the klayout package that `make setup` installs). .ci/run runs the two configurations at once. In the run quoted above both sign-offs together took 1707 s (28.5 minutes) of wall time on 8 cores, and the whole of .ci/run 1734 s. Runs of the same circuit took 1568 s and 1601 s (commit ed822b5) and 1896 s and 1936 s (commit 160f63b, which changes only documents and comments, with the same figures). The spec stage takes 1,360 to 1,600 s and the planted faults 200 to 270 s, so the 30 minutes that CI aims at are met in two of these three runs and passed by 2.3 minutes in the last. The band selection adds six to eight counts of 13 ns to every run but the core's. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. In that run signoff/acavco_core.toml ended SIGNOFF PASS and signoff/acavco.toml SIGNOFF OPEN, on the row loop_gain_all_on alone.
+`make setup`, which every target runs first, makes a virtual environment under build/ (build/venv) from the first python3 on PATH and installs requirements.txt into it, so a system Python that is externally managed works. Every target puts that environment first on PATH, and .ci/run does the same for the sign-off.
+
+The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and the klayout package that `make setup` installs (`make gds KLAYOUT_PYTHON=...` names another Python that has it). .ci/run runs the two configurations at once. In the run quoted above both sign-offs together took 1707 s (28.5 minutes) of wall time on 8 cores, and the whole of .ci/run 1734 s. Runs of the same circuit took 1568 s and 1601 s (commit ed822b5) and 1896 s and 1936 s (commit 160f63b, which changes only documents and comments, with the same figures). The spec stage takes 1,360 to 1,600 s and the planted faults 200 to 270 s, so the 30 minutes that CI aims at are met in two of these three runs and passed by 2.3 minutes in the last. The band selection adds six to eight counts of 13 ns to every run but the core's. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. In that run signoff/acavco_core.toml ended SIGNOFF PASS and signoff/acavco.toml SIGNOFF OPEN, on the row loop_gain_all_on alone.
 
 Outside CI, `make crossings` runs the block benches, the band selection, the whole circuit, the model and the mismatch bench at the crossings of the supply, temperature and passive ranges (doc/crossings.md), `make codes` runs the tuning staircase and the pushing runs at every code at the four corners (doc/codes_figures.md), `make pncheck` runs the transient phase-noise checks, and `make plots` writes the datasheet's plots from a sign-off run and the last `make codes`.
 
