@@ -56,7 +56,7 @@ gds: setup
 # Magic's extraction of the core, its parallel fingers joined for simulation speed
 extract: gds
 	$(SIGNOFF) extract signoff/acavco_core.toml acavco_core
-	$(PYTHON) -m acavco.extracted build/extracted/acavco_core.spice build/extracted/acavco_core.merged.spice
+	$(PYTHON) -m acavco.extracted build/extracted/acavco_core.spice build/extracted/acavco_core.merged.spice cells/acavco_core.spice
 
 # crossings of the ranges, outside CI: one run folder a corner
 # mc runs the sample count of its sign-off rows, with the same seeds. signoff sim takes every

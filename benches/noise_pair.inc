@@ -28,7 +28,7 @@ grest xdut.tp xdut.tn seed_rest 0 {rest_gain}
 
 * HALF COPY
 * Only the .noise runs bias it. The sense output is its drain current through a noiseless 1 ohm.
-xhalfcopy halfcopy_d halfcopy_g halfcopy_s 0 sky130_fd_pr__nfet_01v8 w=100.8 l=0.15 nf=36 ad=14.616 as=15.022 pd=111.24 ps=114.33
+xhalfcopy halfcopy_d halfcopy_g halfcopy_s 0 sky130_fd_pr__nfet_01v8 w=158.4 l=0.15 nf=36 ad=22.968 as=22.968 pd=168.84 ps=168.84 $ as half A of acavco_pair
 vhalfcopy_g halfcopy_g 0 dc 0 ac 1
 vhalfcopy_d halfcopy_d 0 dc 0
 vhalfcopy_s halfcopy_s 0 dc 0

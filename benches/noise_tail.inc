@@ -1,26 +1,53 @@
 * TAIL NOISE
-* The mirror's output noise near twice the carrier, a seeded current from the tail to vss in
-* parallel with the mirror. The seed is high-passed at 100 MHz, so the run carries no tail noise
-* at the offset itself, which would be pushing. The deck sets tail_gain from the short-circuit
-* noise current of tailcopy's tail at twice the carrier, and tail_hold from the balanced tail.
-.param tail_gain=0
+* The mirror's output noise as two seeded currents from the tap node to vss, in parallel with the
+* mirror, each sized by the deck from .noise of tailcopy before its transient. The first is white
+* at the copy's density at 1 MHz, flicker included, and low-passed at 200 MHz, where the mirror's
+* own flicker would long have fallen off. It carries the pushing. The second is band-passed around
+* twice the carrier with a Q of 4, which leaves 1/10,000 of it at 1 MHz, and makes up what the
+* first lacks of the copy's density at 2 f0, where the pair turns it into phase noise. Together
+* they give the copy's own density at 1 MHz and at 2 f0 (the tail_noise_1mhz_pa and tail_noise_pa
+* that the deck prints). The band-pass also leaves a sixth of its density at f0 and a quarter at
+* 3 f0.
+.param tail_lowpass_gain=0
+.param tail_bandpass_gain=0
 .param tail_hold=0.9
-vseed_tail seed_tail 0 dc 0 trrandom(2 {noise_step} 0 1)
-ctail_pass seed_tail tail_pass 1p
-rtail_pass tail_pass 0 1.5915k
-gnoise_tail xdut.xcore.tail 0 tail_pass 0 {tail_gain}
+.param two_pi=6.283185307179586  $ numparam has no pi
+.param tail_lowpass_hz=200meg
+.param tail_bandpass_q=4
+.param tail_bandpass_ohm=1k
+.csparam tail_lowpass_corner_hz={tail_lowpass_hz}
+
+vseed_tail_lowpass seed_tail_lowpass 0 dc 0 trrandom(2 {noise_step} 0 1)
+rtail_lowpass seed_tail_lowpass tail_lowpass 1k
+ctail_lowpass tail_lowpass 0 {1 / (two_pi * tail_lowpass_hz * 1k)}
+gnoise_tail_lowpass tail_tap 0 tail_lowpass 0 {tail_lowpass_gain}
+
+vseed_tail_bandpass seed_tail_bandpass 0 dc 0 trrandom(2 {noise_step} 0 1)
+rtail_bandpass seed_tail_bandpass tail_bandpass {tail_bandpass_ohm}
+ltail_bandpass tail_bandpass 0 {tail_bandpass_ohm / (tail_bandpass_q * two_pi * 2 * carrier)}
+ctail_bandpass tail_bandpass 0 {tail_bandpass_q / (two_pi * 2 * carrier * tail_bandpass_ohm)}
+gnoise_tail_bandpass tail_tap 0 tail_bandpass 0 {tail_bandpass_gain}
 
 * TAIL COPY
-* A second core, enabled and biased like the macro, with its tank rails held at 0 V so that its
-* pair is off and adds nothing. Its tail is held at tail_hold through a noiseless 1 ohm sense.
-* It stays in the transient, idle, since a netlist .if breaks the kit's parameters in ngspice,
-* and costs about as much time as the macro itself.
-xtailcopy tailcopy_rail tailcopy_rail tailcopy_rail tailcopy_ibias tailcopy_nbias tailcopy_vdd 0 tailcopy_vdd 0 tailcopy_vdd 0 acavco_core
+* A second core, enabled and biased like the macro, with its tank rails and vtune at 0 V so that
+* its pair and varactors are off and add nothing. Its bank switches are off, with their holds on
+* the reference diode as the bank drive sets them for a bit that is off. Its tap is held at
+* tail_hold through a noiseless 1 ohm sense. It stays in the transient, idle, since a netlist .if
+* breaks the kit's parameters in ngspice, and costs about as much time as the macro itself.
+xtailcopy tailcopy_rail tailcopy_rail tailcopy_rail tailcopy_ibias tailcopy_nbias tailcopy_vdd 0 tailcopy_vdd 0
++ 0 0 0 0 tailcopy_ibias tailcopy_ibias tailcopy_ibias tailcopy_ibias tailcopy_vdd 0 acavco_core
 vtailcopy_rail tailcopy_rail 0 0
 vtailcopy_vdd tailcopy_vdd 0 {vdd}
 itailcopy_bias tailcopy_vdd tailcopy_ibias 100u
 rtailcopy_bias tailcopy_vdd tailcopy_ibias 10meg
 ctailcopy_bias tailcopy_ibias 0 200f
 ctailcopy_nbias tailcopy_nbias 0 10f
-vtailcopy_tail xtailcopy.tail 0 dc {tail_hold} ac 1
+vtailcopy_tail tailcopy_tap 0 dc {tail_hold} ac 1
 htailcopy tailcopy_sense 0 vtailcopy_tail 1
+
+* TAP NODE
+* Where the mirror's noise enters the tail, in the macro and in the copy. Both lines move to the
+* mirror's drain (xmirror_drain in the extraction) once its low-pass to the tail is drawn. The
+* deck holds the copy at the macro's balanced voltage of the same node.
+vtail_tap xdut.xcore.tail tail_tap 0
+vtailcopy_tap xtailcopy.tail tailcopy_tap 0

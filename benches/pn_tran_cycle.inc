@@ -1,13 +1,12 @@
 * SIZING AND RECORD
-* The pair's halves are read from the .noise vectors under their names in the merged extraction
-* (X10 and X27), so the run stops with an error when the extraction names them otherwise or the
-* schematic is simulated.
+* The pair's halves are read from the .noise vectors under the names that acavco.extracted gives
+* them after the schematic (xpair_XMA and xpair_XMB), so the run stops with an error when the
+* extraction names them otherwise or the schematic is simulated.
+* ngspice goes on after a missing vector, so every vector that the deck reads by name is tested
+* once the analysis that makes it has run, and the deck quits before its table sweep and its
+* transient when one is missing.
 .control
 set num_threads=1
-source benches/band_select.ctl
-
-* XSPICE devices otherwise cut trtol to 1 and shorten the transient's steps.
-option xtrtol=7
 
 * TABLE AXES
 * Volts of vgs and vds (the x and y inputs) and of the tail (z), wide enough for the swing at
@@ -20,8 +19,9 @@ let axis_high = vgs_axis[length(vgs_axis) - 1]
 let tail_low = tail_axis[0]
 let tail_high = tail_axis[length(tail_axis) - 1]
 
-* The table devices load their file at the first analysis, so a flat one stands in until the
-* real table is written, and the reset before the transient loads that.
+* The table devices load their file at the first analysis, the band selection's included, so a
+* flat one stands in until the real table is written, and the reset before the transient loads
+* that.
 let flat_axis = vector(3)
 let flat_row = 0 * vector(3)
 echo * flat table > pair_noise.table
@@ -37,15 +37,39 @@ while row_index < 9
   let row_index = row_index + 1
 end
 
+source benches/band_select.ctl
+
+* XSPICE devices otherwise cut trtol to 1 and shorten the transient's steps.
+option xtrtol=7
+
 * BALANCED POINT
+* The nodes that the transient saves are tested here too.
 op
 set op_plot = $curplot
+foreach vector v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail) v(outp) v(outn) v(density_a) v(density_b)
+  let found = 0
+  let found = length($vector)
+  if found < 1
+    echo error: no vector $vector in the operating point
+    quit 1
+  end
+end
+if with_tail > 0
+  let found = 0
+  let found = length(v(tail_tap))
+  if found < 1
+    echo error: no vector v(tail_tap) in the operating point
+    quit 1
+  end
+end
 setplot const
 let tail_balanced_v = {$op_plot}.v(xdut.xcore.tail)
 let rail_balanced_v = 0.5 * ({$op_plot}.v(xdut.tp) + {$op_plot}.v(xdut.tn))
 print tail_balanced_v
 if with_tail > 0
-  alterparam tail_hold = $&tail_balanced_v
+  let tap_balanced_v = {$op_plot}.v(tail_tap)
+  print tap_balanced_v
+  alterparam tail_hold = $&tap_balanced_v
   reset
 end
 
@@ -54,7 +78,15 @@ end
 * varactor, buffer) stays a stationary source across the tank (grest of noise_pair.inc).
 noise v(xdut.tp, xdut.tn) inoise lin 1 $&carrier_hz $&carrier_hz 1
 set tank_plot = $curplot
-let pair_squared = onoise.m.xdut.xcore.x10.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xcore.x27.msky130_fd_pr__nfet_01v8^2
+foreach vector onoise_spectrum inoise_spectrum onoise.m.xdut.xcore.xpair_xma.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xcore.xpair_xmb.msky130_fd_pr__nfet_01v8
+  let found = 0
+  let found = length($vector)
+  if found < 1
+    echo error: no vector $vector in the .noise of the tank
+    quit 1
+  end
+end
+let pair_squared = onoise.m.xdut.xcore.xpair_xma.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xcore.xpair_xmb.msky130_fd_pr__nfet_01v8^2
 setplot const
 let tank_gain = {$tank_plot}.onoise_spectrum / {$tank_plot}.inoise_spectrum
 let tank_noise_pa = {$tank_plot}.inoise_spectrum * 1e12
@@ -70,11 +102,59 @@ alter vhalfcopy_g dc = $&rail_balanced_v
 alter vhalfcopy_d dc = $&rail_balanced_v
 noise v(halfcopy_sense) vhalfcopy_g lin 1 $&carrier_hz $&carrier_hz
 set half_plot = $curplot
+let found = 0
+let found = length(onoise_spectrum)
+if found < 1
+  echo error: no vector onoise_spectrum in the .noise of the half copy
+  quit 1
+end
 setplot const
 let half_noise_pa = {$half_plot}.onoise_spectrum * 1e12
 let pair_transfer = pair_noise_pa^2 / (2 * half_noise_pa^2)
 print half_noise_pa pair_transfer
 destroy $half_plot
+
+* TAIL NOISE
+* The copy's short-circuit noise at twice the carrier and at 1 MHz. The low-passed source is
+* white at the 1 MHz density, and the band-pass source adds what it lacks of the density at
+* 2 f0 after its low-pass. Each gain makes up for the hold's sinc, since the seed is held for
+* noise_dt.
+if with_tail > 0
+  let tail_hz = 2 * carrier_hz
+  noise v(tailcopy_sense) vtailcopy_tail lin 1 $&tail_hz $&tail_hz
+  set tail_plot = $curplot
+  let found = 0
+  let found = length(onoise_spectrum)
+  if found < 1
+    echo error: no vector onoise_spectrum in the .noise of the tail copy at 2 f0
+    quit 1
+  end
+  setplot const
+  let tail_noise_pa = {$tail_plot}.onoise_spectrum * 1e12
+  noise v(tailcopy_sense) vtailcopy_tail lin 1 1meg 1meg
+  set tail_plot = $curplot
+  let found = 0
+  let found = length(onoise_spectrum)
+  if found < 1
+    echo error: no vector onoise_spectrum in the .noise of the tail copy at 1 MHz
+    quit 1
+  end
+  setplot const
+  let tail_noise_1mhz_pa = {$tail_plot}.onoise_spectrum * 1e12
+  let hold = pi * 1e6 * noise_dt
+  let gain = tail_noise_1mhz_pa * 1e-12 / sqrt(2 * noise_dt) * hold / sin(hold)
+  alterparam tail_lowpass_gain = $&gain
+  let hold = pi * tail_hz * noise_dt
+  let low_at_band = sin(hold) / hold / sqrt(1 + (tail_hz / tail_lowpass_corner_hz)^2)
+  let band_squared = tail_noise_pa^2 - (tail_noise_1mhz_pa * low_at_band)^2
+  if band_squared < 0
+    let band_squared = 0
+  end
+  let tail_band_pa = sqrt(band_squared)
+  print tail_noise_pa tail_noise_1mhz_pa low_at_band tail_band_pa
+  let gain = tail_band_pa * 1e-12 / sqrt(2 * noise_dt) * hold / sin(hold)
+  alterparam tail_bandpass_gain = $&gain
+end
 
 * HALF NOISE TABLE
 * One .noise run of the copy at each point. The table devices reload their file at every
@@ -123,26 +203,6 @@ while point < length(density)
   let density_row = density[point, row_end]
   echo $&density_row >> pair_noise.table
   let point = point + vgs_count
-end
-
-* TAIL NOISE
-* The copy's short-circuit noise at twice the carrier, where the pair turns it into phase noise,
-* and at 1 MHz for comparison with the model's tail term. The gain makes up for the hold's sinc
-* at twice the carrier, since the seed is held for noise_dt.
-if with_tail > 0
-  let tail_hz = 2 * carrier_hz
-  noise v(tailcopy_sense) vtailcopy_tail lin 1 $&tail_hz $&tail_hz
-  set tail_plot = $curplot
-  setplot const
-  let tail_noise_pa = {$tail_plot}.onoise_spectrum * 1e12
-  noise v(tailcopy_sense) vtailcopy_tail lin 1 1meg 1meg
-  set tail_plot = $curplot
-  setplot const
-  let tail_noise_1mhz_pa = {$tail_plot}.onoise_spectrum * 1e12
-  print tail_noise_pa tail_noise_1mhz_pa
-  let hold = pi * tail_hz * noise_dt
-  let gain = tail_noise_pa * 1e-12 / sqrt(2 * noise_dt) * hold / sin(hold)
-  alterparam tail_gain = $&gain
 end
 
 * RECORD

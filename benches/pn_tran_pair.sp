@@ -6,7 +6,9 @@ acavco phase noise from a long transient, pair noise following the cycle
 .include noise_pair.inc
 
 .param vdd=1.8
-.param noise_step=20p  $ white well past the carrier, as the phase noise needs
+* The seeds' 21 ps steps are white well past the carrier. None falls on the end of a 13 ns count
+* or of the 10.2 us record, because one that does can stop ngspice with a timestep too small.
+.param noise_step=21p
 .param vtune_nominal=0.94
 .param carrier=2.5g
 .csparam carrier_hz={carrier}

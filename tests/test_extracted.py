@@ -61,3 +61,81 @@ def test_missing_width_fails():
     text = (CASES / "fingers.spice").read_text().replace(" w=4 l=0.15", " l=0.15", 1)
     with pytest.raises(extracted.NetlistError):
         extracted.merge(text)
+
+
+# NAMES FROM THE SCHEMATIC
+
+def named(text=None):
+    devices = extracted.schematic_devices(extracted.subcircuits(CASES / "named_top.spice"), "dut")
+    return devices, extracted.merge(text or (CASES / "named.spice").read_text(), devices)[0]
+
+
+def test_schematic_devices_on_the_extraction_nets():
+    devices = named()[0]
+    assert devices[("sky130_fd_pr__nfet_01v8", ("a", "tail"), "b", "vss")] == [["xamp", "XMA"]]
+    assert devices[("sky130_fd_pr__nfet_01v8", ("tail", "xsrc_src"), "bias", "vss")] == [["xsrc", "XMout"]]
+    assert devices[("sky130_fd_pr__pfet_01v8", ("a",), "vt", "a")] == [["XMvar"]]
+    assert devices[("sky130_fd_pr__nfet_01v8", ("tail", "vss"), "vss", "vss")] == [["xamp", "XMD1"], ["xamp", "XMD2"]]
+
+
+def test_joined_devices_take_their_instance_names():
+    joined = {line.split()[0]: line for line in named()[1].splitlines() if "fet_01v8" in line}
+    assert joined["xamp_XMA"].split()[1:4] == ["a", "b", "tail"] and parameters(joined["xamp_XMA"])["nf"] == 2
+    assert joined["xamp_XMB"].split()[1:4] == ["b", "a", "tail"]
+    assert joined["xsrc_XMout"].split()[1:4] == ["tail", "bias", "xsrc_src"]
+    assert parameters(joined["XMvar"])["m"] == 2
+    assert not {"X3", "X7", "X12", "X20"} & set(joined)
+
+
+def test_ambiguous_and_unmatched_devices_keep_their_names():
+    names = devices(named()[1])
+    # the dummies match two instances, the split device's two widths match one instance
+    assert names["X9"].split()[1:5] == ["tail", "vss", "vss", "vss"] and parameters(names["X9"])["nf"] == 2
+    assert {"X30", "X31", "X40"} <= set(names)
+    assert "X22 xsrc_src vss vss sky130_fd_pr__res_high_po_0p35 l=25" in named()[1]
+
+
+def test_a_name_already_taken_is_not_given_twice():
+    text = (CASES / "named.spice").read_text().replace("X22 xsrc_src", "xsrc_XMout xsrc_src")
+    lines = named(text)[1].splitlines()
+    assert [line.split()[0] for line in lines].count("xsrc_XMout") == 1
+    assert any(line.startswith("X12 tail bias xsrc_src") for line in lines)
+
+
+def test_names_are_unique():
+    words = [line.split()[0].lower() for line in named()[1].splitlines() if line[:1] in "Xx"]
+    assert len(words) == len(set(words))
+
+
+def test_command_line_names_the_devices(tmp_path):
+    out = tmp_path / "merged.spice"
+    extracted.main(["extracted", str(CASES / "named.spice"), str(out), str(CASES / "named_top.spice")])
+    text = out.read_text()
+    assert text.startswith("* 13 fingers of Magic's extraction joined into 8 devices")
+    assert "\nxamp_XMA a b tail vss " in text
+
+
+def test_schematic_without_the_subcircuit_fails():
+    with pytest.raises(extracted.NetlistError, match="no subcircuit"):
+        extracted.schematic_devices(extracted.subcircuits(CASES / "named_top.spice"), "other")
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(extracted.NetlistError, match="no schematic"):
+        extracted.subcircuits(tmp_path / "none.spice")
+
+
+def test_instance_with_the_wrong_node_count_fails(tmp_path):
+    top = (CASES / "named_top.spice").read_text().replace("xsrc tail bias vdd vss", "xsrc tail bias vss")
+    (tmp_path / "named_top.spice").write_text(top.replace("named_cells.spice", str(CASES / "named_cells.spice")))
+    with pytest.raises(extracted.NetlistError, match="3 nodes to dut_src"):
+        extracted.schematic_devices(extracted.subcircuits(tmp_path / "named_top.spice"), "dut")
+
+
+def test_the_pair_halves_of_the_core_schematic_are_unique():
+    # benches/pn_tran_cycle.inc reads the halves' noise under these names
+    found = extracted.subcircuits(Path(__file__).parents[1] / "cells" / "acavco_core.spice")
+    devices = extracted.schematic_devices(found, "acavco_core")
+    assert devices[("sky130_fd_pr__nfet_01v8", ("tail", "tp"), "tn", "vss")] == [["xpair", "XMA"]]
+    assert devices[("sky130_fd_pr__nfet_01v8", ("tail", "tn"), "tp", "vss")] == [["xpair", "XMB"]]
+    assert devices[("sky130_fd_pr__nfet_01v8", ("tail", "xmirror_tail_src"), "nbias", "vss")] == [["xmirror", "XMtail"]]

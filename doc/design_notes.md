@@ -229,3 +229,36 @@ With the pair's and tail's noise weighted over the cycle, the coupled coil and t
 - Failed: the first cycle-weighted transients of `make pncheck` showed the stationary part of the tank noise missing, and their records ended with a repeated time point that acavco.jitter refuses.
 - Cause: ngspice holds a trrandom current source at one value when trrandom voltage sources are in the same deck, and its breakpoints at the last point repeat that point.
 - Fix: the stationary part comes from a seeded voltage source through a behavioural current, and the record is written without its closing cluster of points.
+
+### make setup stopped at an externally managed Python
+- Failed: on a machine whose first python3 is Debian's 3.13, `make test` stopped at the first pip call, which PEP 668 refuses there.
+- Cause: `make setup` installed requirements.txt into whatever python3 came first on PATH.
+- Fix: `make setup` makes a virtual environment in build/venv from that python3 and installs requirements.txt into it, matplotlib included, with a stamp so that a second call does nothing. The Makefile puts its bin first on PATH for every target, so the bare python3 of the posts and command benches and the layout script's Python are that one, and .ci/run does the same before the sign-off. On a clean clone with an empty HOME and /usr/bin/python3 first, `make test` and `make gds` pass.
+
+### The pair decks read the halves under Magic's numbers
+- Failed: pn_tran_pair and pn_tran_tail read the halves' .noise vectors as x10 and x27, which the redrawn pair no longer has (it extracts as X9 and X16), so the tank sizing could not read them.
+- Cause: Magic numbers its devices afresh whenever the layout changes.
+- Fix: acavco.extracted names each joined transistor after the schematic instance with the same model, drain and source, gate and bulk (xpair_XMA, xmirror_XMtail). A device that matches no instance or several, such as the pair's two dummies, keeps Magic's name. The decks read xpair_XMA and xpair_XMB.
+
+### A missing vector let a pncheck deck run its whole transient
+- Failed: with a wrong vector name the deck went on through its sweep and its 10 us transient, and the run was refused only at the end.
+- Cause: ngspice goes on after a failed `let` and drops a saved node that does not exist without a word.
+- Fix: every vector that the decks read by name is tested after the analysis that makes it, and the transient's nodes in an operating point, and a missing one quits with an error and exit 1. With a wrong half name, pn_tran_tail stopped after 56 s at tt.
+
+### The pair decks stopped at the band selection
+- Failed: pn_tran_pair and pn_tran_tail stopped at their first analysis with "cannot open file pair_noise.table".
+- Cause: the band selection, sourced first, runs analyses before the deck writes the flat table that the table devices load.
+- Fix: the flat table is written before the band selection is sourced.
+
+### Timestep too small at the end of a band count
+- Failed: with the tail noise sources added, one of the band selection's 13 ns counts in pn_tran_tail stopped at its last point with "timestep too small", a different count for each change of the netlist.
+- Cause: 13 ns is a whole number of the seeds' 20 ps steps, so a seed's breakpoint could land a rounding error away from the end of the run, as at the en edge above. 25 ps failed in the same way, 19 and 21 ps did not.
+- Fix: the pncheck decks step their seeds every 21 ps, which falls on neither the 13 ns counts nor the 10.2 us record.
+
+### The tail copy and the half copy were of older circuits
+- Failed: the tail copy in noise_tail.inc gave the core 11 nodes, where it now has 19 ports, and the half copy in noise_pair.inc was 100.8 um wide, where each half of the pair is 158.4 um.
+- Fix: the tail copy has its bank switches off and their holds on the reference diode, as the bank drive sets a bit that is off, and the half copy is half A as drawn. pair_transfer then reads 0.2500 at tt, as a half's noise reaching the tank halved predicts.
+
+### The tail noise carried no pushing
+- Failed: the seeded tail source was white at the mirror's density near 2 f0 and high-passed at 100 MHz, so the run had no tail noise near the carrier's offsets, where the mirror's flicker pushes the frequency.
+- Fix: two seeded sources, one white at the tail copy's density at 1 MHz (15.5 pA/rtHz at tt) and low-passed at 200 MHz, and one band-passed around 2 f0 that makes up the density there (30.0 pA/rtHz at tt). An FFT of the two sources alone over 20 us gave 15.5 pA/rtHz from 1 to 20 MHz and 29.7 pA/rtHz from 4.9 to 5.1 GHz. ngspice's numparam has no pi, so the filter values use a parameter of their own. The injection node and the copy's hold are two lines in one place (TAP NODE in noise_tail.inc), to move to the mirror's drain once its filter is drawn.
