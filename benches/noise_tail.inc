@@ -46,8 +46,9 @@ vtailcopy_tail tailcopy_tap 0 dc {tail_hold} ac 1
 htailcopy tailcopy_sense 0 vtailcopy_tail 1
 
 * TAP NODE
-* Where the mirror's noise enters the tail, in the macro and in the copy. Both lines move to the
-* mirror's drain (xmirror_drain in the extraction) once its low-pass to the tail is drawn. The
-* deck holds the copy at the macro's balanced voltage of the same node.
+* The copy's short-circuit current at the pair's sources is the Norton noise of the mirror through
+* its low-pass with the filter resistor's own noise, so it is sensed and injected at the tail, where
+* the macro's own filter stands as the source's impedance. The deck holds the copy at the macro's
+* balanced voltage of the same node.
 vtail_tap xdut.xcore.tail tail_tap 0
 vtailcopy_tap xtailcopy.tail tailcopy_tap 0
