@@ -15,7 +15,8 @@ import numpy as np
 from . import band, extracted, measure, post
 from .model import BOLTZMANN, ZERO_CELSIUS, ModelError, Tank, cycle_parts, dbc, second_harmonic, substrate_sides, tail_parts
 from .modelruns import (DRIVE_AMPLITUDES, PHASES, BenchError, band_run, block_runs, core_groups, drive_runs, environment,
-                        held_runs, point_runs, split, transient, weighting_run)
+                        held_runs, least_vds, mirror_device, point_runs, split, transient,
+                        weighting_run)
 
 POINTS = (0.2, 0.55, 0.9, 1.25, 1.6)
 CENTRE = 2.50e9  # Hz, the carrier of the link
@@ -79,6 +80,7 @@ def tank(env, blocks, drives, runs, vtune):
                  tail_noise=probe / side ** 2, tune_noise=runs["tune"]["onoise_spectrum"] ** 2,
                  offsets=runs["tune"]["frequency"], substrate=tuple(substrate_sides().values()))
     extras = {"cfix_small": rest[at].imag / omega[at] - 0.5 * small - blocks["inductor_c"], "tail_v": runs["tail_v"],
+              "mirror_vds": runs["mirror_vds"], "mirror_vdsat": runs["mirror_vdsat"],
               "split": {name: float(np.interp(CENTRE, runs["frequency"], value / gain ** 2))
                         for name, value in runs["carrier_split"].items()}}
     return model, extras
@@ -112,9 +114,9 @@ def cycle_noise(phases, held, core):
             "pair_peak": float(direct[0]), "steering_peak": float(size.max())}
 
 
-def weigh(env, folder, model, state, core, tail_v):
+def weigh(env, folder, model, state, core, tail_v, mirror):
     """The cycle's parts at the model's steady state, with the balanced point held as a check."""
-    phases, *nodes = weighting_run(env, folder, model.vtune, state["f"], state["amplitude"])
+    phases, *nodes = weighting_run(env, folder, model.vtune, state["f"], state["amplitude"], mirror)
     balanced = ([model.v0], [model.v0], [tail_v])
     held = held_runs(env, folder, model.vtune, state["f"], [np.append(node, point) for node, point in zip(nodes, balanced)])
     parts = cycle_noise(phases, held[:-1], core)
@@ -122,6 +124,7 @@ def weigh(env, folder, model, state, core, tail_v):
     common = 0.5 * (nodes[0] + nodes[1])
     parts["cm_2f0"] = second_harmonic(phases, common)
     parts["tail_2f0"] = second_harmonic(phases, nodes[2])
+    parts["mirror_vds_least"] = least_vds(folder / "mirror.dat", state["f"], mirror)
     return parts
 
 
@@ -192,6 +195,8 @@ def report(name, model, result, balanced, extras, parts, kelvin):
     post.say(f"in_tail_phase_{name}_pa", np.sqrt(parts["tail_phase"]) * 1e12)
     post.say(f"in_tail_amp_{name}_pa", np.sqrt(parts["tail_amplitude"]) * 1e12)
     post.say(f"tail_2f0_{name}_mv", parts["tail_2f0"] * 1e3)
+    post.say(f"mirror_margin_balanced_{name}_mv", (extras["mirror_vds"] - extras["mirror_vdsat"]) * 1e3)
+    post.say(f"mirror_margin_cycle_{name}_mv", (parts["mirror_vds_least"] - extras["mirror_vdsat"]) * 1e3)
     post.say(f"cm_2f0_{name}_mv", parts["cm_2f0"] * 1e3)
     post.say(f"in_tail_{name}_pa", np.sqrt(np.interp(OFFSET, model.offsets, model.tail_noise)) * 1e12)
     post.say(f"vn_tune_{name}_nv", np.sqrt(np.interp(OFFSET, model.offsets, model.tune_noise)) * 1e9)
@@ -274,9 +279,10 @@ def model_bench(env):
     post.say("loop_gain_all_on", start["loop_gain"])
 
     core = core_groups(blocks["netlist"])
+    mirror = mirror_device(blocks["netlist"])
     weighted = {}
     for vtune, (model, balanced, extras) in sorted(results.items()):
-        parts = weigh(env, env["folder"] / f"{tag(vtune)}_cycle", model, balanced["state"], core, extras["tail_v"])
+        parts = weigh(env, env["folder"] / f"{tag(vtune)}_cycle", model, balanced["state"], core, extras["tail_v"], mirror)
         model.cycle = parts
         weighted[vtune] = (model, model.phase_noise(), balanced, extras, parts)
 
@@ -289,6 +295,14 @@ def model_bench(env):
     power = env["vdd"] * drives[0].tail_current
     post.say("p_core_mw", power * 1e3)
     post.say("fom_centre_db", -totals[named["centre"]] + 20 * np.log10(CENTRE / OFFSET) - 10 * np.log10(power / 1e-3))
+
+    # SATURATION MARGIN of the mirror, at the balanced point and at the least vds of the running
+    # cycle, both against the operating point's vdsat, since the gate and source hold still
+    margins = [(extras["mirror_vds"] - extras["mirror_vdsat"], parts["mirror_vds_least"] - extras["mirror_vdsat"])
+               for _, _, _, extras, parts in weighted.values()]
+    post.say("mirror_margin_balanced_mv", min(margin[0] for margin in margins) * 1e3)
+    post.say("mirror_margin_cycle_mv", min(margin[1] for margin in margins) * 1e3)
+    post.say("mirror_margin_mv", min(min(margin) for margin in margins) * 1e3)
 
     where, highest = worst(totals)
     post.say("pn_worst_vtune_v", where)

@@ -152,6 +152,32 @@ def varactor_finger(netlist):
     return " ".join(f"{key}={value:.6g}" for key, value in shape.items()), fingers
 
 
+def mirror_device(netlist):
+    """ngspice names of the mirror's output device and of its drain and source nodes.
+
+    It is the one nfet of the core whose gate is nbias, found by its terminals, in the flat
+    extraction or inside the schematic's acavco_mirror.
+    """
+    ports, lines = subckt(netlist, "acavco_core")
+    prefix, body = "xdut.xcore.", lines
+    for line in lines:
+        words = re.split(r"[;$]", line)[0].split()
+        if words and words[-1].lower() == "acavco_mirror":
+            mirror_ports, body = subckt(netlist, "acavco_mirror")
+            if mirror_ports[2].lower() != "nbias" or words[3].lower() != "nbias":
+                raise BenchError("acavco_mirror's third port is not nbias")
+            prefix = f"xdut.xcore.{words[0].lower()}."
+    found = []
+    for line in body:
+        item = device(line)
+        if item and item[5].lower().endswith("nfet_01v8") and item[2].lower() == "nbias":
+            found.append(item)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} nfets of the core have their gate on nbias, one expected")
+    name, drain, _, source, _, model, _ = found[0]
+    return f"@m.{prefix}{name.lower()}.m{model.lower()}", f"{prefix}{drain.lower()}", f"{prefix}{source.lower()}"
+
+
 # BAND SELECTION
 
 def band_run(env, folder):
@@ -445,6 +471,7 @@ def split(raw, core):
 def point_runs(env, folder, blocks, vtune):
     """Operating point, tank admittance and .noise of the whole circuit at one vtune."""
     netlist = blocks["netlist"]
+    mirror = mirror_device(netlist)
     start, stop, count = CARRIER
     body = f"""
 {top_cell()}
@@ -462,7 +489,9 @@ btail probe 0 v=v(xdut.xinductor.mp)+v(xdut.xinductor.mn)-2*v(vdd)
 .control
 set filetype=ascii
 op
-write op.raw v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail) v(band0) v(band1) v(band2) v(band3)
+let mirror_vds = {mirror[0]}[vds]
+let mirror_vdsat = {mirror[0]}[vdsat]
+write op.raw v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail) v(band0) v(band1) v(band2) v(band3) mirror_vds mirror_vdsat
 ac lin {count} {start} {stop}
 write ac.raw v(xdut.tp) v(xdut.tn)
 noise v(xdut.tp, xdut.tn) iac lin {count} {start} {stop} 1
@@ -486,7 +515,8 @@ write tune.raw
     ac = read_raw(folder / "ac.raw")
     core = core_groups(netlist)
     carrier, tail, tune = (read_raw(folder / name) for name in ("carrier.raw", "tail.raw", "tune.raw"))
-    return {"v0": 0.5 * (tp + tn), "tail_v": operating["v(xdut.xcore.tail)"][0], "frequency": ac["frequency"].real, "impedance": ac["v(xdut.tp)"] - ac["v(xdut.tn)"],
+    return {"v0": 0.5 * (tp + tn), "tail_v": operating["v(xdut.xcore.tail)"][0],
+            "mirror_vds": operating["mirror_vds"][0], "mirror_vdsat": operating["mirror_vdsat"][0], "frequency": ac["frequency"].real, "impedance": ac["v(xdut.tp)"] - ac["v(xdut.tn)"],
             "carrier": carrier, "carrier_split": split(carrier, core), "tail": tail, "tail_split": split(tail, core),
             "tune": tune}
 
@@ -504,7 +534,7 @@ def code_of(operating, vdd):
 
 # CYCLE WEIGHTING
 
-def weighting_run(env, folder, vtune, frequency, amplitude):
+def weighting_run(env, folder, vtune, frequency, amplitude, mirror):
     """Tank and tail voltages at evenly spaced phases of one steady cycle, tank at A cos(phi).
 
     Only the differential mode is forced, by an ideal source across the tank of the whole circuit,
@@ -524,12 +554,21 @@ vdrive xdut.tp xdut.tn dc 0 sin(0 {amplitude:.6f} {frequency:.6f} 0 0 0)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail)
+save v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail) v({mirror[1]}) v({mirror[2]})
 tran {period / WEIGHT_STEPS:.6g} {WEIGHT_CYCLES * period:.6g} 0 {period / WEIGHT_STEPS:.6g}
 wrdata weight.dat v(xdut.tp) v(xdut.tn) v(xdut.xcore.tail)
+wrdata mirror.dat v({mirror[1]}) v({mirror[2]})
 .endc"""
     simulate(folder, "weight", body, env)
     return sample_cycle(folder / "weight.dat", frequency)
+
+
+def least_vds(path, frequency, mirror):
+    """The mirror's least drain-to-source voltage over the last period of a weighting run."""
+    names = [f"v({mirror[1]})", f"v({mirror[2]})"]
+    data = measure.read_wrdata(path, names)
+    time, vds = measure.window(data["time"], data[names[0]] - data[names[1]], data["time"][-1] - 1 / frequency, data["time"][-1])
+    return float(np.min(vds))
 
 
 def sample_cycle(path, frequency):

@@ -138,4 +138,4 @@ def test_the_pair_halves_of_the_core_schematic_are_unique():
     devices = extracted.schematic_devices(found, "acavco_core")
     assert devices[("sky130_fd_pr__nfet_01v8", ("tail", "tp"), "tn", "vss")] == [["xpair", "XMA"]]
     assert devices[("sky130_fd_pr__nfet_01v8", ("tail", "tn"), "tp", "vss")] == [["xpair", "XMB"]]
-    assert devices[("sky130_fd_pr__nfet_01v8", ("tail", "xmirror_tail_src"), "nbias", "vss")] == [["xmirror", "XMtail"]]
+    assert devices[("sky130_fd_pr__nfet_01v8", ("xmirror_drain", "xmirror_tail_src"), "nbias", "vss")] == [["xmirror", "XMtail"]]
