@@ -1,4 +1,4 @@
-"""Frequency and phase noise of the acavco tank, from the block runs that acavco.modelbench makes.
+"""Frequency and phase noise of the acavco tank, from the block runs that acavco.modelruns makes.
 
 Voltages and currents of the tank are differential unless a name says "side". A is the peak
 differential amplitude, and one side swings by A/2 about the tank's DC level v0.
@@ -201,8 +201,9 @@ class Varactor:
 class Drive:
     """Fundamental admittance of everything on the tank but the inductor, driven at a sine of amplitude A.
 
-    It comes from a transient of the circuit with its tank nodes forced (acavco.modelbench), so the
-    pair's switching, its tail node and the buffer are taken at their swing.
+    It comes from a transient of the whole circuit with only its differential tank voltage forced
+    (acavco.modelruns), so the pair's switching, its tail node, the common mode and the buffer are
+    taken at their swing.
     """
     amplitude: np.ndarray  # V
     admittance: np.ndarray  # S, complex, differential

@@ -131,7 +131,7 @@ Ports, operating conditions, figures at each corner, wake-up, device stress and 
 | cells/ | one SPICE subcircuit a file: acavco (top, with the wire-load estimates outside the core), acavco_core (the drawn core) with acavco_pair, acavco_varactor, acavco_bank and acavco_mirror, acavco_enable, acavco_bankdrive (the code's inverters and hold gates), acavco_buffer, acavco_inductor, and acavco_well (the varactor wells, for schematic-only runs) |
 | layout/ | acavco_core.py, the klayout.db script that draws the core |
 | benches/ | the band selection (band_select.ctl, sourced by every deck but the core's, and the deck band.sp that runs it alone), whole-circuit testbenches (tune, wake, rewake, off, mc, and codes and pn_tran outside CI) around a shared fixture and start-up noise source, the core's own bench (core), the crossings configuration, and block benches in benches/blocks/ |
-| acavco/ | the Python model (model.py) and its command benches (modelbench.py), waveform measurements (measure.py), the band selection's record and rule (band.py), phase noise from a transient (jitter.py), the figures of each bench (post.py), the joined-finger extraction (extracted.py), the shift bench (shift.py), the crossings tables (crossings.py), the per-code table (codes.py) and the datasheet plots (plots.py) |
+| acavco/ | the Python model (model.py), its command benches (modelbench.py) and their runs (modelruns.py), waveform measurements (measure.py), the band selection's record and rule (band.py), phase noise from a transient (jitter.py), the figures of each bench (post.py), the joined-finger extraction (extracted.py), the shift bench (shift.py), the crossings tables (crossings.py), the per-code table (codes.py) and the datasheet plots (plots.py) |
 | signoff/ | the two configurations, the locked limits and the open list |
 | doc/ | datasheet, design review, design notes, crossings, the per-code table |
 | tests/ | tests of the model, the measurement code, the band selection and extracted.py, with their inputs in tests/cases/, and planted faults in tests/faults/ |
