@@ -260,6 +260,12 @@ With the pair's and tail's noise weighted over the cycle, the coupled coil and t
 - Failed: the new check of the drive runs, that the admittance and tail current of the last five periods agree with those of the five before to 1e-3, failed at 1 V (tt) with the tail current moving by 3e-3.
 - Cause: the mean was the trapezoid over the samples inside the span, divided by their own length. The first and last samples sit up to one 4 ps step inside the span's ends, so up to 1% of a period at each end was left out of a current that swings by several mA at 2 f0 about its 2 mA mean. One period's mean wandered by up to 1.5%, and the five-period means of the earlier drive runs by 0.1%.
 - Fix: acavco.measure.mean and acavco.measure.harmonic integrate the linear interpolant of the samples exactly, from the span's own ends. Between the two spans the drive runs now move by at most 5e-5 in admittance and 1.5e-4 in tail current (tt and ss_hot).
+
+### The drive runs did not settle with the filter
+- Failed: with the tail filter in the core, the model bench stopped at tt because the drive run at 0.4 V had not settled in 20 periods: its tail current moved by 1.7e-3 between the last two spans of five periods.
+- Cause: the filter's 12.8 pF holds the mirror's drain, whose level follows the tail's mean as the swing grows, and it settles over some nanoseconds.
+- Fix: each drive run lasts 36 periods. Every drive run at every corner then settles to the check's 1e-3.
+
 ### make setup stopped at an externally managed Python
 - Failed: on a machine whose first python3 is Debian's 3.13, `make test` stopped at the first pip call, which PEP 668 refuses there.
 - Cause: `make setup` installed requirements.txt into whatever python3 came first on PATH.
@@ -291,4 +297,4 @@ With the pair's and tail's noise weighted over the cycle, the coupled coil and t
 
 ### The tail noise carried no pushing
 - Failed: the seeded tail source was white at the mirror's density near 2 f0 and high-passed at 100 MHz, so the run had no tail noise near the carrier's offsets, where the mirror's flicker pushes the frequency.
-- Fix: two seeded sources, one white at the tail copy's density at 1 MHz (15.5 pA/rtHz at tt) and low-passed at 200 MHz, and one band-passed around 2 f0 that makes up the density there (30.0 pA/rtHz at tt). An FFT of the two sources alone over 20 us gave 15.5 pA/rtHz from 1 to 20 MHz and 29.7 pA/rtHz from 4.9 to 5.1 GHz. ngspice's numparam has no pi, so the filter values use a parameter of their own. The injection node and the copy's hold are two lines in one place (TAP NODE in noise_tail.inc), to move to the mirror's drain once its filter is drawn.
+- Fix: two seeded sources, one white at the tail copy's density at 1 MHz (15.5 pA/rtHz at tt) and low-passed at 200 MHz, and one band-passed around 2 f0 that makes up the density there (30.0 pA/rtHz at tt). An FFT of the two sources alone over 20 us gave 15.5 pA/rtHz from 1 to 20 MHz and 29.7 pA/rtHz from 4.9 to 5.1 GHz. ngspice's numparam has no pi, so the filter values use a parameter of their own. The injection node and the copy's hold are two lines in one place (TAP NODE in noise_tail.inc). With the filter drawn they stay at the pair's sources, where the copy's short-circuit current is the mirror's noise through its low-pass together with the filter resistor's own.
