@@ -4,7 +4,7 @@ Design review
 The plan was reviewed against the specification before design started (R1 to R6), again by
 reading alone (N1 to N3), and the first cut was reviewed from its netlists, decks and waveforms
 with short operating-point and .noise runs of the whole macro (R7 to R12). The Python model
-added its own failing cases (M1 to M4), and R3, R4, R7, R9 and R10 were rerun with it. The signed-off design was then reviewed from its netlists, layout script, model and run files (R13 to R19), and so was the plan of its third revision (R20 to R24), whose coarse-tuning bank is now built. Each finding below is
+added its own failing cases (M1 to M4), and R3, R4, R7, R9 and R10 were rerun with it. The signed-off design was then reviewed from its netlists, layout script, model and run files (R13 to R19), and so was the plan of its third revision (R20 to R24), whose coarse-tuning bank is now built. The design with the bank and the weighted noise was read again (R25 to R27, R33), and so was the plan of its fourth revision (R28 to R32), whose tail filter, freed drive runs and set-up are now built. Each finding below is
 a failing case. The fix is carried by the circuit, the layout or the benches, and the last column
 names what shows it. Figures of R1 to N3 were first worked on the schematic with estimated wire
 loads; the benches named now run on the extracted core.
@@ -354,4 +354,83 @@ loads; the benches named now run on the extracted core.
        steps every 100 ps instead of 20 ps. The core row runs at the all-on code with no
        search, and every code's curve and pushing are a make target outside CI.
      - The sign-off wall time in the CI log (README).
-
+   * - R25
+     - The mirror's gate-to-source capacitance (about 6 pF) bypasses its 140 ohm degeneration
+       near 2 f0, so its channel noise reaches the pair's sources whole, and the tail's term
+       leads the tank's terms at every corner (-121.2 dBc/Hz at tt against -125.8 for the pair,
+       extracted core).
+     - serious
+     - A low-pass in acavco_mirror between the output device's drain and the pair's sources:
+       25 ohm of res_high_po (eight strips) and 12.8 pF of MIM from the drain to vss, drawn
+       between the pair and the mirror and east of the mirror. It was compared with a capacitor
+       from the tail node to vss and with the plan's 50 ohm filter (design notes). The tail's
+       term falls by 5.2 to 7.0 dB, short of the 6 dB goal at ss_cold and ss_hot.
+     - Model bench at every corner (pn_tail_centre_dbc, pn_centre_dbc, goal row
+       phase_noise_centre_goal), and the pncheck run with the tail's noise recorded in the
+       datasheet.
+   * - R26
+     - The drive runs force each tank node through 1 ohm, so the coil's common-mode ring near
+       2 f0 is missing from the model's frequency, and the agreement reads 1.01 to 1.35% of its
+       2%.
+     - serious
+     - The drive runs keep the coil and force only the differential voltage, and the current of
+       the rest of the tank is the source's less the coil's port currents. One harmonic routine
+       (acavco.measure.harmonic) serves the tune bench and the model, and each drive run must
+       agree with its five periods before to 1e-3. The runs live in acavco/modelruns.py and the
+       figures in acavco/modelbench.py.
+     - Agree bench at every corner (row model_agreement and goal row model_agreement_goal,
+       0.5%), and tests of the harmonic routine and of the settling check.
+   * - R27
+     - On a clean clone with Debian's python3 first on PATH, `make test` stops at its first pip
+       call, since that Python is externally managed.
+     - serious
+     - `make setup` makes a virtual environment in build/venv and installs requirements.txt
+       into it, and .ci/run installs python3-venv.
+     - `make test` and `make gds` on a clean clone with an empty HOME and /usr/bin/python3
+       first on PATH (README).
+   * - R33
+     - The pncheck decks read the pair's halves under Magic's numbers, which changed with the
+       redraw, and ngspice then runs the whole 10 us transient before the post refuses it.
+     - serious
+     - acavco.extracted names each joined device after the schematic instance whose terminals
+       it matches (xpair_XMA, xpair_XMB, xmirror_XMtail), the decks read those names, and a
+       deck quits with exit 1 before its transient when a vector it reads is missing.
+     - Tests in tests/test_extracted.py, and the pncheck run recorded in the datasheet.
+   * - R28
+     - A 100 ohm filter leaves the mirror in triode at ss_hot, where the high resistor corner
+       and 85 C raise the degeneration's drop, at the balanced point and through the cycle.
+     - serious
+     - Rf is 25 ohm and the degeneration is kept: cutting it by a third raised the tail's
+       noise at 1 MHz past the 20 pA/rtHz of the tail_noise row. Rf's noise is taken as the
+       current that reaches the tail node, in the model's held .noise runs.
+     - Own row mirror_margin (model bench, 50 mV at least at every corner, at the balanced
+       point and at the least vds of each point's running cycle; 93 mV at ss_hot), and row
+       tail_noise.
+   * - R29
+     - The 5 GHz variant's tank loses far more than the 2.5 GHz one, and today's pair cannot
+       start it.
+     - blocking for the variant
+     - Not built yet: the variant's loss budget, its 3 mA mirror and its stress are the
+       architecture's next step.
+     - The variant's benches, when built.
+   * - R30
+     - Both macros in one CI run do not fit 30 minutes.
+     - blocking for the aim
+     - Savings come from shorter runs that measure the same figures. The 2.5 GHz macro alone is
+       held to 30 minutes; the variant is not built yet.
+     - The sign-off wall time in the CI log (README).
+   * - R31
+     - A virtual environment for the tests alone leaves the sign-off's bare python3 and the
+       layout script without their packages.
+     - serious
+     - The environment's bin directory comes first on PATH for every Makefile target and in
+       .ci/run, and its Python draws the layout.
+     - .ci/run on a clean clone (README).
+   * - R32
+     - The selection's low count holds vtune at 0.2 V, where the varactor's gate-to-channel peak
+       passes 1.95 V, so every band selection overstresses it for the length of its counts.
+     - note
+     - The band bench prints the varactor's peak over the selection's counts at 0.2 V and how
+       long those counts hold it there, and the datasheet's stress table gives both at every
+       corner.
+     - Band bench figures selection_varactor_peak_v and selection_low_ns, and the datasheet.
