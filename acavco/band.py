@@ -13,7 +13,7 @@ BAND = (2.40e9, 2.60e9)  # Hz
 LEVELS = (0.2, 1.6)  # V of vtune for the two counts of a code
 PROBES = (3, 12)
 CODES = 16
-COLUMNS = ("count_code", "count_vtune", "count_hz", "count_vdg", "count_chosen")
+COLUMNS = ("count_code", "count_vtune", "count_hz", "count_vdg", "count_vgc", "count_ns", "count_chosen")
 ROWS = 8
 
 
@@ -122,4 +122,8 @@ def report(folder, say):
     used = record["count_code"] >= 0
     say("band_counts", int(used.sum()))
     say("bank_vdg_peak_v", float(record["count_vdg"][used].max()))
+    # the varactor's oxide with vtune held at the band's bottom for the low counts
+    low = used & np.isclose(record["count_vtune"], LEVELS[0])
+    say("selection_varactor_peak_v", float(record["count_vgc"][low].max()))
+    say("selection_low_ns", float(record["count_ns"][low].sum()))
     return code

@@ -9,7 +9,9 @@ setcirc 2
 * margin to 2.40 and 2.60 GHz is largest is counted. A neighbour that those counts and the
 * probes' step make better is counted too, and the better of the two is kept. The record goes
 * to select.dat: the code, vtune, frequency and the bank switches' peak drain-to-gate voltage
-* of each count over its counted span (0 Hz for a count that failed, 0 V with no switch off), and the chosen code on every row.
+* of each count over its counted span (0 Hz for a count that failed, 0 V with no switch off), the
+* varactor's peak gate-to-channel voltage over the same span, the count's length, and the chosen
+* code on every row.
 * The noise source is sized as the decks size theirs.
 alterparam band_counting = 1
 alterparam band = 3
@@ -23,6 +25,9 @@ let count_code = vector(8) * 0 - 1
 let count_vtune = vector(8) * 0
 let count_hz = vector(8) * 0
 let count_vdg = vector(8) * 0
+let count_vgc = vector(8) * 0
+let count_ns = vector(8) * 0
+let count_stop = 13e-9
 let count_code[0] = 3
 let count_code[1] = 3
 let count_code[2] = 12
@@ -41,8 +46,8 @@ while counts < planned
   alterparam band = $&code_now
   alterparam count_vtune = $&level_now
   reset
-  save v(xdut.tp) v(xdut.tn) v(xdut.sw0) v(xdut.sw1) v(xdut.sw2) v(xdut.sw3) v(xdut.xcore.bank_a0) v(xdut.xcore.bank_b0) v(xdut.xcore.bank_a1) v(xdut.xcore.bank_b1) v(xdut.xcore.bank_a2) v(xdut.xcore.bank_b2) v(xdut.xcore.bank_a3) v(xdut.xcore.bank_b3)
-  tran 4p 13n 0 4p
+  save v(xdut.tp) v(xdut.tn) v(vtune) v(xdut.sw0) v(xdut.sw1) v(xdut.sw2) v(xdut.sw3) v(xdut.xcore.bank_a0) v(xdut.xcore.bank_b0) v(xdut.xcore.bank_a1) v(xdut.xcore.bank_b1) v(xdut.xcore.bank_a2) v(xdut.xcore.bank_b2) v(xdut.xcore.bank_a3) v(xdut.xcore.bank_b3)
+  tran 4p $&count_stop 0 4p
 
   * COUNT
   let tank = v(xdut.tp) - v(xdut.tn)
@@ -59,11 +64,19 @@ while counts < planned
   let drain_gate[6] = vecmax((v(xdut.xcore.bank_a3) - v(xdut.sw3)) * late)
   let drain_gate[7] = vecmax((v(xdut.xcore.bank_b3) - v(xdut.sw3)) * late)
   let stress_now = vecmax(drain_gate)
+  let varactor_now = vecmax((v(xdut.tp) - v(vtune)) * late)
+  let varactor_other = vecmax((v(xdut.tn) - v(vtune)) * late)
+  if varactor_other > varactor_now
+    let varactor_now = varactor_other
+  end
   set count_found = "$&count_now"
   set stress_found = "$&stress_now"
+  set varactor_found = "$&varactor_now"
   setplot const
   let count_hz[counts] = $count_found
   let count_vdg[counts] = $stress_found
+  let count_vgc[counts] = $varactor_found
+  let count_ns[counts] = count_stop * 1e9
   let counts = counts + 1
 
   * CODE FROM THE PROBES
@@ -141,7 +154,7 @@ if planned = 8
 end
 let count_chosen = vector(8) * 0 + chosen
 set width=200
-print count_code count_vtune count_hz count_vdg count_chosen > select.dat
+print count_code count_vtune count_hz count_vdg count_vgc count_ns count_chosen > select.dat
 
 * The deck goes on at the chosen code with its own sources, noise and saves.
 delete all

@@ -22,6 +22,10 @@ def stress(code, level):
     return 0.0 if code == 15 else 1.6 + 0.01 * code + 0.1 * (level == 1.6)
 
 
+def varactor(code, level):
+    return 2.2 - 0.01 * code - level
+
+
 def deck(count):
     """The selection of benches/band_select.ctl, step by step, as rows of its record and its choice."""
     rows = [(3, 0.2), (3, 1.6), (12, 0.2), (12, 1.6)]
@@ -46,18 +50,24 @@ def deck(count):
         hertz += [count(*rows[6]), count(*rows[7])]
         if min(2.4e9 - hertz[6], hertz[7] - 2.6e9) > margin:
             chosen = chosen + direction
-    return [(code, level, frequency, stress(code, level)) for (code, level), frequency in zip(rows, hertz)], chosen
+    return [(code, level, frequency, stress(code, level), varactor(code, level), 13.0)
+            for (code, level), frequency in zip(rows, hertz)], chosen
+
+
+def row_of(count, code, level):
+    """One row of the record, as the deck writes it for a count of code at level."""
+    return code, level, count(code, level), stress(code, level), varactor(code, level), 13.0
 
 
 # RECORD
-# The layout of ngspice's print of five vectors of the constants plot to a file.
+# The layout of ngspice's print of seven vectors of the constants plot to a file.
 
 def number(value):
     return f"{value:.9e}" if value < 0 else f"{value:.10e}"
 
 
 def text(rows, chosen):
-    rows = list(rows) + [(-1, 0.0, 0.0, 0.0)] * (band.ROWS - len(rows))
+    rows = list(rows) + [(-1, 0.0, 0.0, 0.0, 0.0, 0.0)] * (band.ROWS - len(rows))
     lines = [" " * 92 + "Constant values", " " * 92 + "constants  Thu Jan  1 00:00:01 UTC 1970", "-" * 200,
              "Index   " + "".join(f"{name:<16}" for name in band.COLUMNS), "-" * 200]
     for index, row in enumerate(rows):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from acavco import band, measure, post
-from selection import circuit, deck, stress, text
+from selection import circuit, deck, row_of, text
 
 LEVELS = (0.2, 1.6)
 
@@ -123,7 +123,7 @@ def test_a_deck_that_counted_another_code_fails(tmp_path):
     count = circuit(1.06)
     found, chosen = deck(count)
     assert chosen == 12 and len(found) == 6
-    found[4:6] = [(11, level, count(11, level), stress(11, level)) for level in LEVELS]
+    found[4:6] = [row_of(count, 11, level) for level in LEVELS]
     with pytest.raises(measure.WaveformError):
         band.check(record(tmp_path, found, 12))
 
@@ -131,7 +131,7 @@ def test_a_deck_that_counted_another_code_fails(tmp_path):
 def test_a_neighbour_counted_at_the_wrong_code_fails(tmp_path):
     count = circuit(offsets={8: -0.015})
     found, chosen = deck(count)
-    found[6:8] = [(9, level, count(9, level), stress(9, level)) for level in LEVELS]
+    found[6:8] = [row_of(count, 9, level) for level in LEVELS]
     with pytest.raises(measure.WaveformError):
         band.check(record(tmp_path, found, chosen))
 
@@ -139,7 +139,7 @@ def test_a_neighbour_counted_at_the_wrong_code_fails(tmp_path):
 def test_a_neighbour_counted_when_none_is_due_fails(tmp_path):
     count = circuit()
     found, chosen = deck(count)
-    found += [(7, level, count(7, level), stress(7, level)) for level in LEVELS]
+    found += [row_of(count, 7, level) for level in LEVELS]
     with pytest.raises(measure.WaveformError, match="neighbour"):
         band.check(record(tmp_path, found, chosen))
 
@@ -153,8 +153,8 @@ def test_a_neighbour_due_but_not_counted_fails(tmp_path):
 @pytest.mark.parametrize("row", [0, 3, 4, 7])
 def test_a_failed_count_fails(tmp_path, row):
     found, chosen = deck(circuit(offsets={8: -0.015}))
-    code, level, _, vdg = found[row]
-    found[row] = (code, level, 0.0, vdg)
+    code, level, _, *rest = found[row]
+    found[row] = (code, level, 0.0, *rest)
     with pytest.raises(measure.WaveformError, match="failed"):
         band.check(record(tmp_path, found, chosen))
 
@@ -231,8 +231,23 @@ def test_report_known_answers(tmp_path, capsys, scale, offsets, code, low, high)
 @pytest.mark.parametrize("row", [0, 5])
 def test_report_takes_the_greatest_switch_stress_of_the_counts(tmp_path, capsys, row):
     found, chosen = deck(circuit())
-    code, level, hertz, _ = found[row]
-    found[row] = (code, level, hertz, 1.93)
+    code, level, hertz, _, *rest = found[row]
+    found[row] = (code, level, hertz, 1.93, *rest)
     (tmp_path / "select.dat").write_text(text(found, chosen))
     band.report(tmp_path, post.say)
     assert printed(capsys)["bank_vdg_peak_v"] == pytest.approx(1.93)
+
+
+@pytest.mark.parametrize("row", [0, 2, 4])
+def test_report_takes_the_varactor_stress_of_the_low_counts_only(tmp_path, capsys, row):
+    found, chosen = deck(circuit())
+    high = [index for index, item in enumerate(found) if item[1] == 1.6][0]
+    code, level, hertz, vdg, _, length = found[high]
+    found[high] = (code, level, hertz, vdg, 2.5, length)
+    code, level, hertz, vdg, _, length = found[row]
+    found[row] = (code, level, hertz, vdg, 2.31, length)
+    (tmp_path / "select.dat").write_text(text(found, chosen))
+    band.report(tmp_path, post.say)
+    figures = printed(capsys)
+    assert figures["selection_varactor_peak_v"] == pytest.approx(2.31)
+    assert figures["selection_low_ns"] == pytest.approx(13.0 * sum(item[1] == 0.2 for item in found))
