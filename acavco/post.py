@@ -20,6 +20,8 @@ FINAL_SPAN = 20e-9  # s at the end of a run that give its final state
 BAND = (2.40e9, 2.60e9)
 CENTRE = 2.50e9
 OXIDE_RATING = 1.95  # V, the range of the pfet_01v8 model
+RUN_STEP = 4e-12  # s, the decks' maximum step while the oscillator runs
+NOISE_STEP = 100e-12  # s, the start-up noise source's step (benches/noise.inc)
 
 
 def say(name, value):
@@ -186,6 +188,28 @@ def rise_time(data):
     return float(edges[-1])
 
 
+def check_stepping(time, start):
+    """Raise unless the record from start on keeps the running step and the noise source steps throughout.
+
+    The noise source steps on breakpoints of its own, and ngspice cuts the step after each one, so
+    every step of the source shows as a point on its grid followed by a short step. A source that
+    has stopped stepping, which happens when a step lands on its next breakpoint unforced, leaves
+    the grid without such points and the oscillator running from the value it froze at.
+    """
+    time = np.asarray(time, float)
+    kept = time[time >= start]
+    if len(kept) < 2:
+        raise measure.WaveformError(f"the record ends before {start:g} s")
+    widest = float(np.diff(kept).max())
+    if widest > RUN_STEP * (1 + 1e-6):
+        raise measure.WaveformError(f"a step of {widest:.3g} s after {start:g} s, more than {RUN_STEP:g} s")
+    grid = np.arange(np.ceil(start / NOISE_STEP), np.floor(kept[-1] / NOISE_STEP)) * NOISE_STEP
+    index = np.clip(np.searchsorted(kept, grid - 1e-15), 0, len(kept) - 2)
+    stepped = (np.abs(kept[index] - grid) <= 1e-15) & (np.diff(kept)[index] < RUN_STEP / 4)
+    if not stepped.all():
+        raise measure.WaveformError(f"the noise source stops stepping at {grid[~stepped][0]:.6g} s ({(~stepped).sum()} of {len(grid)} steps missed)")
+
+
 def final_state(data):
     """Frequency and swings over the last FINAL_SPAN of a run."""
     time = data["time"]
@@ -201,6 +225,8 @@ def wake(folder):
     names = ["v(en)", "v(xdut.tp)", "v(xdut.tn)", "v(outp)", "v(outn)", "v(xdut.nbias)", "i(vsupply)", "i(vbiassupply)"]
     woken, reference = (measure.read_wrdata(folder / file, names) for file in ("wake.dat", "ref.dat"))
     settled, late = final_state(reference), final_state(woken)
+    check_stepping(reference["time"], reference["time"][0])
+    check_stepping(woken["time"], rise_time(woken))
     instant = rise_time(woken) + WAKE_AT
     if instant > woken["time"][-1]:
         raise measure.WaveformError(f"the wake run ends {instant - woken['time'][-1]:.3g} s before its wake instant")

@@ -229,3 +229,28 @@ With the pair's and tail's noise weighted over the cycle, the coupled coil and t
 - Failed: the first cycle-weighted transients of `make pncheck` showed the stationary part of the tank noise missing, and their records ended with a repeated time point that acavco.jitter refuses.
 - Cause: ngspice holds a trrandom current source at one value when trrandom voltage sources are in the same deck, and its breakpoints at the last point repeat that point.
 - Fix: the stationary part comes from a seeded voltage source through a behavioural current, and the record is written without its closing cluster of points.
+
+### The rewake idle was stepped at 4 ps
+- Failed: the rewake runs held the whole idle to 4 ps steps, though nothing in the circuit moves fast while en is low. A 3 us idle took 400 to 430 s, and the bench took about 3400 core-seconds of the sign-off run of 9f1e31e.
+- Fix: the wake run pauses (`stop when time`) 20 ns after en falls, once the tank has died away, holds the noise source at zero with `alter @inoise[pwl]`, frees the step with `set nostepsizelimit` and resumes. ngspice reads that variable again on resume, and only when the tran line gives no maximum step. 20 ns before en rises the run pauses again, and the noise source and the 4 ps bound are restored. The idle now takes a few hundred time points. At tt the wake run took 69 to 80 s at every idle on a shared machine, against 66, 83, 164 and 402 s for 50 ns, 200 ns, 1 us and 3 us in the sign-off run. The 50 ns idle gains nothing, since it has only 10 ns to step over.
+- Against the sign-off run, at tt and ss_hot and all four idles, amp_ratio moved by 3e-4 at most, the frequencies by 38 ppm at most (f_err_pct by 0.004), vout_mvpp by 2e-5, tail_step_mv by 0.19 mV and tail_tau_ns by 0.4%. The reference's figures did not move. A change of seed alone moves tail_step_mv by 0.14 mV and the frequency at the wake instant by 11 ppm, since the start-up follows the noise.
+- The free steps leave nbias 23 uV off its value at the end of a 200 ns idle (tt). The diode holds nbias through the 300 ns that are measured.
+
+### The noise source did not survive a pause
+We tried three ways of carrying the noise source across the idle before the one above.
+- Left running through the idle, it stopped stepping 6 ns after the first resume. On resume ngspice takes its least breakpoint spacing as 5e-5 of the new maximum step (0.5 ps for 9.6 ns) and drops a breakpoint that a step falls just short of. `.option minbreak` did not change this, and `option reltol` set between pauses had no effect either.
+- Altered back to trrandom, the source stepped again only from a breakpoint on its own grid that a step was forced onto. A pause 2 ps before the grid point vanished at 1 us, because `$&` writes a time to six digits. The deck now restores the source 20 ps before a grid point and pauses on that point, and checks both times as written.
+- A second trrandom current source with a delay never stepped at all in ngspice 45.
+
+### The noise source stopped at the en edge
+- Failed: in the sign-off run of 9f1e31e the noise source of every rewake run with a 1 us idle stopped stepping at 1060.3 ns, just after en rose, at all four corners. Those wake-ups started from the value it froze at. The tune runs stop in the same way after the stair edge at 261.01 ns.
+- Cause: trrandom sets its next breakpoint only from one that a step was forced onto. After an edge 10 ps off its grid, ngspice steps 0.4, 0.8, 1.6 and 3.2 ps and then 4 ps, which reaches the next grid point exactly, and rounding decides whether that step counts as forced.
+- Fix: the rewake edges sit 15 ps off the grid. The wake post refuses a record in which, after en rises, a grid point is missing or is not followed by a cut step, or a step is wider than 4 ps. The wake and mismatch records of that run pass.
+
+### The mismatch run cannot be shortened
+- Tried: ending the 155 ns mc run earlier, since start-up takes under 10 ns.
+- Found: the output swing is still settling at 155 ns. Between the 20 ns windows that end at 135 ns and at 155 ns, the swing moves by 2.8% (tt) to 4.4% (ss_cold) and the frequency by 37 to 2200 ppm (three samples a corner of the sign-off run). Dropped.
+
+### The counts cannot start earlier
+- Tried: counting before 8 ns from the operating point, which would shorten every band selection.
+- Found: at tt, for code 3 at 0.2 V and code 12 at 1.6 V, counts that start at 5, 6 and 7 ns read 500 to 640, 146 to 190 and 52 to 66 ppm above the 8 ns count, which is itself 24 to 26 ppm above a count at 20 ns. The tank reaches full swing by 5 ns, but the frequency settles more slowly. Dropped, since the counted frequencies must hold to 0.01%.
