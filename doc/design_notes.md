@@ -233,7 +233,7 @@ With the pair's and tail's noise weighted over the cycle, the coupled coil and t
 ### The rewake idle was stepped at 4 ps
 - Failed: the rewake runs held the whole idle to 4 ps steps, though nothing in the circuit moves fast while en is low. A 3 us idle took 400 to 430 s, and the bench took about 3400 core-seconds of the sign-off run of 9f1e31e.
 - Fix: the wake run pauses (`stop when time`) 20 ns after en falls, once the tank has died away, holds the noise source at zero with `alter @inoise[pwl]`, frees the step with `set nostepsizelimit` and resumes. ngspice reads that variable again on resume, and only when the tran line gives no maximum step. 20 ns before en rises the run pauses again, and the noise source and the 4 ps bound are restored. The idle now takes a few hundred time points. At tt the wake run took 69 to 80 s at every idle on a shared machine, against 66, 83, 164 and 402 s for 50 ns, 200 ns, 1 us and 3 us in the sign-off run. The 50 ns idle gains nothing, since it has only 10 ns to step over.
-- Against the sign-off run, at tt and ss_hot and all four idles, amp_ratio moved by 3e-4 at most, the frequencies by 38 ppm at most (f_err_pct by 0.004), vout_mvpp by 2e-5, tail_step_mv by 0.19 mV and tail_tau_ns by 0.4%. The reference's figures did not move. A change of seed alone moves tail_step_mv by 0.14 mV and the frequency at the wake instant by 11 ppm, since the start-up follows the noise.
+- Against the sign-off run, at all four corners and idles, amp_ratio moved by 3e-4 at most, the frequencies by 39 ppm at most (f_err_pct by 0.004), vout_mvpp by 2e-5, tail_step_mv by 0.30 mV (ss_cold, 200 ns) and tail_tau_ns by 0.5%. The reference's figures and the selection's did not move. At tt a change of seed alone moves tail_step_mv by 0.14 mV and the frequency at the wake instant by 11 ppm, since the start-up follows the noise.
 - The free steps leave nbias 23 uV off its value at the end of a 200 ns idle (tt). The diode holds nbias through the 300 ns that are measured.
 
 ### The noise source did not survive a pause
