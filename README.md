@@ -87,7 +87,7 @@ The drawn core passes its own configuration, signoff/acavco_core.toml, in the sa
 
 ## Python model
 
-acavco/model.py computes frequency against vtune and phase noise from block runs that its command bench makes at the same corner: a C-V run of one varactor finger, an AC run of the inductor, drive runs of everything else on the tank at 13 amplitudes (the whole circuit less its inductor, with its tank nodes forced by a sine), and the operating point, AC and .noise of the whole circuit at each vtune point. The frequency comes from the inductor with its series loss against the fixed capacitance at the swing plus the varactor's first-harmonic capacitance, and the amplitude from the pair's fundamental current against the tank loss. The model adds the varactor's channel and gate resistance and the substrate's resistance behind the wells, from the drawn geometry, which the kit's card and the extraction lack.
+acavco/model.py computes frequency against vtune and phase noise from block runs that its command bench makes at the same corner: a C-V run of one varactor finger, an AC run of the inductor, drive runs of everything else on the tank at 13 amplitudes (the whole circuit with its differential tank voltage forced by a sine, the coil in place and the common mode free, less the coil's own current), and the operating point, AC and .noise of the whole circuit at each vtune point. The frequency comes from the inductor with its series loss against the fixed capacitance at the swing plus the varactor's first-harmonic capacitance, and the amplitude from the pair's fundamental current against the tank loss. The model adds the varactor's channel and gate resistance and the substrate's resistance behind the wells, from the drawn geometry, which the kit's card and the extraction lack.
 
 Phase noise is weighted over the cycle. At each point the bench forces the whole circuit's tank differential voltage to the model's amplitude and frequency, with the coupled coil in place and the common mode free, samples the tank and the tail node at 32 phases of the cycle, and takes .noise of the circuit held at each. The pair's noise weighted by sin^2 of the tank's phase feeds the tank term and by cos^2 the AM-to-PM term, and the tail's noise near 2 f0 enters through the pair's steering. The bench prints at every point the pair (phase and amplitude parts), tail near 2 f0, inductor, varactor resistance, substrate, tuning line, pushing, AM-to-PM and total terms, and beside them the figure with the noise taken at the balanced point.
 

@@ -90,7 +90,7 @@ The curves of every code at every corner, with the tuning gain and the pushing b
 
 ## What the bank bought
 
-The single-varactor core (232 varactor fingers a side, pair 100.8 um a half, no bank) is quoted from the CI run of commit 8813628 and the bank's core from the sign-off run named in the README.
+The single-varactor core (232 varactor fingers a side, pair 100.8 um a half, no bank) is quoted from the CI run of commit 8813628 and the bank's core from the CI run of commit 9f1e31e, before the tail filter and the freed drive runs.
 
 | At 2.50 GHz unless stated | Single varactor | With the bank | Unit |
 |---|---|---|---|
@@ -108,12 +108,12 @@ The single-varactor core (232 varactor fingers a side, pair 100.8 um a half, no 
 | Enabled power at tt | 6.52 | 6.48 | mW |
 | Core area | 17,794 | 21,430 | um2 |
 
-The bank cut the tuning gain and the supply pushing by 40 to 45%, and took the tuning-line and AM-to-PM terms 4 to 6 dB down, so the tail's noise near 2 f0 now sets the phase noise at 2.50 GHz. The worst point moved only 0.7 dB, because it lies at the top of vtune, where the varactor's swing still carries it into inversion. The goals of 350 MHz/V, -113 dBc/Hz and 2.5 nV/rtHz at every corner are each met at one to three corners only (README).
+The bank cut the tuning gain and the supply pushing by 40 to 45%, and took the tuning-line and AM-to-PM terms 4 to 6 dB down, so the tail's noise near 2 f0 now sets the phase noise at 2.50 GHz. The worst point moved only 0.7 dB, because it lies at the top of vtune, where the varactor's swing still carries it into inversion. In that run the goals of 350 MHz/V, -113 dBc/Hz and 2.5 nV/rtHz at every corner were each met at one to three corners only.
 
 
 ## Phase noise
 
-The Python model (acavco/model.py) estimates phase noise at 1 MHz at five vtune points from 0.2 to 1.6 V and at the vtunes that give 2.40, 2.50 and 2.60 GHz on its own curve, at each corner. The specification's figure is the worst of those points. The model bench makes its inputs at the same corner: a C-V run of one varactor finger, an AC run of the inductor, drive runs of everything else on the tank, the operating point, AC and .noise of the whole circuit at each point, and at each point a weighting run. The weighting run forces the tank's differential voltage to the model's own amplitude and frequency with the coil in place and the common mode free, samples the tank and tail nodes at 32 phases of one cycle, and takes .noise of the circuit held at each of them. The pair's noise is weighted by the tank's phase sensitivity (sin^2 of the tank's phase) for the tank terms and by its amplitude sensitivity (cos^2) for AM-to-PM. The tail's noise near 2 f0 reaches the carrier through the 2 f0 component of the pair's steering. The terms at 1 MHz are:
+The Python model (acavco/model.py) estimates phase noise at 1 MHz at five vtune points from 0.2 to 1.6 V and at the vtunes that give 2.40, 2.50 and 2.60 GHz on its own curve, at each corner. The specification's figure is the worst of those points. The model bench makes its inputs at the same corner: a C-V run of one varactor finger, an AC run of the inductor, drive runs of everything else on the tank, the operating point, AC and .noise of the whole circuit at each point, and at each point a weighting run. The drive runs force the tank's differential voltage across the whole circuit with the coil in place, so its common mode rings at 2 f0 as it does running, and take the current of the rest of the tank as the source's current less the coil's. Each lasts 36 periods, and its last five periods must agree with the five before to 1e-3 in admittance and tail current. The weighting run forces the tank's differential voltage to the model's own amplitude and frequency with the coil in place and the common mode free, samples the tank and tail nodes at 32 phases of one cycle, and takes .noise of the circuit held at each of them. The pair's noise is weighted by the tank's phase sensitivity (sin^2 of the tank's phase) for the tank terms and by its amplitude sensitivity (cos^2) for AM-to-PM. The tail's noise near 2 f0 reaches the carrier through the 2 f0 component of the pair's steering. The terms at 1 MHz are:
 - pair: the devices on the tank, weighted over the cycle, phase part;
 - tail near 2 f0: the mirror's noise at 2 f0, steered by the switching pair;
 - inductor: the coil's series loss;
