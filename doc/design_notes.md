@@ -318,6 +318,10 @@ We tried three ways of carrying the noise source across the idle before the one 
 - Cause: trrandom sets its next breakpoint only from one that a step was forced onto. After an edge 10 ps off its grid, ngspice steps 0.4, 0.8, 1.6 and 3.2 ps and then 4 ps, which reaches the next grid point exactly, and rounding decides whether that step counts as forced.
 - Fix: the rewake edges sit 15 ps off the grid. The wake post refuses a record in which, after en rises, a grid point is missing or is not followed by a cut step, or a step is wider than 4 ps. The wake and mismatch records of that run pass.
 
+### Edges 10 ps off the noise grid in tune, wake and mc (open)
+- Found: the tune runs' noise source stops stepping after the stair edge at 261.01 ns at every corner, by the cause above. wake and mc put their en edges 10 ps off the grid too. In the sign-off run of 9f1e31e every wake and mc record still had its source stepping; the wake post now refuses a record whose source stopped, and the mc post does not check it.
+- Not changed: a stopped source after start-up moves none of tune's figures, which are taken on a running oscillator, and moving the other edges changes every wake and mc figure slightly. The edges stay until they can be moved with a full run of both benches beside.
+
 ### The mismatch run cannot be shortened
 - Tried: ending the 155 ns mc run earlier, since start-up takes under 10 ns.
 - Found: the output swing is still settling at 155 ns. Between the 20 ns windows that end at 135 ns and at 155 ns, the swing moves by 2.8% (tt) to 4.4% (ss_cold) and the frequency by 37 to 2200 ppm (three samples a corner of the sign-off run). Dropped.
