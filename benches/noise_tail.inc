@@ -17,12 +17,15 @@
 .param tail_bandpass_ohm=1k
 .csparam tail_lowpass_corner_hz={tail_lowpass_hz}
 
-vseed_tail_lowpass seed_tail_lowpass 0 dc 0 trrandom(2 {noise_step} 0 1)
+* The two tail seeds step half a step after the pair's seeds. On one grid, breakpoints of different
+* sources drift apart by rounding alone over microseconds, and two that nearly meet stopped the run
+* with a timestep too small (at 1.39 and 2.44 us at tt).
+vseed_tail_lowpass seed_tail_lowpass 0 dc 0 trrandom(2 {noise_step} {noise_step / 2} 1)
 rtail_lowpass seed_tail_lowpass tail_lowpass 1k
 ctail_lowpass tail_lowpass 0 {1 / (two_pi * tail_lowpass_hz * 1k)}
 gnoise_tail_lowpass tail_tap 0 tail_lowpass 0 {tail_lowpass_gain}
 
-vseed_tail_bandpass seed_tail_bandpass 0 dc 0 trrandom(2 {noise_step} 0 1)
+vseed_tail_bandpass seed_tail_bandpass 0 dc 0 trrandom(2 {noise_step} {noise_step / 2} 1)
 rtail_bandpass seed_tail_bandpass tail_bandpass {tail_bandpass_ohm}
 ltail_bandpass tail_bandpass 0 {tail_bandpass_ohm / (tail_bandpass_q * two_pi * 2 * carrier)}
 ctail_bandpass tail_bandpass 0 {tail_bandpass_q / (two_pi * 2 * carrier * tail_bandpass_ohm)}
