@@ -216,6 +216,7 @@ Analysis: at the top of vtune the tank's troughs carry the varactor from depleti
 With the pair's and tail's noise weighted over the cycle, the coupled coil and the substrate's loss (model bench in the sign-off run named in the README), the row reads -112.4 dBc/Hz at tt, still at vtune 1.6 V, where AM-to-PM gives -114.8 with df/d(ln A) of -355 MHz and f_sigma of 216 MHz. At 2.50 GHz the model gives -114.1. The analysis above stands, and the row stays open with -112.4 dBc/Hz. The coarse-tuning bank, which cuts the varactor and its swing dependence, is the next attempt.
 
 4. The bank (sign-off run named in the README): with 145 varactor fingers a side, the 4-bit bank and the code that the run selects, the row reads -113.2 dBc/Hz at tt, at vtune 1.6 V above the band, where AM-to-PM gives -115.5 and the tail near 2 f0 -121.3. At 2.50 GHz the model gives -117.4. The bank gained 0.8 dB at the worst point and 3.3 dB at 2.50 GHz, and the row stays open with -113.2 dBc/Hz.
+5. The tail filter, with the model's drive runs freed of the pinned common mode (local sign-off run of commit 66eca58, the figures of the CI run named in the README): the row reads -117.6 dBc/Hz at tt, at vtune 1.25 V, and -118.7 at 2.50 GHz. The stretch row is met, and its line on the open list is gone. Of the 4.4 dB gained at the worst point, the drive runs' common mode gave about 1.7 dB (agree and model benches on the circuit before the filter) and the filter the rest.
 
 
 ### The drive runs pinned the common mode
