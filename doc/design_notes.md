@@ -205,7 +205,7 @@ The model (acavco/model.py) and its benches (acavco/modelbench.py) are described
 - Cause: the substrate adds 0.15 mS to a tank of about 1.7 to 2.4 mS.
 - Fix: none in this design. Every transistor bench starts at every corner and crossing, all 30 mismatch samples included. The pair is widened for a loop gain of 3 at ss_hot when the coarse-tuning bank is added.
 
-### The phase-noise stretch row is out of reach
+### The phase-noise stretch row was out of reach until the tail filter
 The stretch row asks -115 dBc/Hz at tt, at the worst of the model's points. At tt the model gives -113.8 dBc/Hz at 2.50 GHz and -110.2 at vtune 1.6 V, where the varactor's AM-to-PM term (-111.9) is largest. Three attempts were made, each on a copy of the project at tt with the model bench.
 1. Tail current raised from 2.0 to 2.5 mA (125 uA into ibias, extracted core). The point at 2.50 GHz improved to -115.2, but the worst point fell to -109.2 at 1.6 V, because the larger swing raises df/d(ln A) there. It would also raise the varactor's oxide stress (design review R5), which the architecture does not allow.
 2. Varactor at the kit's minimum length, 0.15 um, with 278 fingers a side for the same gate area (schematic core, against a schematic baseline). At 2.50 GHz -115.8 against -115.7, and the worst point -108.2 against -105.2. The weak-inversion loss is not the limit at the worst point.
