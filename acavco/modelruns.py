@@ -178,6 +178,12 @@ def mirror_device(netlist):
     return f"@m.{prefix}{name.lower()}.m{model.lower()}", f"{prefix}{drain.lower()}", f"{prefix}{source.lower()}"
 
 
+def enabled(env, vtune):
+    """The whole circuit in the decks' fixture at the bench's code, enabled, with vtune held."""
+    return "\n".join([top_cell(), f".include {ROOT / 'benches' / 'fixture.inc'}", band_param(env),
+                      "ven en_source 0 {vdd}", f"vtune tune_source 0 {vtune}"])
+
+
 # BAND SELECTION
 
 def band_run(env, folder):
@@ -474,11 +480,7 @@ def point_runs(env, folder, blocks, vtune):
     mirror = mirror_device(netlist)
     start, stop, count = CARRIER
     body = f"""
-{top_cell()}
-.include {ROOT / 'benches' / 'fixture.inc'}
-{band_param(env)}
-ven en_source 0 {{vdd}}
-vtune tune_source 0 {vtune}
+{enabled(env, vtune)}
 
 * PROBES
 * iac drives the tank differentially. probe reads the voltage across the inductor's two series
@@ -542,11 +544,7 @@ def weighting_run(env, folder, vtune, frequency, amplitude, mirror):
     """
     period = 1 / frequency
     body = f"""
-{top_cell()}
-.include {ROOT / 'benches' / 'fixture.inc'}
-{band_param(env)}
-ven en_source 0 {{vdd}}
-vtune tune_source 0 {vtune}
+{enabled(env, vtune)}
 
 * DIFFERENTIAL DRIVE
 vdrive xdut.tp xdut.tn dc 0 sin(0 {amplitude:.6f} {frequency:.6f} 0 0 0)
