@@ -14,7 +14,7 @@ The gain cell is the point of the design. The cross-coupled pair is one merged c
         |  |  [acavco_varactor]  pfet gates on vtune
         |  |  [acavco_bank]      4 binary bits of switched MIM
         |  |  [acavco_pair]      merged 72-finger pair
-        |  |  [acavco_mirror]    tail mirror, filter, switches
+        |  |  [acavco_mirror]    tail mirror, 2 f0 filter, bias filter, switches
         |  +-------------+---------------------+
         |                | nbias     ^ sw, hold      ^ on, byp, bypb, win
         +-----> [acavco_buffer]      |               |
@@ -22,7 +22,9 @@ The gain cell is the point of the design. The cross-coupled pair is one merged c
    ibias ------> acavco_core          ^ band[3:0]      ^ en
 ```
 
-The core (pair, varactors, bank and tail mirror with its filter, bypass and power-down switches) is drawn by one klayout.db script, layout/acavco_core.py. The gates that make the bypass and window signals (acavco_enable), the bank's code inverters and hold gates (acavco_bankdrive), the CML buffer and the lumped inductor stay on the schematic.
+The core (pair, varactors, bank and tail mirror with its 2 f0 low-pass, bias filter, bypass and power-down switches) is drawn by one klayout.db script, layout/acavco_core.py. The gates that make the bypass and window signals (acavco_enable), the bank's code inverters and hold gates (acavco_bankdrive), the CML buffer and the lumped inductor stay on the schematic.
+
+The mirror feeds the pair's sources through a low-pass, 25 ohm of res_high_po with 12.8 pF of MIM from the mirror's drain to vss, so that the mirror's noise near 2 f0, which its gate-to-source capacitance lets past its degeneration, is shorted before it reaches the pair. It was chosen over a capacitor straight from the tail node to vss by the model bench at tt, ss_cold, ss_hot and ff_hot (doc/design_notes.md).
 
 ## Ports
 
