@@ -212,7 +212,7 @@ def layout(gds, out):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("acavco_core: bank (left), pair and varactors (centre), mirror under the 20 pF MIM (right)", fontsize=7)
+    axes.set_title("acavco_core: bank, pair and varactors, tail filter strips, mirror under the 20 pF MIM, filter MIM", fontsize=7)
 
     # PAIR UNITS
     diff = db.Region(pair.begin_shapes_rec(source.layer(65, 20))).merged()
