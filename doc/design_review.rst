@@ -364,7 +364,7 @@ loads; the benches named now run on the extracted core.
        25 ohm of res_high_po (eight strips) and 12.8 pF of MIM from the drain to vss, drawn
        between the pair and the mirror and east of the mirror. It was compared with a capacitor
        from the tail node to vss and with the plan's 50 ohm filter (design notes). The tail's
-       term falls by 5.2 to 7.0 dB, short of the 6 dB goal at ss_cold and ss_hot.
+       term falls by 5.2 to 7.1 dB, short of the 6 dB goal at ss_cold and ss_hot.
      - Model bench at every corner (pn_tail_centre_dbc, pn_centre_dbc, goal row
        phase_noise_centre_goal), and the pncheck run with the tail's noise recorded in the
        datasheet.

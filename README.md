@@ -46,46 +46,58 @@ Bit k of the bank switches 2^k units across the tank, each unit a 4.5 um MIM a s
 
 ## Results
 
-The table is build/signoff/acavco/spec/table.md of the CI run of commit 9f1e31e (.ci/run on a clean clone with an empty HOME and shared/ beside it, 2026-12-24; later commits change only documents and comments), with the Source column added here. Every transistor row simulates the extracted core (Magic's extraction of the drawn pair, varactors, bank and tail mirror, parasitic capacitance included) together with the schematic enable gates, bank drive, buffer and lumped coupled inductor, at the band code that the run's own selection chose at that corner. signoff marks such a row "on the schematic", because part of its circuit has no layout. The phase-noise rows, the tail-noise row and the loop-gain row come from the Python model and are estimates from .noise of the whole circuit held over its cycle. Stretch rows and the bank's goal rows are printed and gate nothing.
+The table is build/signoff/acavco/spec/table.md of the CI run of commit 04e19de (.ci/run on a clean clone with an empty HOME and shared/ beside it, 2026-12-24; later commits change only documents, plots and the title of the layout plot), with the Source column added here. Every transistor row simulates the extracted core (Magic's extraction of the drawn pair, varactors, bank and tail mirror with its filter, parasitic capacitance included) together with the schematic enable gates, bank drive, buffer and lumped coupled inductor, at the band code that the run's own selection chose at that corner. signoff marks such a row "on the schematic", because part of its circuit has no layout. The phase-noise rows, the tail-noise row and the loop-gain row come from the Python model and are estimates from .noise of the whole circuit held over its cycle. Stretch rows and the goal rows are printed and gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| frequency at Vtune = 0.2 V, whole circuit | at most 2.4 | 2.3739 | GHz | ff_hot | 2.3382 | 2.3739 | met on the schematic | extracted core |
-| frequency at Vtune = 1.6 V, whole circuit | at least 2.6 | 2.639 | GHz | ff_hot | 2.639 | 2.6767 | met on the schematic | extracted core |
-| least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | at least 10 | 95.687 | MHz/V | ff_hot | 95.687 | 255.59 | met on the schematic | extracted core |
-| least differential buffer output over the Vtune sweep, 30 fF per side | at least 400 | 1139.5 | mVpp | ff_hot | 1139.5 | 1430.5 | met on the schematic | extracted core |
-| at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | at most -108 | -112.29 | dBc/Hz | ff_hot | -114.25 | -112.29 | met on the schematic | Python model on the extracted core's block runs |
-| enabled supply power, buffer and bias branch included | at most 14 | 6.4828 | mW | tt | 6.4828 | 6.4828 | met on the schematic | extracted core |
+| frequency at Vtune = 0.2 V, whole circuit | at most 2.4 | 2.3635 | GHz | ff_hot | 2.3291 | 2.3635 | met on the schematic | extracted core |
+| frequency at Vtune = 1.6 V, whole circuit | at least 2.6 | 2.6423 | GHz | ff_hot | 2.6423 | 2.6891 | met on the schematic | extracted core |
+| least tuning gain between sweep points across 2.40 to 2.60 GHz: the band is covered continuously | at least 10 | 142.92 | MHz/V | ff_hot | 142.92 | 292.08 | met on the schematic | extracted core |
+| least differential buffer output over the Vtune sweep, 30 fF per side | at least 400 | 1124.9 | mVpp | ff_hot | 1124.9 | 1418.8 | met on the schematic | extracted core |
+| at 1 MHz offset, worst of the model's Vtune points; an estimate from .noise (Leeson form) | at most -108 | -115.19 | dBc/Hz | ff_hot | -117.59 | -115.19 | met on the schematic | Python model on the extracted core's block runs |
+| enabled supply power, buffer and bias branch included | at most 14 | 6.5006 | mW | tt | 6.5006 | 6.5006 | met on the schematic | extracted core |
 | supply current with enable low, bench bias excluded, on transistors | at most 5 | 0.94068 | uA | ff_hot | 0.94068 | 0.94068 | met on the schematic | extracted core |
-| differential amplitude 250 ns after enable rises, over its final value | at least 0.9 | 0.98809 |  | ss_hot | 0.98809 | 0.99318 | met on the schematic | extracted core |
-| frequency error 250 ns after enable rises, against the final frequency | at most 0.5 | 0.10912 | % | ss_cold | 0.018631 | 0.10912 | met on the schematic | extracted core |
+| differential amplitude 250 ns after enable rises, over its final value | at least 0.9 | 0.98656 |  | ss_hot | 0.98656 | 0.99274 | met on the schematic | extracted core |
+| frequency error 250 ns after enable rises, against the final frequency | at most 0.5 | 0.099144 | % | ss_cold | 0.0060355 | 0.099144 | met on the schematic | extracted core |
 | 1 when the sample oscillates with full output after enable rises, at every corner | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | extracted core |
-| duty cycle of the differential output, at every corner | at least 47, at most 53 | 50.444 | % | ss_hot sample 27 | 49.653 | 50.444 | met on the schematic | extracted core |
-| woken by its enable at the nominal Vtune, the whole circuit runs inside the band | at least 2.4, at most 2.6 | 2.4707 | GHz | tt | 2.4707 | 2.4707 | met on the schematic | extracted core |
-| woken by its enable, the whole circuit delivers its buffered clock | at least 400 | 1142.8 | mVpp | ff_hot | 1142.8 | 1451.7 | met on the schematic | extracted core |
-| model frequency against the transistors at five Vtune points, worst error | at most 2 | 0.93671 | % | ss_hot | 0.67476 | 0.93671 | met on the schematic | Python model against the extracted core |
-| at 1 MHz offset, typical; an estimate from .noise | at most -115 | -113.22 | dBc/Hz | tt | -113.22 | -113.22 | missed on the schematic (stretch) | Python model on the extracted core's block runs |
-| tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | at least 143 | 347.43 | MHz/V | ss_cold | 347.43 | 379.07 | met on the schematic (stretch) | extracted core |
-| tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | at most 1000 | 379.07 | MHz/V | ss_hot | 347.43 | 379.07 | met on the schematic (stretch) | extracted core |
-| differential amplitude 250 ns after enable rises again after a short idle, over its final value | at least 0.9 | 0.98855 |  | ss_hot idle=3u | 0.98855 | 0.99459 | met on the schematic | extracted core |
-| frequency error 250 ns after enable rises again after a short idle | at most 0.5 | 0.099454 | % | ss_cold idle=3u | 0.017087 | 0.099454 | met on the schematic | extracted core |
-| differential amplitude 250 ns after enable rises again after a 200 ns idle, over its final value | at least 0.9 | 0.98953 |  | ss_hot idle=200n | 0.98953 | 0.99364 | met on the schematic | extracted core |
-| selected code: 2.40 GHz less the counted frequency at Vtune = 0.2 V | at least 0 | 26.06 | MHz | ff_hot | 26.06 | 61.76 | met on the schematic | extracted core |
-| selected code: the counted frequency at Vtune = 1.6 V less 2.60 GHz | at least 0 | 39.27 | MHz | ff_hot | 39.27 | 76.82 | met on the schematic | extracted core |
-| selected code: peak of the tuning curve at the cold slow corner | at least 2.65 | 2.6577 | GHz | ss_cold | 2.6577 | 2.6577 | met on the schematic | extracted core |
-| peak drain-to-gate voltage of the off bank switches over the band selection's counts | at most 1.95 | 1.7262 | V | ss_cold | 1.5072 | 1.7262 | met on the schematic | extracted core |
-| tail noise current at 1 MHz, flicker included, at the model's 2.50 GHz point; from .noise | at most 20 | 17.753 | pA/rtHz | ff_hot | 13.826 | 17.753 | met on the schematic | Python model on the extracted core's block runs |
-| model's small-signal start-up loop gain at the hot slow corner with every bank unit on, vtune 0.2 V | at least 3 | 2.7668 |  | ss_hot | 2.7668 | 2.7668 | missed on the schematic | Python model on the extracted core's block runs |
-| goal: tuning gain at the 2.50 GHz crossing at the selected code | at most 350 | 379.07 | MHz/V | ss_hot | 347.43 | 379.07 | missed on the schematic (stretch) | extracted core |
-| goal: at 1 MHz offset, worst of the model's Vtune points at the selected code; an estimate from .noise | at most -113 | -112.29 | dBc/Hz | ff_hot | -114.25 | -112.29 | missed on the schematic (stretch) | Python model on the extracted core's block runs |
-| goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz | at least 2.5 | 1.4707 | nV/rtHz | ss_cold | 1.4707 | 3.0809 | missed on the schematic (stretch) | Python model on the extracted core's block runs |
+| duty cycle of the differential output, at every corner | at least 47, at most 53 | 50.311 | % | ff_hot sample 7 | 49.725 | 50.311 | met on the schematic | extracted core |
+| woken by its enable at the nominal Vtune, the whole circuit runs inside the band | at least 2.4, at most 2.6 | 2.4739 | GHz | tt | 2.4739 | 2.4739 | met on the schematic | extracted core |
+| woken by its enable, the whole circuit delivers its buffered clock | at least 400 | 1125.7 | mVpp | ff_hot | 1125.7 | 1425.3 | met on the schematic | extracted core |
+| model frequency against the transistors at five Vtune points, worst error | at most 2 | 0.84542 | % | ss_cold | 0.59417 | 0.84542 | met on the schematic | Python model against the extracted core |
+| at 1 MHz offset, typical; an estimate from .noise | at most -115 | -117.59 | dBc/Hz | tt | -117.59 | -117.59 | met on the schematic (stretch) | Python model on the extracted core's block runs |
+| tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | at least 143 | 366.39 | MHz/V | ss_cold | 366.39 | 414.83 | met on the schematic (stretch) | extracted core |
+| tuning gain at the 2.50 GHz crossing; its spread over corners is the goal kvco_spread, stretch target 1.3 | at most 1000 | 414.83 | MHz/V | ss_hot | 366.39 | 414.83 | met on the schematic (stretch) | extracted core |
+| differential amplitude 250 ns after enable rises again after a short idle, over its final value | at least 0.9 | 0.987 |  | ss_hot idle=3u | 0.987 | 0.99431 | met on the schematic | extracted core |
+| frequency error 250 ns after enable rises again after a short idle | at most 0.5 | 0.091256 | % | ss_cold idle=3u | 0.0056349 | 0.091256 | met on the schematic | extracted core |
+| differential amplitude 250 ns after enable rises again after a 200 ns idle, over its final value | at least 0.9 | 0.98824 |  | ss_hot idle=200n | 0.98824 | 0.9932 | met on the schematic | extracted core |
+| selected code: 2.40 GHz less the counted frequency at Vtune = 0.2 V | at least 0 | 36.39 | MHz | ff_hot | 36.39 | 70.66 | met on the schematic | extracted core |
+| selected code: the counted frequency at Vtune = 1.6 V less 2.60 GHz | at least 0 | 41.48 | MHz | ff_hot | 41.48 | 87.43 | met on the schematic | extracted core |
+| selected code: peak of the tuning curve at the cold slow corner | at least 2.65 | 2.683 | GHz | ss_cold | 2.683 | 2.683 | met on the schematic | extracted core |
+| peak drain-to-gate voltage of the off bank switches over the band selection's counts | at most 1.95 | 1.7341 | V | ss_cold | 1.4894 | 1.7341 | met on the schematic | extracted core |
+| tail noise current at 1 MHz, flicker included, at the model's 2.50 GHz point; from .noise | at most 20 | 17.707 | pA/rtHz | ff_hot | 13.604 | 17.707 | met on the schematic | Python model on the extracted core's block runs |
+| tail mirror's least vds - vdsat, at the balanced point and over the running cycle of the model's points | at least 50 | 93.056 | mV | ss_hot | 93.056 | 624.47 | met on the schematic | extracted core, in the model bench's runs |
+| tail mirror's output noise current at 1 MHz, flicker included, block bench with the enable gates; from .noise | at most 20 | 17.37 | pA/rtHz | ff_hot | 13.765 | 17.37 | met on the schematic | schematic mirror block |
+| model's small-signal start-up loop gain at the hot slow corner with every bank unit on, vtune 0.2 V | at least 3 | 2.7608 |  | ss_hot | 2.7608 | 2.7608 | missed on the schematic | Python model on the extracted core's block runs |
+| extracted core's frequency against its schematic at the same code, worst of five vtune points | at least -8.5 | -6.9772 | % | tt | -6.9772 | -6.9772 | met on the schematic | extracted core against its schematic |
+| goal: tuning gain at the 2.50 GHz crossing at the selected code | at most 350 | 414.83 | MHz/V | ss_hot | 366.39 | 414.83 | missed on the schematic (stretch) | extracted core |
+| goal: at 1 MHz offset, worst of the model's Vtune points at the selected code; an estimate from .noise | at most -113 | -115.19 | dBc/Hz | ff_hot | -117.59 | -115.19 | met on the schematic (stretch) | Python model on the extracted core's block runs |
+| goal: supply noise density at 1 MHz for a supply term 6 dB under the tank's at 2.50 GHz | at least 2.5 | 1.2355 | nV/rtHz | ss_cold | 1.2355 | 2.2987 | missed on the schematic (stretch) | Python model on the extracted core's block runs |
+| goal: at 1 MHz offset at the model's 2.50 GHz point, selected code; an estimate from .noise | at most -116 | -116 | dBc/Hz | ss_hot | -119.81 | -116 | missed on the schematic (stretch) | Python model on the extracted core's block runs |
+| goal: model frequency against the transistors at five Vtune points, worst error | at most 0.5 | 0.84542 | % | ss_cold | 0.59417 | 0.84542 | missed on the schematic (stretch) | Python model against the extracted core |
 
-Every locked row is met at every corner. The own row loop_gain_all_on is missed (2.77 at ss_hot against 3) and stands on the open list, signoff/pending, with the three widths of the pair that were tried (doc/design_notes.md), so the run ends SIGNOFF OPEN. Of the bank's goals, the tuning gain at 2.50 GHz is 347 to 379 MHz/V (goal 350, met at ss_cold only), the worst phase noise is -112.3 dBc/Hz at ff_hot (goal -113, met at the other three corners), and the supply density for a term 6 dB under the tank's is 1.47 to 3.08 nV/rtHz (goal 2.5, met at ff_hot only). The stretch row (-115 dBc/Hz at tt) is missed at -113.2.
+Every locked row is met at every corner. The own row loop_gain_all_on is missed (2.76 at ss_hot against 3) and stands on the open list, signoff/pending, with the widths of the pair that were tried (doc/design_notes.md), so the run ends SIGNOFF OPEN. Every other own row is met: the mirror's saturation margin (mirror_margin, least 93 mV at ss_hot against 50), the tail's noise at 1 MHz from the model and from the mirror block (tail_noise, tail_noise_block), the schematic-to-extraction shift (extraction_shift, -6.98% at tt against -8.5%), the band rows and the bank's oxide. The stretch row (-115 dBc/Hz at tt) is met at -117.6, and its line on the open list is gone.
 
-The drawn core passes its own configuration, signoff/acavco_core.toml, in the same run: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row core_oscillates at all four corners. That row runs Magic's own extraction of the core, finger by finger, inside the macro at the nominal vtune with every bank unit on (code 15, the hardest start-up, with no selection), and needs at least 1.0 Vpp of differential tank swing; the least is 1.57 Vpp, at ss_hot. Its planted layout fault, drain straps of the pair landing on their own half's gates, is caught by LVS. In signoff/acavco.toml three planted circuit faults are caught in the same run (271 s for all three):
-- a window reset switch with its gate on vss, caught by the own row rewake_short_amplitude (0.789 at ff_hot after a 200 ns idle);
-- a window delay resistor with its top on vss, which leaves the tail filter bypassed for good and raises the tail's noise current at 1 MHz from 13.8 to 17.8 pA/rtHz to 51 to 62 pA/rtHz, caught by the own row tail_noise (20 pA/rtHz at most). With the bank the pushing term is small, so the phase-noise row stays met with this fault (-108.7 to -110.3 dBc/Hz);
-- bit 3's hold pfet fed from vdd instead of the reference diode, caught by the own row bank_oxide (2.05 to 2.39 V against 1.95 V).
+The goals of the tail filter and the freed drive runs:
+- phase noise at 2.50 GHz of -116 dBc/Hz or better at every corner: met at tt, ss_cold and ff_hot (-116.7 to -119.8 dBc/Hz) and missed at ss_hot by 0.003 dB (-115.997);
+- the tail's term at 2.50 GHz 6 dB or more under its figure in the CI run of 9f1e31e at every corner: met at tt (6.5 dB) and ff_hot (7.1 dB), missed at ss_cold (5.5 dB) and ss_hot (5.2 dB), with a filter of 17 ohm tried as well (doc/design_notes.md, datasheet);
+- the model's worst frequency error of 0.5% or less at every corner: missed, 0.59 to 0.85%.
+
+Of the bank's goals, the tuning gain at 2.50 GHz is 366 to 415 MHz/V (goal 350, missed at every corner), the worst phase noise is -115.2 dBc/Hz at ff_hot (goal -113, met at every corner), and the supply density for a term 6 dB under the tank's is 1.24 to 2.30 nV/rtHz (goal 2.5, missed at every corner).
+
+The drawn core passes its own configuration, signoff/acavco_core.toml, in the same run: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row core_oscillates at all four corners. That row runs Magic's own extraction of the core, finger by finger, inside the macro at the nominal vtune with every bank unit on (code 15, the hardest start-up, with no selection), and needs at least 1.0 Vpp of differential tank swing; the least is 1.50 Vpp, at ss_hot. Its planted layout fault, drain straps of the pair landing on their own half's gates, is caught by LVS. In signoff/acavco.toml three planted circuit faults are caught in the same run (211 s for all three):
+- a window reset switch with its gate on vss, caught by the own row rewake_short_amplitude (0.786 at ff_hot after a 200 ns idle);
+- a window delay resistor with its top on vss, which leaves the bias filter bypassed for good and raises the tail's noise current at 1 MHz to 52 to 62 pA/rtHz, caught by the own row tail_noise_block on the mirror block bench (20 pA/rtHz at most). The model bench stops under this fault, because nbias then recovers through the reference diode over tens of nanoseconds and the drive runs do not settle, so the model's tail_noise row cannot catch it.
+- bit 3's hold pfet fed from vdd instead of the reference diode, caught by the own row bank_oxide (2.05 to 2.37 V against 1.95 V).
 
 ## Python model
 

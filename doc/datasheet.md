@@ -129,7 +129,7 @@ Before is the CI run of commit 9f1e31e, and after is the sign-off run named in t
 | Drop of the tail's term | 6.5 | 5.5 | 5.2 | 7.1 | dB |
 | Mirror's saturation margin, balanced point / running cycle, least | 380 / 582 | 137 / 358 | 93 / 250 | 624 / 777 | mV |
 
-The tail's term fell by 5.2 to 7.1 dB, so the goal of 6 dB under its earlier figure at every corner is met at tt and ff_hot and missed at ss_cold and ss_hot. The pair's term rose by 2.0 to 2.6 dB, since the held tail lets the half in triode load the tank more at the peaks, and the tail's term is now under the pair's and the inductor's at every corner. Phase noise at 2.50 GHz is -116.0 dBc/Hz or better at every corner (goal -116, met with no margin at ss_hot), and the worst of the model's points improved by 1.8 to 4.4 dB, partly from the drive runs' common mode. The mirror's saturation margin is least at ss_hot at the balanced point, 93 mV against the 50 mV of the own row mirror_margin; over the running cycle the tail's mean sits higher and the margin is larger.
+The tail's term fell by 5.2 to 7.1 dB, so the goal of 6 dB under its earlier figure at every corner is met at tt and ff_hot and missed at ss_cold and ss_hot. The pair's term rose by 2.0 to 2.6 dB, since the held tail lets the half in triode load the tank more at the peaks, and the tail's term is now under the pair's and the inductor's at every corner. Phase noise at 2.50 GHz is -116.7 to -119.8 dBc/Hz at tt, ss_cold and ff_hot and -115.997 at ss_hot, so the goal of -116 at every corner is missed at ss_hot by 0.003 dB, and the worst of the model's points improved by 1.8 to 4.4 dB, partly from the drive runs' common mode. The mirror's saturation margin is least at ss_hot at the balanced point, 93 mV against the 50 mV of the own row mirror_margin; over the running cycle the tail's mean sits higher and the margin is larger.
 
 ## Phase noise
 

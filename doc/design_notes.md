@@ -138,7 +138,7 @@ The tail gate drops by about 0.5 V when en rises and recovers through the refere
 - The plan's 50 ohm low-pass paid for its drop by cutting the degeneration by a third, which raised the tail's noise at 1 MHz to 21.0 pA/rtHz at tt and 18.2 at ss_hot, past the 20 pA/rtHz of the tail_noise row at tt. The buffer's tail shares nbias, so its strips had to be cut too to keep its 1.49 mA.
 - Near 2 f0 the drain is held by the capacitor, so Rf's own noise current is what reaches the tail node, shared with the tail node's own 76 ohm. A smaller Rf puts less of it there (about 8 pA/rtHz at 25 ohm against 10 at 50 ohm), and its 50 mV drop needs no cut in the degeneration.
 - Fix: 25 ohm (eight res_high_po strips of 200 ohm) from the mirror's drain to the pair's sources, and 12.8 pF of MIM (four 40 um units) from the drain to vss, whose pole with Rf is at 490 MHz. The tail's term falls by 9.7 to 10.5 dB, and the tail's noise at 1 MHz is unchanged. At ss_hot the tail sits at 0.771 V at the balanced point, and the block bench tail_dc gives the mirror a saturation margin of 72 mV with its drain pin at 0.75 V.
-- On the extracted core (model bench with the drive runs' common mode free, at the commit that drew the filter) the tail's term at 2.50 GHz fell by 6.2 dB at tt, 5.2 dB at ss_cold, 5.2 dB at ss_hot and 7.0 dB at ff_hot, so the goal of 6 dB at every corner is missed at the two slow corners. The mirror's least saturation margin is 93 mV, at ss_hot at the balanced point.
+- On the extracted core, with the drive runs' common mode free in both, the tail's term at 2.50 GHz fell by 6.2 dB at tt, 5.2 dB at ss_cold, 5.2 dB at ss_hot and 7.0 dB at ff_hot (model bench at the commit that drew the filter, against the same bench on the circuit before it). Against the CI run of 9f1e31e the drops are 6.5, 5.5, 5.2 and 7.1 dB, so the goal of 6 dB at every corner is missed at the two slow corners. The mirror's least saturation margin is 93 mV, at ss_hot at the balanced point.
 - Attempt at the slow corners: twelve strips (17 ohm) in place of eight, the extraction's strips added by hand. The tail's term at ss_hot fell by another 0.75 dB (-125.7 dBc/Hz) and at ss_cold by 1.0 dB, but the pair's term rose by 0.5 dB, so phase noise at 2.50 GHz was 0.09 dB worse at ss_hot (-115.9 dBc/Hz) and the worst point 0.2 dB worse. The tail's term scales about as Rf while the half in triode loads the tank more as Rf falls, so the eight strips stay.
 
 ## acavco_buffer
