@@ -109,15 +109,15 @@ Both benches first select the band as the decks do and run every deck at that co
 
 ## Schematic to extraction
 
-The command bench shift runs the tuning staircase twice at one corner: first with the extracted core, which selects its band, and then with the schematic core (its n-well diodes added) at the same code, and prints the frequency shift at five vtune points. At tt (`signoff sim signoff/acavco.toml shift --corner tt`, run on commit 3675cb6, whose circuit is that of the sign-off run above), at code 5:
+The command bench shift runs the tuning staircase twice at one corner: first with the extracted core, which selects its band, and then with the schematic core (its n-well diodes added) at the same code, and prints the frequency shift at five vtune points. It runs in every sign-off at tt (own row extraction_shift). In the CI run above, at code 3:
 
 | vtune (V) | 0.2 | 0.5 | 0.9 | 1.2 | 1.6 |
 |---|---|---|---|---|---|
-| Schematic (GHz) | 2.470 | 2.496 | 2.612 | 2.727 | 2.833 |
-| Extracted (GHz) | 2.338 | 2.359 | 2.456 | 2.559 | 2.652 |
-| Shift (%) | -5.34 | -5.50 | -5.98 | -6.16 | -6.39 |
+| Schematic (GHz) | 2.477 | 2.503 | 2.617 | 2.743 | 2.891 |
+| Extracted (GHz) | 2.339 | 2.361 | 2.459 | 2.571 | 2.689 |
+| Shift (%) | -5.56 | -5.70 | -6.03 | -6.28 | -6.98 |
 
-The worst shift is -6.39%. The core is 21,430 um2 (207.1 by 103.5 um, the 20 pF MIM and the bank included) and its extraction holds 2,118 fF of capacitance. The shift bench does not run in CI.
+The worst shift is -6.98%. The core is 28,571 um2 (276.1 by 103.5 um, the 20 pF bias MIM, the tail filter and the bank included) and its extraction holds 2,824 fF of capacitance.
 
 ## Use
 
@@ -128,9 +128,9 @@ Two commands, from the project's root:
 | `make typical` | installs the Python packages, runs the whole circuit and the model at the typical corner (tuning sweep, wake-up, disabled current, model, agreement, each with its own band selection) and prints its table |
 | `make test` | installs the Python packages and runs the tests of the model and the measurement code |
 
-`make setup`, which every target runs first, makes a virtual environment under build/ (build/venv) from the first python3 on PATH and installs requirements.txt into it, so a system Python that is externally managed works. Every target puts that environment first on PATH, and .ci/run does the same for the sign-off.
+`make setup`, which every target runs first, makes a virtual environment under build/ (build/venv) from the first python3 on PATH and installs requirements.txt into it, so a system Python that is externally managed works. Every target puts that environment first on PATH, and .ci/run does the same for the sign-off. Both commands were run on a clean clone of commit 7172855 with an empty HOME and PATH=/usr/bin:/bin:/usr/local/bin, so that Debian's own python3 (3.13, externally managed) came first: `make test` passed its 424 tests (48 s) and `make typical` printed its table (162 s), every row met at tt but three goal rows.
 
-The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and the klayout package that `make setup` installs (`make gds KLAYOUT_PYTHON=...` names another Python that has it). .ci/run runs the two configurations at once. In the run quoted above both sign-offs together took 1707 s (28.5 minutes) of wall time on 8 cores, and the whole of .ci/run 1734 s. Runs of the same circuit took 1568 s and 1601 s (commit ed822b5) and 1896 s and 1936 s (commit 160f63b, which changes only documents and comments, with the same figures). The spec stage takes 1,360 to 1,600 s and the planted faults 200 to 270 s, so the 30 minutes that CI aims at are met in two of these three runs and passed by 2.3 minutes in the last. The band selection adds six to eight counts of 13 ns to every run but the core's. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. In that run signoff/acavco_core.toml ended SIGNOFF PASS and signoff/acavco.toml SIGNOFF OPEN, on the row loop_gain_all_on alone.
+The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and the klayout package that `make setup` installs (`make gds KLAYOUT_PYTHON=...` names another Python that has it). .ci/run runs the two configurations at once. In the run quoted above both sign-offs together took 1728 s (28.8 minutes) of wall time on 8 cores, and the whole of .ci/run 1780 s (29.7 minutes), while two pncheck transients ran on the same machine, one thread each. The spec stage took 1516 s and the planted faults 211 s. The rewake runs step their idle freely, which halved that bench's cost (doc/design_notes.md), and the shift bench and the longer drive runs of the model were added in the same change. The band selection adds six to eight counts of 13 ns to every run but the core's. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. In that run signoff/acavco_core.toml ended SIGNOFF PASS and signoff/acavco.toml SIGNOFF OPEN, on the row loop_gain_all_on alone.
 
 Outside CI, `make crossings` runs the block benches, the band selection, the whole circuit, the model and the mismatch bench at the crossings of the supply, temperature and passive ranges (doc/crossings.md), `make codes` runs the tuning staircase and the pushing runs at every code at the four corners (doc/codes_figures.md), `make pncheck` runs the transient phase-noise checks, and `make plots` writes the datasheet's plots from a sign-off run and the last `make codes`.
 
@@ -152,8 +152,8 @@ Ports, operating conditions, figures at each corner, wake-up, device stress and 
 
 ## Extraction
 
-Magic writes each of the core's transistor fingers as its own instance, which makes every transient about twenty times slower than the same circuit with multi-finger devices. `make extract` therefore takes Magic's extraction from `signoff extract` and joins parallel fingers (acavco/extracted.py): the varactor fingers with m, since the kit's model gives a multi-finger pfet a different depletion capacitance, and every other device with nf. All parasitic capacitors are kept, and signoff checks the joined netlist against the schematic and against Magic's capacitance. At tt the joined netlist and the finger-by-finger one gave the same tuning curve within 0.15%. The varactor's fingers then share one mismatch draw in the mismatch run, which overstates its mismatch.
+Magic writes each of the core's transistor fingers as its own instance, which makes every transient about twenty times slower than the same circuit with multi-finger devices. `make extract` therefore takes Magic's extraction from `signoff extract` and joins parallel fingers (acavco/extracted.py): the varactor fingers with m, since the kit's model gives a multi-finger pfet a different depletion capacitance, and every other device with nf. All parasitic capacitors are kept, and signoff checks the joined netlist against the schematic and against Magic's capacitance. Each joined transistor is named after the schematic instance with the same model, drain and source, gate and bulk (xpair_XMA, xpair_XMB, xmirror_XMtail), so that benches can name it whatever Magic numbers it; a device that matches none or several, such as the pair's two dummies, keeps Magic's name. At tt the joined netlist and the finger-by-finger one gave the same tuning curve within 0.15%. The varactor's fingers then share one mismatch draw in the mismatch run, which overstates its mismatch.
 
 ## Status
 
-The core with its bank is drawn and extracted, every locked row is met on it at all four corners at the code that each run selects, and so are the bank's own rows (both margins, the peak at ss_cold, the off switches' stress) and the tail-noise row. The own row loop_gain_all_on is missed (2.77 at ss_hot against 3) after three widths of the pair, and the stretch phase-noise row (-115 dBc/Hz at tt) is missed at -113.2 dBc/Hz after four recorded attempts, the bank being the last. Both stay on the open list with their best figures (doc/design_notes.md). Python 3 with numpy, scipy, klayout and pytest is used, and matplotlib only for `make plots`.
+The core with its bank and its tail filter is drawn and extracted, every locked row is met on it at all four corners at the code that each run selects, and so is every own row but one: the bank's margins, its peak at ss_cold and its switches' stress, the tail's noise, the mirror's saturation margin and the schematic-to-extraction shift. The own row loop_gain_all_on is missed (2.76 at ss_hot against 3) after three widths of the pair and stays on the open list with its best figure (doc/design_notes.md). The stretch phase-noise row is met. Of the goals, phase noise at 2.50 GHz misses -116 dBc/Hz at ss_hot by 0.003 dB, the tail's term falls by less than 6 dB at the two slow corners, and the model's frequency error is 0.59 to 0.85% against the 0.5% aimed at. The 5 GHz variant is not built yet and is listed on the open list. Python 3 with numpy, scipy, matplotlib, klayout and pytest is used, in the virtual environment that `make setup` makes.
