@@ -2,7 +2,7 @@
 
 acavco is a 2.5 GHz differential LC VCO for the reference PLL of a 2.5 Gb/s optical-link transceiver, on sky130A. It covers 2.40 to 2.60 GHz at every corner with vtune from 0.2 to 1.6 V at a coarse band code that the PLL selects, drives the divider through a CML buffer, and wakes from idle in under 250 ns, so the PLL can be powered down between bursts.
 
-Every figure below comes from ngspice at the four sign-off corners with the extracted core (pair, varactors, bank and tail mirror with its filter as drawn, parasitic capacitance included) and the schematic enable gates, bank drive, buffer and lumped coupled inductor, at the band code that each run selects for itself. They are taken from the sign-off run named in the README (build/signoff/acavco, report.json and each bench's post.log or command.log). Phase noise comes from the Python model, since ngspice has no periodic noise analysis. It is an estimate from .noise of the whole circuit held at 32 phases of its steady cycle, weighted by the tank's sensitivity. The plots are written by `make plots` (acavco/plots.py) from the same run.
+Every figure below comes from ngspice at the four sign-off corners with the extracted core (pair, varactors, bank and tail mirror with its filter as drawn, parasitic capacitance included) and the schematic enable gates, bank drive, buffer and lumped coupled inductor, at the band code that each run selects for itself. They are taken from the sign-off run named in the README (build/signoff/acavco, report.json and each bench's post.log or command.log). Phase noise comes from the Python model, since ngspice has no periodic noise analysis. It is an estimate from .noise of the whole circuit held at 32 phases of its steady cycle, weighted by the tank's sensitivity. The plots are written by `make plots` (acavco/plots.py) from a local sign-off run of commit 66eca58, whose figures equal the CI run's in every printed digit; the tuning family comes from `make codes` on an earlier circuit, as stated below it.
 
 ## Operating conditions
 
