@@ -214,7 +214,20 @@ With the varactor's and the substrate's resistance left out, as in the kit's car
 | Worst frequency error over the six points | 0.78 | 0.85 | 0.59 | 0.76 | % |
 | vtune of the worst error | 1.25 | 1.60 | 0.90 | 1.25 | V |
 
-Long transients check the weighting at tt, outside CI (`make pncheck`, decks benches/pn_tran*.sp). Devices are silent in transient, so seeded sources are the only noise in each run, which records 10.2 us (about 25,000 cycles) and takes phase noise from its zero crossings and from the spectrum of its phase (acavco/jitter.py). In the pair run each half of the pair carries its own seeded current from drain to tail, scaled at every step by that half's .noise density at its instantaneous vgs, vds and tail voltage (a table from .noise runs of one half), and the rest of the tank's .noise density (4.6 pA/rtHz: inductor, varactor, buffer) stays a stationary source across the tank. The tail run adds a seeded current at the tail node sized from the mirror's own .noise at 2 f0 (29.9 pA/rtHz). The model's figures beside them are on the kit's card, with no varactor or substrate resistance, since the transient has neither, at the model's point for the same vtune.
+Long transients check the weighting at tt, outside CI (`make pncheck`, decks benches/pn_tran*.sp). Devices are silent in transient, so seeded sources are the only noise in each run, which records 10.2 us (about 25,000 cycles) and takes phase noise from its zero crossings and from the spectrum of its phase (acavco/jitter.py). In the pair run each half of the pair carries its own seeded current from drain to tail, scaled at every step by that half's .noise density at its instantaneous vgs, vds and tail voltage (a table from .noise runs of one half), and the rest of the tank's .noise density (4.6 pA/rtHz: inductor, varactor, buffer) stays a stationary source across the tank. The tail run adds two seeded currents at the pair's sources, sized from the short-circuit noise current there of a copy of the core whose pair is off, which is the mirror's noise through its low-pass together with the filter resistor's own: one white at its density at 1 MHz (15.5 pA/rtHz at tt, flicker included, so it pushes the frequency) and one band-passed around 2 f0 that makes up its density there (25.6 pA/rtHz, the model's figure at 2 f0 as well). The model's figures beside them are on the kit's card, with no varactor or substrate resistance, since the transient has neither.
+
+| Filtered core at tt, 1 MHz offset | Transient, crossings | Transient, spectrum | Model, phase part alone | Model, with AM-to-PM |
+|---|---|---|---|---|
+| Pair and tail, vtune 0.915 V (2.465 GHz); model at its 2.50 GHz point (0.949 V) | -123.3 | -123.4 | -122.8 | -122.6 |
+
+No run on the filtered core has yet recorded the whole 10.2 us. Five runs of `signoff sim signoff/acavco.toml pn_tran_tail --corner tt --at vtune_nominal=0.915`, one thread each, were made on the circuit of the CI run above:
+- decks of commit e5a20a5, seeds every 21 ps: stopped at 1.39 us with "timestep too small";
+- decks of commit a6b2bb9, seeds every 19 ps: stopped at 2.44 us in the same way; seeds every 23 ps: stopped by hand after 53 minutes to free its core;
+- decks of commit 0836537, with the tail's two seeds half a step after the pair's: seeds every 23 ps stopped at 7.62 us with "timestep too small", and seeds every 21 ps had not finished when the bench's 90 minutes ran out, so it left no record.
+
+The figures in the table come from the 7.62 us record of the 23 ps run of commit 0836537, which acavco.jitter refuses at 1 MHz because it holds fewer than ten periods of the offset. They were taken by acavco.jitter's own routine at 2 MHz, which the record holds, and carried to 1 MHz as 1/f^2 (6.0 dB): -129.3 and -129.4 dBc/Hz at 2 MHz. That evaluation was made by hand, outside `make pncheck`. The transient sits 0.7 to 0.8 dB under the model's weighted figure with AM-to-PM, at a vtune 34 mV lower. The cause of the stops is not found; they come at a different time for each seed step and grew later with the tail's seeds off the pair's grid (doc/design_notes.md).
+
+Earlier runs on the single-varactor core, before the bank and the filter:
 
 | Run at tt, 1 MHz offset | Transient, crossings | Transient, spectrum | Model, phase part alone | Model, with AM-to-PM |
 |---|---|---|---|---|
@@ -224,7 +237,7 @@ Long transients check the weighting at tt, outside CI (`make pncheck`, decks ben
 | Pair and tail, vtune 1.6 V | no figure | no figure | -120.7 | -113.2 |
 | Stationary tank noise from .noise at the balanced point, vtune 0.94 V, uncoupled coil (commit 4ca33ac) | -116.9 | -116.8 | | -117.5 |
 
-The runs were made by `make pncheck` on the decks of commit 21b5e31, with the circuit of commit def8c1e (the coupled coil, with the pair and the buffer switch before their repairs), one thread each: 1994 s (pair, 0.94 V), 2314 s (pair, 1.6 V) and about 4160 s (pair and tail). Both pair-and-tail runs ended with records whose time did not rise strictly, which acavco.jitter refuses. The one at 0.94 V was read after dropping those points; the one at 1.6 V then gave ten times the expected number of cycles, so no figure is given for it. The stationary runs on that circuit with the coupled coil were started but did not finish, so the stationary row above is the earlier run on the uncoupled coil. At 0.94 V the transients agree with the model's weighted figure with AM-to-PM within 0.1 dB (pair) and 1.2 dB (pair and tail, the transient lower). At 1.6 V, where AM-to-PM leads, the pair run is 4.8 dB under the model's figure with AM-to-PM, so the model's AM-to-PM term at the top of vtune, which sets the row's worst point at tt, looks pessimistic. Flicker, pushing and the tuning line are in none of these runs. All of these runs predate the bank and were made on the single-varactor core. The pncheck decks now select their band as every deck does, but no pncheck run has been made on the core with the bank.
+Those runs were made by `make pncheck` on the decks of commit 21b5e31, with the circuit of commit def8c1e (the coupled coil, with the pair and the buffer switch before their repairs), one thread each: 1994 s (pair, 0.94 V), 2314 s (pair, 1.6 V) and about 4160 s (pair and tail). Both pair-and-tail runs ended with records whose time did not rise strictly, which acavco.jitter refuses. The one at 0.94 V was read after dropping those points; the one at 1.6 V then gave ten times the expected number of cycles, so no figure is given for it. The stationary runs on that circuit were not completed, so the stationary row is the earlier run on the uncoupled coil. At 0.94 V the transients agreed with the model's weighted figure with AM-to-PM within 0.1 dB (pair) and 1.2 dB (pair and tail, the transient lower). At 1.6 V, where AM-to-PM led, the pair run was 4.8 dB under the model's figure with AM-to-PM. Flicker, pushing and the tuning line were in none of those runs.
 
 ## Schematic to extraction
 

@@ -319,6 +319,11 @@ We tried three ways of carrying the noise source across the idle before the one 
 - Cause: trrandom sets its next breakpoint only from one that a step was forced onto. After an edge 10 ps off its grid, ngspice steps 0.4, 0.8, 1.6 and 3.2 ps and then 4 ps, which reaches the next grid point exactly, and rounding decides whether that step counts as forced.
 - Fix: the rewake edges sit 15 ps off the grid. The wake post refuses a record in which, after en rises, a grid point is missing or is not followed by a cut step, or a step is wider than 4 ps. The wake and mismatch records of that run pass.
 
+### The tail run stops with a timestep too small (open)
+- Failed: on the filtered core the pncheck tail run (pn_tran_tail at tt) stopped with "timestep too small" at 1.39 us (seeds every 21 ps), 2.44 us (19 ps) and, with the tail's seeds moved half a step after the pair's, 7.62 us (23 ps). With 21 ps and the moved seeds it was still running when the bench's 90 minutes ran out. ngspice names the en driver's branch each time, whose current is nil.
+- Cause: not found. Moving the tail's seeds off the pair's grid made the stop come later, which points at two sources' breakpoints that drift together by rounding, but did not cure it.
+- Not fixed: the datasheet gives the 7.62 us record's figure at 2 MHz carried to 1 MHz, evaluated by hand. A whole 10.2 us record takes about 95 minutes at this deck's pace on a loaded machine, past the bench's limit.
+
 ### Edges 10 ps off the noise grid in tune, wake and mc (open)
 - Found: the tune runs' noise source stops stepping after the stair edge at 261.01 ns at every corner, by the cause above. wake and mc put their en edges 10 ps off the grid too. In the sign-off run of 9f1e31e every wake and mc record still had its source stepping; the wake post now refuses a record whose source stopped, and the mc post does not check it.
 - Not changed: a stopped source after start-up moves none of tune's figures, which are taken on a running oscillator, and moving the other edges changes every wake and mc figure slightly. The edges stay until they can be moved with a full run of both benches beside.
