@@ -132,7 +132,7 @@ Two commands, from the project's root:
 
 The sign-off is `make signoff`, which builds the core's GDS and extraction (`make gds`, `make extract`) and runs `signoff run` on signoff/acavco_core.toml (the drawn core) and signoff/acavco.toml (every row of the specification). It needs the `signoff` command, ngspice, Magic and netgen through signoff, the sky130A kit under `$PDK_ROOT` and the klayout package that `make setup` installs (`make gds KLAYOUT_PYTHON=...` names another Python that has it). .ci/run runs the two configurations at once. In the run quoted above both sign-offs together took 1728 s (28.8 minutes) of wall time on 8 cores, and the whole of .ci/run 1780 s (29.7 minutes), while two pncheck transients ran on the same machine, one thread each. The spec stage took 1516 s and the planted faults 211 s. A last .ci/run on a clean clone of commit ee480ce, which changes only documents, plots and the layout plot's title since 04e19de, with an empty HOME, shared/ beside it and nothing else running, exited 0 in 1205 s (sign-off 1160 s, spec stage 981 s, faults 179 s) with the same verdicts and the same table to the last digit. The rewake runs step their idle freely, which halved that bench's cost (doc/design_notes.md), and the shift bench and the longer drive runs of the model were added in the same change. The band selection adds six to eight counts of 13 ns to every run but the core's. The last line of each decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints. In that run signoff/acavco_core.toml ended SIGNOFF PASS and signoff/acavco.toml SIGNOFF OPEN, on the row loop_gain_all_on alone.
 
-Outside CI, `make crossings` runs the block benches, the band selection, the whole circuit, the model and the mismatch bench at the crossings of the supply, temperature and passive ranges (doc/crossings.md), `make codes` runs the tuning staircase and the pushing runs at every code at the four corners (doc/codes_figures.md), `make pncheck` runs the transient phase-noise checks, and `make plots` writes the datasheet's plots from a sign-off run and the last `make codes`.
+Outside CI, `make crossings` runs the block benches, the band selection, the whole circuit, the model and the mismatch bench at the crossings of the supply, temperature and passive ranges (doc/crossings.md), `make codes` runs the tuning staircase and the pushing runs at every code at the four corners (doc/codes_figures.md), `make pncheck` runs the transient phase-noise checks, and `make plots` writes the datasheet's plots from a sign-off run and the last `make codes`. doc/crossings.md and doc/codes_figures.md were made on the circuit before the tail filter, and neither target has been run on the filtered core.
 
 ## Datasheet
 
