@@ -434,3 +434,9 @@ loads; the benches named now run on the extracted core.
        long those counts hold it there, and the datasheet's stress table gives both at every
        corner.
      - Band bench figures selection_varactor_peak_v and selection_low_ns, and the datasheet.
+   * - D1
+     - Counts right after a code change pick a code missing the band, and the model's pushing
+       contradicts the transistors'.
+     - serious
+     - Counts wait 250 ns after a change, and the pushing figures are withdrawn.
+     - No bench counts after a change.

@@ -34,13 +34,13 @@ The mirror feeds the pair's sources through a low-pass, 25 ohm of res_high_po wi
 | vss | ground | 0 V | |
 | en | input | 1.8 V CMOS | high runs the oscillator |
 | vtune | input | 0.2 to 1.6 V | frequency control, gate load only |
-| band0 to band3 | input | 1.8 V CMOS, static | coarse band code from the PLL's band selection, band3 the most significant bit |
+| band0 to band3 | input | 1.8 V CMOS, static during a count | coarse band code from the PLL's band selection, band3 the most significant bit |
 | ibias | input | 100 uA into the pin | reference current from the PLL bias generator, present 100 us before en rises |
 | outp, outn | output | CML | to the divider, 30 fF per side |
 
 ## Band selection
 
-Bit k of the bank switches 2^k units across the tank, each unit a 4.5 um MIM a side in series with a 16 um nfet switch, about 0.85% of frequency. An off switch's nodes are held at the reference diode's voltage through 100 kohm, so they swing about 1.1 to 1.24 V and never take its oxide past 1.95 V. Every testbench but the core's selects its code the way the PLL must: with en high it counts the frequency at codes 3 and 12 with vtune held at 0.2 V and then at 1.6 V, takes 1/f^2 as linear in the code, counts the code whose smaller margin to 2.40 and 2.60 GHz is largest, and counts one neighbour if those counts predict it better (benches/band_select.ctl, checked by acavco/band.py). No table of codes is kept. The core's own row runs with every unit on, where start-up is hardest.
+Bit k of the bank switches 2^k units across the tank, each unit a 4.5 um MIM a side in series with a 16 um nfet switch, about 0.85% of frequency. An off switch's nodes are held at the reference diode's voltage through 100 kohm, so they swing about 1.1 to 1.24 V and never take its oxide past 1.95 V. Every testbench but the core's selects its code by the PLL's procedure: with en high it counts the frequency at codes 3 and 12 with vtune held at 0.2 V and then at 1.6 V, takes 1/f^2 as linear in the code, counts the code whose smaller margin to 2.40 and 2.60 GHz is largest, and counts one neighbour if those counts predict it better (benches/band_select.ctl, checked by acavco/band.py). The code and vtune may change with en high between counts. Each count starts no sooner than 250 ns after the code or vtune changes, or after en rises. The testbenches start each count from an operating point instead (doc/datasheet.md). No table of codes is kept. The core's own row runs with every unit on, where start-up is hardest.
 
 ![The drawn core](doc/layout.png)
 

@@ -27,7 +27,7 @@ The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (s
 | vtune | input | 0.2 to 1.6 V | frequency control, gate load only |
 | ibias | input | 100 uA into the pin | reference current from the PLL bias generator |
 | outp, outn | output | CML | to the divider |
-| band0 to band3 | input | 1.8 V CMOS, static | coarse band code, band3 the most significant bit, 15 with every bank unit on |
+| band0 to band3 | input | 1.8 V CMOS, static during a count | coarse band code, band3 the most significant bit, 15 with every bank unit on |
 
 ## Performance
 
@@ -65,12 +65,12 @@ The inductor is a centre-tapped coil whose halves couple with k = 0.6, so its co
 ## Band selection
 
 The bank adds 15 steps of about 0.85% of frequency to the varactor's range, and the PLL selects the code before it locks. The procedure below is the one every testbench runs (benches/band_select.ctl), and every figure in this datasheet is taken at the code that it selects at its corner:
-1. With en high, hold vtune at 0.2 V and count the output frequency at code 3, then hold vtune at 1.6 V and count again. Do the same at code 12.
+1. With en high, hold vtune at 0.2 V and count the output frequency at code 3, then hold vtune at 1.6 V and count again. Do the same at code 12. The code and vtune may change with en high between counts. Each count starts no sooner than 250 ns after the code or vtune changes, or after en rises.
 2. Take 1/f^2 as linear in the code between the two codes at each vtune end, and predict f(0.2 V) and f(1.6 V) for every code.
 3. Choose the code whose smaller margin (2.40 GHz less f(0.2 V), and f(1.6 V) less 2.60 GHz) is largest, and count it at both ends.
 4. From those two counts and the step per code of step 2, predict the neighbour on the side of the smaller margin. If its smaller margin is predicted larger, count it too, and keep whichever of the two has the larger counted smaller margin.
 
-The selection counts at most eight times. The band is judged at vtune 1.6 V and not at the curve's peak, because a loop that overshoots the band's top must not meet the falling side of the curve. Each count in our testbenches starts the oscillator from its operating point and measures eight periods from 8 ns, so a selection takes at most 104 ns of oscillation, of which at most 52 ns with vtune at 0.2 V (39 ns in every selection of the sign-off run, which counted no neighbour). A counter in the PLL may count longer for resolution, and its counts take the varactor's oxide to the stress stated below.
+The selection counts at most eight times. The band is judged at vtune 1.6 V and not at the curve's peak, because a loop that overshoots the band's top must not meet the falling side of the curve. Each count in our testbenches starts the oscillator from its operating point and measures eight periods from 8 ns, so a selection takes at most 104 ns of oscillation, of which at most 52 ns with vtune at 0.2 V (39 ns in every selection of the sign-off run, which counted no neighbour). Counts started a few ns after a code change with en high selected a code that misses the band at the slow corners and at tt with 1.62 V and 85 C. Those were runs of the whole macro with the extracted core made outside the project's benches, which start every count from an operating point and so cannot show it. A counter in the PLL may count longer for resolution, and its waits and counts at 0.2 V take the varactor's oxide to the stress stated below.
 
 | Band selection | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
@@ -165,7 +165,6 @@ At 2.50 GHz the terms are:
 | Varactor resistance | -131.5 | -132.5 | -128.6 | -130.6 | dBc/Hz |
 | Substrate | -136.7 | -137.7 | -134.3 | -134.9 | dBc/Hz |
 | Tuning line (200 ohm) | -124.4 | -124.6 | -123.2 | -124.8 | dBc/Hz |
-| Pushing | -149.3 | -150.9 | -139.5 | -150.5 | dBc/Hz |
 | AM-to-PM, all amplitude parts | -138.5 | -142.2 | -132.9 | -131.7 | dBc/Hz |
 | AM-to-PM, the pair's amplitude part alone | -140.9 | -144.7 | -135.4 | -133.8 | dBc/Hz |
 | Sum | -118.7 | -119.8 | -116.0 | -116.7 | dBc/Hz |
@@ -186,7 +185,6 @@ At 2.50 GHz the terms are:
 | Tank parallel resistance, all losses | 581 | 622 | 496 | 523 | ohm |
 | Amplitude, differential peak (model) | 0.90 | 0.96 | 0.75 | 0.80 | V |
 | Tuning gain (model) | 471 | 477 | 490 | 407 | MHz/V |
-| Pushing | 3.1 | -3.0 | 10.8 | 2.4 | MHz/mA |
 | df/d(ln A) | 19 | 15 | 30 | 36 | MHz |
 | Varactor Q | 13.5 | 12.9 | 11.3 | 18.1 |  |
 | Supply noise density for a term 6 dB under the tank's | 1.47 | 1.24 | 2.03 | 2.30 | nV/rtHz |
@@ -197,7 +195,9 @@ At 2.50 GHz the terms are:
 
 The figure of merit is -L + 20 log(f0/df) - 10 log(P/1 mW) at 2.50 GHz and 1 MHz, with P the tail current drawn from vdd through the coil. The limit is -108 dBc/Hz at every corner, met with 7.2 dB to spare at ff_hot. The bank's goal, -113 dBc/Hz at every corner, is now met at every corner, and so is the stretch target, -115 dBc/Hz at tt (-117.6).
 
-At 2.40, 2.50 and 2.60 GHz the worst figure is -115.7 dBc/Hz (ff_hot, 2.60 GHz), and at 2.50 GHz the figure is -116.0 to -119.8 dBc/Hz. The worst points lie at vtune 0.90 V (ss_hot) to 1.6 V (ff_hot, above the band). The pair's term is the largest of the tank's terms at every corner at 2.50 GHz, and the tail's near 2 f0 is now under the inductor's. Pushing is -139.5 dBc/Hz or lower at 2.50 GHz.
+At 2.40, 2.50 and 2.60 GHz the worst figure is -115.7 dBc/Hz (ff_hot, 2.60 GHz), and at 2.50 GHz the figure is -116.0 to -119.8 dBc/Hz. The worst points lie at vtune 0.90 V (ss_hot) to 1.6 V (ff_hot, above the band). The pair's term is the largest of the tank's terms at every corner at 2.50 GHz, and the tail's near 2 f0 is now under the inductor's.
+
+The model's pushing term is far below what the transistors' bias pushing gives. The model takes df/dI from its drive runs at 5% more bias with the tank's DC level held, while on transistors the frequency at the 2.50 GHz crossing falls as ibias rises, at every code and corner of the per-code table (doc/codes_figures.md, `make codes` on the circuit before the tail filter: -3.25 MHz for ibias raised by 5% at tt, code 3). The phase-noise totals of this section, and the plot below, whose tail pushing curve is the model's, therefore leave that pushing out. No run of the project has yet set the transistors' pushing against the tail's noise.
 
 The start-up loop gain with every bank unit on is the model's small-signal loop gain at vtune 0.2 V and code 15, where the tank runs lowest (2.05 to 2.14 GHz) and the coil's loss is highest. It is 2.76 at ss_hot, under the 3 that the pair was widened for (own row loop_gain_all_on, on the open list), and 3.01 to 4.18 at the other corners. At the selected codes it is 3.42 or more. Every transistor bench starts at every corner, all 30 mismatch samples and the core's own row with every unit on included.
 
@@ -262,7 +262,7 @@ After the window closes, the tail gate moves to its settled value through the 50
 
 ## Device stress
 
-The varactor's oxide carries vdd plus half the tank swing less vtune. With vtune at the bottom of its range this passes the 1.95 V range of the pfet_01v8 model at tt, ss_cold and ff_hot. Inside the band it never does. An off bank switch has its gate at vss and its nodes at the reference diode's voltage, swinging with the tank through the MIM, so its drain-to-gate voltage peaks at 1.73 V at most over the band selection's counts. The band selection holds vtune at 0.2 V for its low counts, three of 13 ns each in the testbenches and four with a neighbour, and over those counts the varactor's peak passes 1.95 V at tt, ss_cold and ff_hot (2.01 to 2.22 V), as the last two rows give. A PLL whose counter counts longer holds the overstress for its own counting time at 0.2 V, each time it selects the band.
+The varactor's oxide carries vdd plus half the tank swing less vtune. With vtune at the bottom of its range this passes the 1.95 V range of the pfet_01v8 model at tt, ss_cold and ff_hot. Inside the band it never does. An off bank switch has its gate at vss and its nodes at the reference diode's voltage, swinging with the tank through the MIM, so its drain-to-gate voltage peaks at 1.73 V at most over the band selection's counts. The band selection holds vtune at 0.2 V for its low counts, three of 13 ns each in the testbenches and four with a neighbour, and over those counts the varactor's peak passes 1.95 V at tt, ss_cold and ff_hot (2.01 to 2.22 V), as the last two rows give. A PLL holds the overstress for its waiting and counting time at 0.2 V, each time it selects the band.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
@@ -278,7 +278,7 @@ The varactor's overstress occurs only with vtune below the band: during acquisit
 
 ## Integration notes
 
-- The band code must be selected before the loop locks, by the procedure above. The code is static while en is high. The counts must run with en high and vtune held at 0.2 V and at 1.6 V.
+- The band code must be selected before the loop locks, by the procedure above. The code is static during each count. The counts must run with en high and vtune held at 0.2 V and at 1.6 V.
 - The loop filter's impedance at the vtune pin sets the tuning-line term. At 2.50 GHz the term equals the tank's (the sum of its weighted terms) at 405 ohm (ss_cold), 521 ohm (tt), 833 ohm (ss_hot) and 1,069 ohm (ff_hot) of thermal noise, so the filter's noise resistance seen at the pin must stay under about 100 ohm at 1 MHz to keep the term 6 dB below the tank's at every corner. The testbenches use 200 ohm, which leaves it 3.1 (ss_cold) to 7.3 dB (ff_hot) below.
 - The varactor is referred to the tank's DC level, vdd, so supply noise moves the frequency as vtune does, with a gain of -407 to -490 MHz/V at 2.50 GHz in the model. 10 nV/rtHz on vdd at 1 MHz gives -109.2 to -110.8 dBc/Hz. The supply noise density must stay under 1.24 nV/rtHz at 1 MHz (ss_cold; 1.47 at tt, 2.03 at ss_hot, 2.30 at ff_hot) to keep its term 6 dB below the tank's.
 - The loop must be stable for a tuning gain from 143 MHz/V inside the band to 415 MHz/V at 2.50 GHz on transistors, and up to about 510 MHz/V at 2.60 GHz in the model's estimate with the varactor's and the substrate's loss.
@@ -287,4 +287,4 @@ The varactor's overstress occurs only with vtune below the band: during acquisit
 - en is driven through 1 kohm with a 100 ps edge in the testbenches. It loads one inverter and one gate input, both of minimum size.
 - The macro draws its bias from ibias alone. With en low it draws 0.94 uA from vdd at ff_hot, and the 100 uA bias branch keeps flowing so that the reference stays settled.
 - The buffer's inputs load each tank node with about 33 fF, and its outputs are specified into 30 fF per side.
-- Each band pin loads one minimum inverter. The pins may be driven from the PLL's logic at 1.8 V, static while en is high.
+- Each band pin loads one minimum inverter. The pins may be driven from the PLL's logic at 1.8 V, static during each count.
