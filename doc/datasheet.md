@@ -70,7 +70,7 @@ The bank adds 15 steps of about 0.85% of frequency to the varactor's range, and 
 3. Choose the code whose smaller margin (2.40 GHz less f(0.2 V), and f(1.6 V) less 2.60 GHz) is largest, and count it at both ends.
 4. From those two counts and the step per code of step 2, predict the neighbour on the side of the smaller margin. If its smaller margin is predicted larger, count it too, and keep whichever of the two has the larger counted smaller margin.
 
-The selection counts at most eight times. The band is judged at vtune 1.6 V and not at the curve's peak, because a loop that overshoots the band's top must not meet the falling side of the curve. Each count in our testbenches starts the oscillator from its operating point and measures eight periods from 8 ns, so a selection takes at most 104 ns of oscillation, of which at most 52 ns with vtune at 0.2 V (39 ns in every selection of the sign-off run, which counted no neighbour). Counts started a few ns after a code change with en high selected a code that misses the band at the slow corners and at tt with 1.62 V and 85 C. Those were runs of the whole macro with the extracted core made outside the project's benches, which start every count from an operating point and so cannot show it. A counter in the PLL may count longer for resolution, and its waits and counts at 0.2 V take the varactor's oxide to the stress stated below.
+The selection counts at most eight times. The band is judged at vtune 1.6 V and not at the curve's peak, because a loop that overshoots the band's top must not meet the falling side of the curve. Each count in our testbenches starts the oscillator from its operating point and measures eight periods from 8 ns, so a selection takes at most 104 ns of oscillation, of which at most 52 ns with vtune at 0.2 V (39 ns in every selection of the sign-off run, which counted no neighbour). Counts started a few ns after a code change with en high selected a code that misses the band at the slow corners and at tt with 1.62 V and 85 C. Those were runs of the whole macro with the extracted core, made outside the project's benches, which cannot show it. A counter in the PLL may count longer for resolution, and its waits and counts at 0.2 V take the varactor's oxide to the stress stated below.
 
 | Band selection | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
