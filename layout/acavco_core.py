@@ -504,7 +504,8 @@ def draw_mirror(layout):
         rect("li1", x1, low_y - 7.68, x2, low_y + 7.68)
         for sign in (1, -1):
             rect("li1", min(x1, head), low_y + sign * 5.52, max(x2, head), low_y + sign * 7.68)
-    rect("psdm", row_left - 1.825, low_y - 7.79, row_right + 1.825, low_y + 7.79)
+    # 0.125 um past the taps' ends (psd.5a), which is more than the strips need
+    rect("psdm", row_left - 1.825, low_y - 7.805, row_right + 1.825, low_y + 7.805)
 
     # tail_src plate, ref_src column, tail_sw plate
     rect("met2", 20.0, -4.7, 94.0, -0.25)

@@ -94,7 +94,7 @@ The goals of the tail filter and the freed drive runs:
 
 Of the bank's goals, the tuning gain at 2.50 GHz is 366 to 415 MHz/V (goal 350, missed at every corner), the worst phase noise is -115.2 dBc/Hz at ff_hot (goal -113, met at every corner), and the supply density for a term 6 dB under the tank's is 1.24 to 2.30 nV/rtHz (goal 2.5, missed at every corner).
 
-The drawn core passes its own configuration, signoff/acavco_core.toml, in the same run: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row core_oscillates at all four corners. That row runs Magic's own extraction of the core, finger by finger, inside the macro at the nominal vtune with every bank unit on (code 15, the hardest start-up, with no selection), and needs at least 1.0 Vpp of differential tank swing; the least is 1.50 Vpp, at ss_hot. Its planted layout fault, drain straps of the pair landing on their own half's gates, is caught by LVS. In signoff/acavco.toml three planted circuit faults are caught in the same run (211 s for all three):
+The drawn core passes its own configuration, signoff/acavco_core.toml, in the same run: zero DRC errors in the kit's KLayout deck (sky130A_mr.drc) and in Magic's full rules, an LVS match, and the row core_oscillates at all four corners. That row runs Magic's own extraction of the core, finger by finger, inside the macro at the nominal vtune with every bank unit on (code 15, the hardest start-up, with no selection), and needs at least 1.0 Vpp of differential tank swing; the least is 1.50 Vpp, at ss_hot. Its planted layout fault, drain straps of the pair landing on their own half's gates, is caught by LVS. The kit's KLayout deck has no rule for the implants' enclosure of diffusion and tap (psd.5a and nsd.5a, 0.125 um), so `make test` checks that rule on the drawn core (tests/test_layout.py), where it finds nothing, and on a planted copy whose psdm stops 0.11 um past two taps' ends, where it must mark all four ends. In signoff/acavco.toml three planted circuit faults are caught in the same run (211 s for all three):
 - a window reset switch with its gate on vss, caught by the own row rewake_short_amplitude (0.786 at ff_hot after a 200 ns idle);
 - a window delay resistor with its top on vss, which leaves the bias filter bypassed for good and raises the tail's noise current at 1 MHz to 52 to 62 pA/rtHz, caught by the own row tail_noise_block on the mirror block bench (20 pA/rtHz at most). The model bench stops under this fault, because nbias then recovers through the reference diode over tens of nanoseconds and the drive runs do not settle, so the model's tail_noise row cannot catch it.
 - bit 3's hold pfet fed from vdd instead of the reference diode, caught by the own row bank_oxide (2.05 to 2.37 V against 1.95 V).
@@ -126,7 +126,7 @@ Two commands, from the project's root:
 | Command | What it does |
 |---|---|
 | `make typical` | installs the Python packages, runs the whole circuit and the model at the typical corner (tuning sweep, wake-up, disabled current, model, agreement, each with its own band selection) and prints its table |
-| `make test` | installs the Python packages and runs the tests of the model and the measurement code |
+| `make test` | installs the Python packages and runs the tests of the model and the measurement code, and the implant check of the drawn core |
 
 `make setup`, which every target runs first, makes a virtual environment under build/ (build/venv) from the first python3 on PATH and installs requirements.txt into it, so a system Python that is externally managed works. Every target puts that environment first on PATH, and .ci/run does the same for the sign-off. Both commands were run on a clean clone of commit 7172855 with an empty HOME and PATH=/usr/bin:/bin:/usr/local/bin, so that Debian's own python3 (3.13, externally managed) came first: `make test` passed its 424 tests (48 s) and `make typical` printed its table (162 s), every row met at tt but three goal rows.
 
@@ -148,7 +148,7 @@ Ports, operating conditions, figures at each corner, wake-up, device stress and 
 | acavco/ | the Python model (model.py), its command benches (modelbench.py) and their runs (modelruns.py), waveform measurements (measure.py), the band selection's record and rule (band.py), phase noise from a transient (jitter.py), the figures of each bench (post.py), the joined-finger extraction (extracted.py), the shift bench (shift.py), the crossings tables (crossings.py), the per-code table (codes.py) and the datasheet plots (plots.py) |
 | signoff/ | the two configurations, the locked limits and the open list |
 | doc/ | datasheet, design review, design notes, crossings, the per-code table |
-| tests/ | tests of the model, the measurement code, the band selection and extracted.py, with their inputs in tests/cases/, and planted faults in tests/faults/ |
+| tests/ | tests of the model, the measurement code, the band selection, extracted.py and the core's implant enclosure, with their inputs in tests/cases/, and planted faults in tests/faults/ |
 
 ## Extraction
 
