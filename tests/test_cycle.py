@@ -1,7 +1,4 @@
 import importlib.util
-import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,9 +7,9 @@ from acavco import model, modelbench, modelruns
 from acavco.model import ModelError
 from acavco.modelruns import BenchError
 from acavco.measure import WaveformError
+from planted import planted_copy
 from test_model import KELVIN, drive, tank
 
-ROOT = Path(__file__).resolve().parent.parent
 PHASES = 2 * np.pi * np.arange(32) / 32
 FINE = 2 * np.pi * np.arange(3200) / 3200
 DENSITY = (5e-12) ** 2
@@ -42,12 +39,7 @@ def test_known_answers_of_the_cycle_weighting():
 
 
 def test_a_doubled_weight_is_caught(tmp_path):
-    copy = tmp_path / "acavco" / "model.py"
-    copy.parent.mkdir()
-    shutil.copy(ROOT / "acavco" / "model.py", copy)
-    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "cases" / "cycle_weight_doubled.patch")],
-                          cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    copy = planted_copy(tmp_path, "acavco/model.py", "cycle_weight_doubled.patch")
     spec = importlib.util.spec_from_file_location("doubled_model", copy)
     doubled = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(doubled)

@@ -1,10 +1,11 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from planted import planted_copy
 
 ROOT = Path(__file__).resolve().parent.parent
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
@@ -54,12 +55,7 @@ def test_core_implants_enclose_diffusion_and_tap(tmp_path):
 
 
 def test_psdm_short_of_the_mirror_taps_is_caught(tmp_path):
-    script = tmp_path / "layout" / "acavco_core.py"
-    script.parent.mkdir()
-    shutil.copy(ROOT / "layout" / "acavco_core.py", script)
-    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "cases" / "psdm_short_of_taps.patch")],
-                          cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    script = planted_copy(tmp_path, "layout/acavco_core.py", "psdm_short_of_taps.patch")
     gds = tmp_path / "acavco_core.gds"
     draw(script, gds)
     assert enclosure_markers(gds) == [(63.95, -31.815), (63.95, -16.345), (109.84, -31.815), (109.84, -16.345)]
